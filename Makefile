@@ -1,0 +1,76 @@
+# ============================================================================
+# Makefile  odisar build, benches and tests
+# ============================================================================
+
+CELLS   := sar_sample sar_array sar_trim sar_switch sar_comp
+CORNER  ?= tt_1v80_27
+TCLSH   ?= tclsh
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist schematics rtl tb tb-nocal tb-trim test test-meas test-netlist \
+        test-schematics test-rtl check pending clean
+
+all: netlist rtl
+
+include Makefile.rtl
+
+# ----------------------------------------------------------------------------
+# Schematics and netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.sh xschem/xschemrc
+	xschem/netlist.sh $*
+
+# The schematics are written by their generators and committed
+schematics:
+	for cell in $(CELLS); do $(TCLSH) xschem/$$cell.tcl || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Whole converter on transistors
+# ----------------------------------------------------------------------------
+
+tb: netlist rtl
+	$(TCLSH) bench/adc.tcl -corner $(CORNER)
+
+tb-nocal: netlist rtl
+	$(TCLSH) bench/adc.tcl -corner $(CORNER) -nocal 1
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test: test-meas test-schematics test-netlist test-rtl
+
+test-meas:
+	$(TCLSH) tests/run.tcl tests/meas.test
+
+test-schematics:
+	$(TCLSH) tests/run.tcl tests/schematics.test
+
+test-netlist: netlist
+	$(TCLSH) tests/run.tcl tests/netlist.test
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+check: netlist rtl
+	signoff run signoff/odisar.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# Power-up code held, for a run without calibration at another code
+TRIM_INIT ?= 20
+build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp: rtl/sar_ctrl_cosim.sv $(RTL_CTRL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Psar_ctrl_cosim.TRIM_INIT=$(TRIM_INIT) -o $@ rtl/sar_ctrl_cosim.sv $(RTL_CTRL)
+
+tb-trim: netlist build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
+	$(TCLSH) bench/adc.tcl -corner $(CORNER) -nocal 1 -controller build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp

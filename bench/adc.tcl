@@ -1,0 +1,320 @@
+# ============================================================================
+# adc.tcl  whole converter on transistors, calibration then six DC inputs
+# ============================================================================
+# Under sign-off the header, cells and run folder come from SIGNOFF_*. Run by
+# hand (make tb) it takes -corner NAME and builds them from the kit and
+# build/xschem. -nocal 1 holds the trim at its power-up code, and
+# -controller takes another compiled controller (one with another power-up
+# code, for example).
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas endpoint.tcl]
+source [file join $root meas logvalues.tcl]
+source [file join $root bench corner.tcl]
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+set cells    {sar_sample sar_array sar_trim sar_switch sar_comp}
+set codes    {96 252 388 636 772 928}
+set period   125e-9
+set frame    [expr {16 * $period}]
+set release  187.5e-9
+set cal_en   1
+set corner_name ""
+set controller [file join $root build rtl sar_ctrl_cosim.vvp]
+
+foreach {option value} $argv {
+    switch -- $option {
+        -corner {set corner_name $value}
+        -nocal  {set cal_en [expr {!$value}]}
+        -controller {set controller [file normalize $value]}
+        default {error "adc: unknown option $option"}
+    }
+}
+
+if {[info exists env(SIGNOFF_HEADER)]} {
+    set header  $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set folder  $env(SIGNOFF_DIR)
+    set vdd     $env(SIGNOFF_VDD)
+} else {
+    if {$corner_name eq ""} {
+        error "adc: give -corner NAME outside sign-off"
+    }
+    set run $corner_name
+    if {!$cal_en} {
+        append run _nocal
+    }
+    if {[file tail $controller] ne "sar_ctrl_cosim.vvp"} {
+        append run _[file rootname [file tail $controller]]
+    }
+    set folder [file join $root build tb $run]
+    file mkdir $folder
+    set values [corner::read [file join $root signoff odisar.limits.toml] $corner_name]
+    set vdd [dict get $values vdd]
+    set header [file join $folder header.spice]
+    set file [open $header w]
+    puts $file [corner::header $values]
+    close $file
+    set netlist [file join $folder cells.spice]
+    set file [open $netlist w]
+    foreach cell $cells {
+        set path [file join $root build xschem $cell.spice]
+        if {![file readable $path]} {
+            error "adc: $path is missing; run make netlist"
+        }
+        set source [open $path]
+        puts $file [read $source]
+        close $source
+    }
+    close $file
+}
+set half [expr {$vdd / 2.0}]
+
+# ngspice lowers the case of sim_args, so the controller is linked in here
+if {![file readable $controller]} {
+    error "adc: $controller is missing; run make rtl"
+}
+file delete [file join $folder controller.vvp]
+file link -symbolic [file join $folder controller.vvp] $controller
+
+proc run_deck {folder name text} {
+    set path [file join $folder $name.sp]
+    set file [open $path w]
+    puts $file $text
+    close $file
+    set log [file join $folder $name.log]
+    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b $name.sp >$name.log 2>&1"} message]
+    set file [open $log]
+    set text [read $file]
+    close $file
+    if {$status || [regexp -line {^(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small).*$} $text line]} {
+        set reason [expr {[info exists line] ? $line : $message}]
+        error "adc: ngspice failed in $path: $reason (see $log)"
+    }
+    return $text
+}
+
+# Controls of sar_core driven from the bench, for the full-scale run
+proc control_sources {vdd levels} {
+    set lines {}
+    foreach {name spec} $levels {
+        lappend lines "v$name ${name}_src 0 $spec" "r$name ${name}_src $name 50"
+    }
+    return [join $lines "\n"]
+}
+
+set hi   [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_hi $bit}]]
+set lo   [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_lo $bit}]]
+set trim [join [lmap bit {6 5 4 3 2 1 0} {string cat trim $bit}]]
+set dout [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dout $bit}]]
+
+set references "
+vvdd     vdd      0    $vdd
+vvref    vref_src 0    {vref}
+rvref    vref_src vref 1k
+vvcm     vcm_src  0    {vcm}
+rvcm     vcm_src  vcm  1k
+vclk     clk_src  0    pulse(0 $vdd 0 1n 1n 61.5n 125n)
+rclk     clk_src  clk  50
+"
+
+# ----------------------------------------------------------------------------
+# Full scale at this corner
+# ----------------------------------------------------------------------------
+
+# The MSB moves the differential top plate by 256 LSB. The trim is held at
+# its power-up code and the comparator in reset.
+set levels [list sample "pwl(0 $vdd 624.5n $vdd 625.5n 0)" reset_lower "pwl(0 $vdd 562n $vdd 563n 0)" \
+    reset_top 0 comp_en 0 dac_hi9 "pwl(0 0 749.5n 0 750.5n $vdd)" dac_lo9 0]
+foreach bit {8 7 6 5 4 3 2 1 0} {
+    lappend levels dac_hi$bit 0 dac_lo$bit 0
+}
+foreach bit {6 5 4 3 2 1 0} {
+    lappend levels trim$bit [expr {(50 >> $bit) & 1 ? $vdd : 0}]
+}
+set text [run_deck $folder fullscale "odisar full scale from the MSB step
+.include $header
+.include $netlist
+.include $root/spice/sar_core.spice
+$references
+vvinp vinp_src 0 {vcm}
+rvinp vinp_src vinp 1k
+vvinn vinn_src 0 {vcm}
+rvinn vinn_src vinn 1k
+[control_sources $vdd $levels]
+xcore vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en $hi $lo $trim sar_core
+.control
+set num_threads=1
+tran 0.2n 1250n
+let xd = v(xcore.xp) - v(xcore.xn)
+meas tran before avg xd from=700n to=745n
+meas tran after avg xd from=1150n to=1250n
+.endc
+.end"]
+set values [logvalues::read $text {before after}]
+set step [expr {[dict get $values after] - [dict get $values before]}]
+if {$step <= 0} {
+    error "adc: the MSB step of the full-scale run is not positive ($step V)"
+}
+set lsb [expr {$step / 256.0}]
+set fullscale [expr {512.0 * $lsb}]
+
+# ----------------------------------------------------------------------------
+# Calibration and conversions
+# ----------------------------------------------------------------------------
+
+# The controller leaves reset two rising edges after rst_n is released.
+# Conversions then start after 14 trial frames and the arithmetic frame, or
+# after one frame with the calibration off. Both runs place the first input
+# on the same frame, 242 cycles after the first edge, and each input covers
+# two whole frames and changes 60 ns before the first of them, while the
+# sampling switch is open.
+set first_edge  [expr {ceil($release / $period) * $period}]
+set first_input [expr {$first_edge + 242 * $period}]
+set inputs {}
+set p_points "0 [expr {0.6 + [endpoint::centre [lindex $codes 0] $lsb] / 2}]"
+set n_points "0 [expr {0.6 - [endpoint::centre [lindex $codes 0] $lsb] / 2}]"
+set index 0
+foreach code $codes {
+    set start [expr {$first_input + 2 * $index * $frame}]
+    set differential [endpoint::centre $code $lsb]
+    set change [expr {$start - 60e-9}]
+    append p_points " [expr {$change - 10e-9}] [lindex $p_points end] $change [expr {0.6 + $differential / 2}]"
+    append n_points " [expr {$change - 10e-9}] [lindex $n_points end] $change [expr {0.6 - $differential / 2}]"
+    lappend inputs $code $start
+    incr index
+}
+set stop [expr {$first_input + 2 * [llength $codes] * $frame + 20e-9}]
+
+# supply current over the last ten conversions
+set current_from [expr {$first_input + 2 * $frame}]
+set current_to   [expr {$current_from + 10 * $frame}]
+
+# the converter's outputs, read in the middle of each valid cycle
+set reads {}
+set index 0
+foreach {code start} $inputs {
+    foreach conversion {0 1} {
+        set at [expr {$start + ($conversion + 1) * $frame - $period / 2}]
+        lappend reads "c${index}_$conversion" $at
+    }
+    incr index
+}
+set measures {}
+foreach {name at} $reads {
+    lappend measures "meas tran ${name}_valid find v(valid) at=$at"
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        lappend measures "meas tran ${name}_b$bit find v(dout$bit) at=$at"
+    }
+}
+foreach bit {6 5 4 3 2 1 0} {
+    lappend measures "meas tran trim_b$bit find v(trim$bit) at=[lindex $reads 1]"
+}
+lappend measures "meas tran clip find v(cal_clip) at=[lindex $reads 1]"
+lappend measures "meas tran done find v(cal_done) at=[lindex $reads 1]"
+lappend measures "meas tran ivdd avg i(vvdd) from=$current_from to=$current_to"
+lappend measures "meas tran ivref avg i(vvref) from=$current_from to=$current_to"
+lappend measures "meas tran ivcm avg i(vvcm) from=$current_from to=$current_to"
+
+set start_cpu [clock milliseconds]
+set text [run_deck $folder adc "odisar whole converter, calibration then six DC inputs
+.include $header
+.include $netlist
+.include $root/spice/sar_core.spice
+.include $root/spice/sar_adc.spice
+.model sar_ctrl_model d_cosim (simulation=\"ivlng\" sim_args=\[\"./controller.vvp\"\] delay=0.3n)
+$references
+vvinp    vinp_src  0     pwl($p_points)
+rvinp    vinp_src  vinp  1k
+vvinn    vinn_src  0     pwl($n_points)
+rvinn    vinn_src  vinn  1k
+vrst     rst_src   0     pwl(0 0 [expr {$release - 0.5e-9}] 0 [expr {$release + 0.5e-9}] $vdd)
+rrst     rst_src   rst_n 50
+vcal     cal_src   0     [expr {$cal_en ? $vdd : 0}]
+rcal     cal_src   cal_en 50
+xadc     vdd 0 vinp vinn vref vcm clk rst_n cal_en $dout valid cal_done cal_clip $trim sar_adc
+.control
+set num_threads=1
+tran 0.5n $stop
+[join $measures "\n"]
+rusage totcputime
+.endc
+.end"]
+set elapsed [expr {([clock milliseconds] - $start_cpu) / 1000.0}]
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+set names {ivdd ivref ivcm clip done}
+foreach {name at} $reads {
+    lappend names ${name}_valid
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        lappend names ${name}_b$bit
+    }
+}
+foreach bit {6 5 4 3 2 1 0} {
+    lappend names trim_b$bit
+}
+set values [logvalues::read $text $names]
+
+proc level {value half what} {
+    if {$value > 2.2 * $half || $value < -0.1} {
+        error "adc: $what reads $value V, outside the logic levels"
+    }
+    return [expr {$value > $half}]
+}
+
+if {![level [dict get $values done] $half cal_done]} {
+    error "adc: cal_done is low when the first input is converted"
+}
+set measured [dict create]
+set index 0
+foreach {code start} $inputs {
+    foreach conversion {0 1} {
+        set name c${index}_$conversion
+        if {![level [dict get $values ${name}_valid] $half "valid of $name"]} {
+            error "adc: valid is low at the read of $name, so the frame is not where the bench expects it"
+        }
+        set value 0
+        foreach bit {9 8 7 6 5 4 3 2 1 0} {
+            set value [expr {$value * 2 + [level [dict get $values ${name}_b$bit] $half "dout$bit of $name"]}]
+        }
+        dict lappend measured $code $value
+        puts "code_${code}_$conversion = $value"
+    }
+    incr index
+}
+set trim_code 0
+foreach bit {6 5 4 3 2 1 0} {
+    set trim_code [expr {$trim_code * 2 + [level [dict get $values trim_b$bit] $half trim$bit]}]
+}
+
+set result [endpoint::inner_error $measured]
+set gain_vref [expr {[dict get $result gain] * (2.0 * 1.2 / 1024.0) / $lsb}]
+set ivdd  [expr {-[dict get $values ivdd] * 1e6}]
+set ivref [expr {-[dict get $values ivref] * 1e6}]
+set ivcm  [expr {-[dict get $values ivcm] * 1e6}]
+
+puts "trim_code = $trim_code"
+puts "cal_clip = [level [dict get $values clip] $half cal_clip]"
+puts "cal_en = $cal_en"
+puts [format "lsb_mv = %.5f" [expr {$lsb * 1e3}]]
+puts [format "fullscale_v = %.5f" $fullscale]
+puts [format "inner_error_lsb = %.4f" [dict get $result inner_error_lsb]]
+puts "worst_code = [dict get $result worst_code]"
+puts [format "gain_error_pct = %.3f" [expr {([dict get $result gain] - 1.0) * 100.0}]]
+puts [format "gain_vs_vref_pct = %.3f" [expr {($gain_vref - 1.0) * 100.0}]]
+puts [format "offset_lsb = %.3f" [dict get $result offset_lsb]]
+puts [format "vdd_ua = %.4f" $ivdd]
+puts [format "vref_ua = %.4f" $ivref]
+puts [format "vcm_ua = %.4f" $ivcm]
+puts [format "supply_ua = %.4f" [expr {$ivdd + $ivref + abs($ivcm)}]]
+if {[regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu]} {
+    puts "cpu_s = $cpu"
+} else {
+    puts [format "cpu_s = %.1f" $elapsed]
+}

@@ -1,0 +1,112 @@
+Design review
+=============
+
+1 Findings
+----------
+
+The plan of the converter was reviewed before design work by reading and by
+hand calculation, with a short script of the plan's numbers for findings 1, 2
+and 4. The table below lists each finding with its failing case, its
+severity, the fix taken into the design, and the test or run that covers it.
+A finding whose test does not exist yet names the row of ``signoff/pending``
+that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The model took node capacitance from the netlist, which holds no MOS
+       gate or junction capacitance. 35 fF missing on X moves the code at
+       +0.85 FS by 26 LSB.
+     - serious
+     - The model measures the total capacitance of X and Y in a transistor
+       run of sar_core at its corner.
+     - Transistor half: bench ``nodes`` (``cx_ff``, ``cy_ff``, ``cb_ff``) at
+       tt_1v80_27. Model half: pending row ``model``.
+   * - 2
+     - The plain mean of the two trim searches leaves about Vos^2/32 LSB,
+       0.36 LSB at 3.5 LSB of offset.
+     - serious
+     - Harmonic mean of the two search results, with the bridge sized for
+       D = 0 near code 50.
+     - ``make test-rtl`` (bench/tb_sar_ctrl.sv) checks the arithmetic on
+       unequal pairs in both orders and on clipped searches. The forced
+       offset runs stand on pending row ``model``.
+   * - 3
+     - An offset sigma of 2.5 mV needs 60 fF of comparator input, and at
+       3 sigma a search ran to code 127 with no flag.
+     - serious
+     - Offset budget 3.5 mV at 40 fF, trim LSB of 6.5 fF, ``cal_clip``.
+     - ``cin_ff`` of bench ``comparator``; the clipped-search case of
+       ``make test-rtl``. The 20-sample offset run and the model at 4 sigma
+       stand on pending row ``model``.
+   * - 4
+     - Inner codes with c mod 64 of 28 or 36 barely move under a bridge
+       error, so a broken calibration passes both inner-code rows.
+     - serious
+     - Outer inputs at c mod 64 = 32, inner inputs near 60 and 4, placed from
+       the full scale measured at the corner.
+     - Bench ``adc`` (codes 96, 252, 388, 636, 772, 928) and the known-answer
+       test of meas/endpoint.tcl with a 5 % lower-weight error. The planted
+       calibration fault stands on pending row ``fault-calibration``.
+   * - 5
+     - One trim step is below the comparator noise, so single comparisons
+       scatter the trim by about 1.2 codes.
+     - moderate
+     - Five comparisons a trial, by majority.
+     - rtl/sar_ctrl.sv and ``make test-rtl``. The noise runs over 20 seeds
+       stand on pending row ``model``.
+   * - 6
+     - With no Vref source resistance set, the MSB step dips Vref and above
+       about 3 kohm the settling budget fails.
+     - moderate
+     - Bench sources fixed (Vref and Vcm 1 kohm with 4 pF inside, inputs
+       1 kohm).
+     - Bench ``settling`` at ss_1v62_125 in both senses with ``vref_dip_mv``,
+       and the 2 kohm run recorded in doc/notes.rst. Bench ``adc`` holds an
+       input near -0.5 FS (code 252).
+   * - 7
+     - Binary trim bits drawn as single plates step by 2 to 4 codes at the
+       63 to 64 transition.
+     - moderate
+     - Trim bits built from equal unit cells with switch slices in
+       proportion.
+     - xschem/sar_trim.tcl builds each bit of equal cells. The extracted
+       sweep of D over codes 40 to 72 stands on pending row ``sar_trim-layout``.
+   * - 8
+     - The model took comparator offset from nominal devices, so offset
+       never acted on the calibration.
+     - moderate
+     - Each model draw takes an offset from the sigma of a mismatch run.
+     - Pending row ``model``.
+   * - 9
+     - Full scale is about plus and minus 1.09 V, not 1.08 V, and a fixed
+       input lands elsewhere at another corner.
+     - minor
+     - Full scale measured at each corner, inputs placed from it.
+     - Bench ``adc`` prints ``fullscale_v`` and the outer codes at every
+       corner.
+   * - 10
+     - Off trim free plates peak near 1.7 V, above a 1.62 V n-well, and the
+       plan checked this at 1.98 V.
+     - minor
+     - The check runs at ff, 1.62 V and 125 C.
+     - Pending row ``crossing-trim``.
+   * - 11
+     - The Vref current was booked at 2 uA for 1 pC a conversion, which is
+       0.5 uA.
+     - minor
+     - Text corrected, budget kept at 2 uA.
+     - Bench ``adc`` prints ``vref_ua`` beside ``vdd_ua`` and ``vcm_ua``.
+   * - 12
+     - The whole transistor run may sit near the 15-minute cap.
+     - note
+     - One corner timed first and recorded.
+     - Bench ``adc`` prints ``cpu_s``; the datasheet records it for each
+       corner.
