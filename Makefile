@@ -42,7 +42,7 @@ tb-nocal: netlist rtl
 # Tests
 # ----------------------------------------------------------------------------
 
-test: test-meas test-schematics test-netlist test-rtl
+test: test-meas test-schematics test-netlist test-rtl test-decks
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -74,3 +74,6 @@ build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp: rtl/sar_ctrl_cosim.sv $(RTL_CTRL)
 
 tb-trim: netlist build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
 	$(TCLSH) bench/adc.tcl -corner $(CORNER) -nocal 1 -controller build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
+
+test-decks:
+	$(TCLSH) tests/run.tcl tests/decks.test

@@ -10,6 +10,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas endpoint.tcl]
 source [file join $root meas logvalues.tcl]
+source [file join $root meas levels.tcl]
+source [file join $root meas fullscale.tcl]
 source [file join $root bench corner.tcl]
 
 # ----------------------------------------------------------------------------
@@ -71,7 +73,6 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     }
     close $file
 }
-set half [expr {$vdd / 2.0}]
 
 # ngspice lowers the case of sim_args, so the controller is linked in here
 if {![file readable $controller]} {
@@ -80,7 +81,16 @@ if {![file readable $controller]} {
 file delete [file join $folder controller.vvp]
 file link -symbolic [file join $folder controller.vvp] $controller
 
+# The Icarus shim of d_cosim cannot step back when ngspice rejects a time
+# step after a digital event, and says so with an "Error: time reversal"
+# line while the controller stays up to that step ahead. Steps back of up to
+# 1 ns are counted and printed, because no controller input changes within
+# 1 ns of another; a longer one fails the run.
+set reversals 0
+set reversal_most 0.0
+
 proc run_deck {folder name text} {
+    global reversals reversal_most
     set path [file join $folder $name.sp]
     set file [open $path w]
     puts $file $text
@@ -90,7 +100,22 @@ proc run_deck {folder name text} {
     set file [open $log]
     set text [read $file]
     close $file
-    if {$status || [regexp -line {^(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small).*$} $text line]} {
+    set kept {}
+    foreach line [split $text "\n"] {
+        if {[regexp {Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!} $line -> ahead back]} {
+            set step [expr {$ahead - $back}]
+            if {$step > 1e-9} {
+                error "adc: the controller ran [expr {$step * 1e9}] ns ahead of ngspice in $path (see $log)"
+            }
+            incr reversals
+            set reversal_most [expr {max($reversal_most, $step)}]
+            regsub {Error: time reversal \([^)]*\) in Icarus Shim VPI!} $line "" line
+        }
+        lappend kept $line
+    }
+    set text [join $kept "\n"]
+    # ngspice only warns when d_cosim and the controller differ in ports
+    if {$status || [regexp -line {^\s*(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small|.*mismatched XSPICE/co-simulator).*$} $text line]} {
         set reason [expr {[info exists line] ? $line : $message}]
         error "adc: ngspice failed in $path: $reason (see $log)"
     }
@@ -106,8 +131,8 @@ proc control_sources {vdd levels} {
     return [join $lines "\n"]
 }
 
-set hi   [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_hi $bit}]]
-set lo   [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_lo $bit}]]
+set hi_names [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_hi $bit}]]
+set lo_names [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_lo $bit}]]
 set trim [join [lmap bit {6 5 4 3 2 1 0} {string cat trim $bit}]]
 set dout [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dout $bit}]]
 
@@ -125,42 +150,104 @@ rclk     clk_src  clk  50
 # Full scale at this corner
 # ----------------------------------------------------------------------------
 
-# The MSB moves the differential top plate by 256 LSB. The trim is held at
-# its power-up code and the comparator in reset.
-set levels [list sample "pwl(0 $vdd 624.5n $vdd 625.5n 0)" reset_lower "pwl(0 $vdd 562n $vdd 563n 0)" \
-    reset_top 0 comp_en 0 dac_hi9 "pwl(0 0 749.5n 0 750.5n $vdd)" dac_lo9 0]
-foreach bit {8 7 6 5 4 3 2 1 0} {
-    lappend levels dac_hi$bit 0 dac_lo$bit 0
+# Three frames of 1.25 us on sar_core with the comparator in reset and the
+# trim at its power-up code. The first tracks zero input and steps the MSB,
+# which moves the differential top plate by 256 LSB. The next two track an
+# input near each outer code and set the bottom plates for that code, and
+# the residue left on the top plate places the code on the transfer line.
+proc edges {events vdd} {
+    set level 0
+    foreach {time state} $events {
+        if {$time <= 0} {
+            set level $state
+        }
+    }
+    set points "0 [expr {$level ? $vdd : 0}]"
+    foreach {time state} $events {
+        if {$time > 0 && $state != $level} {
+            append points " [expr {$time - 0.5e-9}] [expr {$level ? $vdd : 0}] [expr {$time + 0.5e-9}] [expr {$state ? $vdd : 0}]"
+            set level $state
+        }
+    }
+    return "pwl($points)"
+}
+
+set msb_lsb_guess 2.1e-3
+set segment 1250e-9
+set outer [list [lindex $codes 0] [lindex $codes end]]
+set events [dict create]
+foreach name {sample reset_lower reset_top comp_en} {
+    dict set events $name {0 0}
+}
+foreach bit {9 8 7 6 5 4 3 2 1 0} {
+    dict set events dac_hi$bit {0 0}
+    dict set events dac_lo$bit {0 0}
+}
+set p_points "0 {vcm}"
+set n_points "0 {vcm}"
+foreach index {0 1 2} {
+    set begin [expr {$index * $segment}]
+    dict lappend events sample $begin 1 [expr {$begin + 625e-9}] 0
+    dict lappend events reset_lower $begin 1 [expr {$begin + 562.5e-9}] 0
+    if {$index == 0} {
+        set hi 0x200
+        set lo 0
+    } else {
+        set code [lindex $outer [expr {$index - 1}]]
+        lassign [fullscale::pattern $code] hi lo
+        set input [endpoint::centre $code $msb_lsb_guess]
+        set change [expr {$begin + 15e-9}]
+        append p_points " [expr {$change - 10e-9}] [lindex $p_points end] $change [expr {0.6 + $input / 2}]"
+        append n_points " [expr {$change - 10e-9}] [lindex $n_points end] $change [expr {0.6 - $input / 2}]"
+        lappend guesses $code $input
+    }
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict lappend events dac_hi$bit $begin 0 [expr {$begin + 750e-9}] [expr {($hi >> $bit) & 1}]
+        dict lappend events dac_lo$bit $begin 0 [expr {$begin + 750e-9}] [expr {($lo >> $bit) & 1}]
+    }
+}
+set levels {}
+dict for {name list} $events {
+    lappend levels $name [edges $list $vdd]
 }
 foreach bit {6 5 4 3 2 1 0} {
     lappend levels trim$bit [expr {(50 >> $bit) & 1 ? $vdd : 0}]
 }
-set text [run_deck $folder fullscale "odisar full scale from the MSB step
+set measures {}
+foreach index {0 1 2} {
+    set begin [expr {$index * $segment}]
+    lappend measures "meas tran before$index avg xd from=[expr {$begin + 700e-9}] to=[expr {$begin + 745e-9}]"
+    lappend measures "meas tran after$index avg xd from=[expr {$begin + 1150e-9}] to=[expr {$begin + 1245e-9}]"
+}
+set text [run_deck $folder fullscale "odisar full scale from the MSB step and two outer residues
 .include $header
 .include $netlist
 .include $root/spice/sar_core.spice
 $references
-vvinp vinp_src 0 {vcm}
+vvinp vinp_src 0 pwl($p_points)
 rvinp vinp_src vinp 1k
-vvinn vinn_src 0 {vcm}
+vvinn vinn_src 0 pwl($n_points)
 rvinn vinn_src vinn 1k
 [control_sources $vdd $levels]
-xcore vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en $hi $lo $trim sar_core
+xcore vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en $hi_names $lo_names $trim sar_core
 .control
 set num_threads=1
-tran 0.2n 1250n
+set norefvalue
+tran 0.2n [expr {3 * $segment}]
 let xd = v(xcore.xp) - v(xcore.xn)
-meas tran before avg xd from=700n to=745n
-meas tran after avg xd from=1150n to=1250n
+[join $measures "\n"]
 .endc
 .end"]
-set values [logvalues::read $text {before after}]
-set step [expr {[dict get $values after] - [dict get $values before]}]
+set values [logvalues::read $text {before0 after0 after1 after2}]
+set step [expr {[dict get $values after0] - [dict get $values before0]}]
 if {$step <= 0} {
     error "adc: the MSB step of the full-scale run is not positive ($step V)"
 }
 set lsb [expr {$step / 256.0}]
-set fullscale [expr {512.0 * $lsb}]
+set line [fullscale::line \
+    [list [lindex $guesses 0] [lindex $guesses 1] [dict get $values after1]] \
+    [list [lindex $guesses 2] [lindex $guesses 3] [dict get $values after2]] $lsb]
+set fullscale [expr {512.0 / [lindex $line 0]}]
 
 # ----------------------------------------------------------------------------
 # Calibration and conversions
@@ -175,12 +262,12 @@ set fullscale [expr {512.0 * $lsb}]
 set first_edge  [expr {ceil($release / $period) * $period}]
 set first_input [expr {$first_edge + 242 * $period}]
 set inputs {}
-set p_points "0 [expr {0.6 + [endpoint::centre [lindex $codes 0] $lsb] / 2}]"
-set n_points "0 [expr {0.6 - [endpoint::centre [lindex $codes 0] $lsb] / 2}]"
+set p_points "0 [expr {0.6 + [fullscale::centre [lindex $codes 0] $line] / 2}]"
+set n_points "0 [expr {0.6 - [fullscale::centre [lindex $codes 0] $line] / 2}]"
 set index 0
 foreach code $codes {
     set start [expr {$first_input + 2 * $index * $frame}]
-    set differential [endpoint::centre $code $lsb]
+    set differential [fullscale::centre $code $line]
     set change [expr {$start - 60e-9}]
     append p_points " [expr {$change - 10e-9}] [lindex $p_points end] $change [expr {0.6 + $differential / 2}]"
     append n_points " [expr {$change - 10e-9}] [lindex $n_points end] $change [expr {0.6 - $differential / 2}]"
@@ -219,7 +306,6 @@ lappend measures "meas tran ivdd avg i(vvdd) from=$current_from to=$current_to"
 lappend measures "meas tran ivref avg i(vvref) from=$current_from to=$current_to"
 lappend measures "meas tran ivcm avg i(vvcm) from=$current_from to=$current_to"
 
-set start_cpu [clock milliseconds]
 set text [run_deck $folder adc "odisar whole converter, calibration then six DC inputs
 .include $header
 .include $netlist
@@ -238,12 +324,12 @@ rcal     cal_src   cal_en 50
 xadc     vdd 0 vinp vinn vref vcm clk rst_n cal_en $dout valid cal_done cal_clip $trim sar_adc
 .control
 set num_threads=1
+set norefvalue
 tran 0.5n $stop
 [join $measures "\n"]
 rusage totcputime
 .endc
 .end"]
-set elapsed [expr {([clock milliseconds] - $start_cpu) / 1000.0}]
 
 # ----------------------------------------------------------------------------
 # Results
@@ -261,14 +347,7 @@ foreach bit {6 5 4 3 2 1 0} {
 }
 set values [logvalues::read $text $names]
 
-proc level {value half what} {
-    if {$value > 2.2 * $half || $value < -0.1} {
-        error "adc: $what reads $value V, outside the logic levels"
-    }
-    return [expr {$value > $half}]
-}
-
-if {![level [dict get $values done] $half cal_done]} {
+if {![levels::bit [dict get $values done] $vdd cal_done]} {
     error "adc: cal_done is low when the first input is converted"
 }
 set measured [dict create]
@@ -276,33 +355,29 @@ set index 0
 foreach {code start} $inputs {
     foreach conversion {0 1} {
         set name c${index}_$conversion
-        if {![level [dict get $values ${name}_valid] $half "valid of $name"]} {
+        if {![levels::bit [dict get $values ${name}_valid] $vdd "valid of $name"]} {
             error "adc: valid is low at the read of $name, so the frame is not where the bench expects it"
         }
-        set value 0
-        foreach bit {9 8 7 6 5 4 3 2 1 0} {
-            set value [expr {$value * 2 + [level [dict get $values ${name}_b$bit] $half "dout$bit of $name"]}]
-        }
+        set bits [lmap bit {9 8 7 6 5 4 3 2 1 0} {dict get $values ${name}_b$bit}]
+        set value [levels::code $bits $vdd 10 "dout of $name"]
         dict lappend measured $code $value
         puts "code_${code}_$conversion = $value"
     }
     incr index
 }
-set trim_code 0
-foreach bit {6 5 4 3 2 1 0} {
-    set trim_code [expr {$trim_code * 2 + [level [dict get $values trim_b$bit] $half trim$bit]}]
-}
+set trim_code [levels::code [lmap bit {6 5 4 3 2 1 0} {dict get $values trim_b$bit}] $vdd 7 trim]
 
 set result [endpoint::inner_error $measured]
-set gain_vref [expr {[dict get $result gain] * (2.0 * 1.2 / 1024.0) / $lsb}]
+set gain_vref [expr {[dict get $result gain] * [lindex $line 0] * 2.0 * 1.2 / 1024.0}]
 set ivdd  [expr {-[dict get $values ivdd] * 1e6}]
 set ivref [expr {-[dict get $values ivref] * 1e6}]
 set ivcm  [expr {-[dict get $values ivcm] * 1e6}]
 
 puts "trim_code = $trim_code"
-puts "cal_clip = [level [dict get $values clip] $half cal_clip]"
+puts "cal_clip = [levels::bit [dict get $values clip] $vdd cal_clip]"
 puts "cal_en = $cal_en"
-puts [format "lsb_mv = %.5f" [expr {$lsb * 1e3}]]
+puts [format "lsb_mv = %.5f" [expr {1e3 / [lindex $line 0]}]]
+puts [format "msb_lsb_mv = %.5f" [expr {$lsb * 1e3}]]
 puts [format "fullscale_v = %.5f" $fullscale]
 puts [format "inner_error_lsb = %.4f" [dict get $result inner_error_lsb]]
 puts "worst_code = [dict get $result worst_code]"
@@ -313,8 +388,9 @@ puts [format "vdd_ua = %.4f" $ivdd]
 puts [format "vref_ua = %.4f" $ivref]
 puts [format "vcm_ua = %.4f" $ivcm]
 puts [format "supply_ua = %.4f" [expr {$ivdd + $ivref + abs($ivcm)}]]
-if {[regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu]} {
-    puts "cpu_s = $cpu"
-} else {
-    puts [format "cpu_s = %.1f" $elapsed]
+puts "cosim_reversals = $reversals"
+puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]
+if {![regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu]} {
+    error "adc: ngspice printed no CPU time"
 }
+puts "cpu_s = $cpu"

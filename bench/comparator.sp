@@ -40,7 +40,7 @@ rplate_n source_n plate_n 10k
 xarray_p plate_p 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1
 xarray_n plate_n 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1
 
-* current probes for the input capacitance
+* input current probes
 vsense_p plate_p pin_p 0
 vsense_n plate_n pin_n 0
 
@@ -51,16 +51,18 @@ vsense_n plate_n pin_n 0
 .control
 save clk comp_out pin_p pin_n i(vsupply) i(vsense_p) i(vsense_n) vdd
 
-* Input capacitance from .ac at the reset operating point (clk high, comp_en
-* low), which is the state of the comparator while the array settles
+* The input capacitance is taken from .ac at the reset operating point (clk
+* high, comp_en low), the state in which the comparator loads the array while
+* it samples and settles.
 op
 ac lin 1 1meg 1meg
 let cin_ff = 1e15 * imag(i(vsense_p) / v(pin_p)) / (2 * pi * 1e6)
 print cin_ff
 
-* A 1 mV decision is lost at the default reltol of 1e-3, which allows errors
-* near 0.6 mV on the plates. The run ends before the edge at 3999.5 ns, where
-* two clock breakpoints fall within 1e-22 s and stop the transient.
+* The first of two 16-cycle frames sets the latch, and the decisions of the
+* second are measured. A 1 mV decision was lost at the default reltol of 1e-3, which allows errors
+* near 0.6 mV on the plates. The run ends at 3900 ns because ngspice stopped
+* with too small a timestep at the clock edge at 3999.5 ns.
 option reltol=1e-5
 tran 0.1n 3900n 0 0.05n
 

@@ -3,10 +3,12 @@ comparator input-referred noise, estimate from .noise
 * comparator_noise.sp  comparator input-referred noise estimate
 * ============================================================================
 * ngspice has no periodic noise analysis and its devices are silent in
-* transient, so this is an estimate. The input pair is linearised during
-* integration and its input-referred density is weighted by the sinc^2 window
-* of an integration that lasts tint, the time from the end of reset until the
-* outputs reach vdd/4, near the nfet threshold, where regeneration takes over.
+* transient, so this figure is an estimate from .noise. The comparator is
+* linearised at a point of its integration phase, and the input-referred
+* density is weighted by the sinc^2 window of an integration lasting tint.
+* tint runs from the end of reset until the outputs reach vdd/4, near the nfet
+* threshold, where regeneration takes over. Frequencies below 100 kHz act as
+* offset over a conversion and are left out.
 
 * ----------------------------------------------------------------------------
 * Supply

@@ -60,10 +60,70 @@ xronn  platen vss sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
 set num_threads=1
 save v(sigp) v(sign) v(vinp) v(vinn) v(topp) v(topn) i(vdd) v(vdd)
 + v(pinp) v(pinn) v(platep) v(platen) v(xdut.hold) v(xdut.track) v(xdut.track_b)
-+ v(xdut.track_late) v(xdut.ground) v(xdut.iground_mid)
++ v(xdut.track_late) v(xdut.ground) v(xdut.iground_mid) v(xdut.start_p) v(xdut.start_n)
 + v(xdut.gate_p) v(xdut.boost_p) v(xdut.bottom_p) v(xdut.control_p) v(xdut.middle_p)
 + v(xdut.gate_n) v(xdut.boost_n) v(xdut.bottom_n) v(xdut.control_n) v(xdut.middle_n)
 tran 0.1n 18u
+
+* ----------------------------------------------------------------------------
+* Device stress against vdd
+* ----------------------------------------------------------------------------
+
+* Taken on the raw time points, before linearize can step over a short peak.
+* Each pair is the gate-source, gate-drain or drain-source pair of at least one
+* bootstrap device. Pairs of two phase-driver nets are left to the rail check
+* below, which is how far any of those nets leaves the rails.
+let supply = v(vdd)
+let hold   = v(xdut.hold)
+let track  = v(xdut.track)
+let ground = v(xdut.ground)
+let stress = -10
+foreach side p n
+  let gate    = v(xdut.gate_$side)
+  let boost   = v(xdut.boost_$side)
+  let bottom  = v(xdut.bottom_$side)
+  let control = v(xdut.control_$side)
+  let middle  = v(xdut.middle_$side)
+  let start   = v(xdut.start_$side)
+  let input   = v(vin$side)
+  let plate   = v(top$side)
+  let worst = vecmax(abs(gate - plate))
+  let worst = max(worst, vecmax(abs(gate - input)))
+  let worst = max(worst, vecmax(abs(plate - input)))
+  let worst = max(worst, vecmax(abs(gate - boost)))
+  let worst = max(worst, vecmax(abs(gate - supply)))
+  let worst = max(worst, vecmax(abs(boost - supply)))
+  let worst = max(worst, vecmax(abs(control - gate)))
+  let worst = max(worst, vecmax(abs(control - boost)))
+  let worst = max(worst, vecmax(abs(gate - bottom)))
+  let worst = max(worst, vecmax(abs(bottom - input)))
+  let worst = max(worst, vecmax(abs(ground - bottom)))
+  let worst = max(worst, vecmax(abs(bottom)))
+  let worst = max(worst, vecmax(abs(control - bottom)))
+  let worst = max(worst, vecmax(abs(track - control)))
+  let worst = max(worst, vecmax(abs(track - start)))
+  let worst = max(worst, vecmax(abs(control - start)))
+  let worst = max(worst, vecmax(abs(ground - start)))
+  let worst = max(worst, vecmax(abs(start)))
+  let worst = max(worst, vecmax(abs(control - supply)))
+  let worst = max(worst, vecmax(abs(supply - middle)))
+  let worst = max(worst, vecmax(abs(gate - middle)))
+  let worst = max(worst, vecmax(abs(hold - middle)))
+  let worst = max(worst, vecmax(abs(hold - bottom)))
+  let worst = max(worst, vecmax(abs(middle - bottom)))
+  let stress = max(stress, worst - vecmin(supply))
+end
+
+let overshoot = -10
+foreach net hold track track_b track_late ground iground_mid
+  let logic = v(xdut.$net)
+  let overshoot = max(overshoot, max(vecmax(logic - supply), -vecmin(logic)))
+end
+
+let overstress_mv      = stress * 1e3
+let logic_overshoot_mv = overshoot * 1e3
+print overstress_mv logic_overshoot_mv
+
 linearize
 let step = time[1] - time[0]
 
@@ -71,13 +131,17 @@ let step = time[1] - time[0]
 * Held value against the input, conversions 1 to 8
 * ----------------------------------------------------------------------------
 
-* Each pin's error is fitted as offset + gain * input + delay * slope, so that
-* the pedestal and the fixed aperture delay drop out and only a level-dependent
-* lag or injection is left in the residual.
-let count  = 16
-let level  = vector(count)
-let slope  = vector(count)
-let error  = vector(count)
+* The errors are fitted as offset + gain * input + delay * slope, once for the
+* pins and once for the differential value, so that the pedestal and a fixed
+* aperture delay drop out and only a level-dependent lag or injection is left
+* in the residual. A pin keeps its even-order terms, the differential value
+* cancels them.
+let x_pin  = vector(16)
+let s_pin  = vector(16)
+let e_pin  = vector(16)
+let x_diff = vector(8)
+let s_diff = vector(8)
+let e_diff = vector(8)
 let droops = vector(8)
 let k = 1
 while k <= 8
@@ -87,36 +151,39 @@ while k <= 8
   let near    = floor(1n / step + 0.5)
   let p = 2*k - 2
   let n = 2*k - 1
-  let level[p] = v(sigp)[instant]
-  let level[n] = v(sign)[instant]
-  let slope[p] = (v(sigp)[instant + near] - v(sigp)[instant - near]) / (2*near*step) * 1u
-  let slope[n] = (v(sign)[instant + near] - v(sign)[instant - near]) / (2*near*step) * 1u
-  let error[p] = v(topp)[settled] - level[p]
-  let error[n] = v(topn)[settled] - level[n]
+  let x_pin[p] = v(sigp)[instant]
+  let x_pin[n] = v(sign)[instant]
+  let s_pin[p] = (v(sigp)[instant + near] - v(sigp)[instant - near]) / (2*near*step) * 1u
+  let s_pin[n] = (v(sign)[instant + near] - v(sign)[instant - near]) / (2*near*step) * 1u
+  let e_pin[p] = v(topp)[settled] - x_pin[p]
+  let e_pin[n] = v(topn)[settled] - x_pin[n]
+  let x_diff[k - 1] = x_pin[p] - x_pin[n]
+  let s_diff[k - 1] = s_pin[p] - s_pin[n]
+  let e_diff[k - 1] = e_pin[p] - e_pin[n]
   let held = v(topp)[settled, finish] - v(topn)[settled, finish]
   let droops[k - 1] = max(vecmax(held) - held[0], held[0] - vecmin(held))
   let k = k + 1
 end
-let differential = vector(8)
-let k = 0
-while k < 8
-  let differential[k] = error[2*k] - error[2*k + 1]
-  let k = k + 1
-end
 
-let sx  = mean(level) * count
-let ss  = mean(slope) * count
-let se  = mean(error) * count
-let sxx = mean(level * level) * count
-let sxs = mean(level * slope) * count
-let sss = mean(slope * slope) * count
-let sxe = mean(level * error) * count
-let sse = mean(slope * error) * count
-let det = count*(sxx*sss - sxs*sxs) - sx*(sx*sss - sxs*ss) + ss*(sx*sxs - sxx*ss)
-let fit_a = (se*(sxx*sss - sxs*sxs) - sx*(sxe*sss - sxs*sse) + ss*(sxe*sxs - sxx*sse)) / det
-let fit_b = (count*(sxe*sss - sse*sxs) - se*(sx*sss - sxs*ss) + ss*(sx*sse - sxe*ss)) / det
-let fit_c = (count*(sxx*sse - sxs*sxe) - sx*(sx*sse - sxe*ss) + se*(sx*sxs - sxx*ss)) / det
-let residual = error - fit_a - fit_b*level - fit_c*slope
+foreach fit pin diff
+  let x = x_$fit
+  let s = s_$fit
+  let e = e_$fit
+  let count = length(x)
+  let sx  = mean(x) * count
+  let ss  = mean(s) * count
+  let se  = mean(e) * count
+  let sxx = mean(x * x) * count
+  let sxs = mean(x * s) * count
+  let sss = mean(s * s) * count
+  let sxe = mean(x * e) * count
+  let sse = mean(s * e) * count
+  let det = count*(sxx*sss - sxs*sxs) - sx*(sx*sss - sxs*ss) + ss*(sx*sxs - sxx*ss)
+  let offset_$fit = (se*(sxx*sss - sxs*sxs) - sx*(sxe*sss - sxs*sse) + ss*(sxe*sxs - sxx*sse)) / det
+  let gain_$fit   = (count*(sxe*sss - sse*sxs) - se*(sx*sss - sxs*ss) + ss*(sx*sse - sxe*ss)) / det
+  let delay_$fit  = (count*(sxx*sse - sxs*sxe) - sx*(sx*sse - sxe*ss) + se*(sx*sxs - sxx*ss)) / det
+  let residual_$fit = vecmax(abs(e - offset_$fit - gain_$fit*x - delay_$fit*s))
+end
 
 * ----------------------------------------------------------------------------
 * On-resistance at 1.1 V and 0.1 V
@@ -135,73 +202,20 @@ let last  = floor(18u / step + 0.5)
 let supply_ua = -mean(i(vdd)[first, last - 1]) * 1e6
 
 * ----------------------------------------------------------------------------
-* Device stress against vdd
-* ----------------------------------------------------------------------------
-
-* Each pair below is the gate-source, gate-drain or drain-source pair of at
-* least one bootstrap device. The phase drivers sit on plain rails, so they are
-* judged by how far their nets leave the rails.
-let supply = v(vdd)
-let hold   = v(xdut.hold)
-let track  = v(xdut.track)
-let ground = v(xdut.ground)
-let stress = -10
-foreach side p n
-  let gate    = v(xdut.gate_$side)
-  let boost   = v(xdut.boost_$side)
-  let bottom  = v(xdut.bottom_$side)
-  let control = v(xdut.control_$side)
-  let middle  = v(xdut.middle_$side)
-  let input   = v(vin$side)
-  let plate   = v(top$side)
-  let worst = vecmax(abs(gate - plate))
-  let worst = max(worst, vecmax(abs(gate - input)))
-  let worst = max(worst, vecmax(abs(plate - input)))
-  let worst = max(worst, vecmax(abs(gate - boost)))
-  let worst = max(worst, vecmax(abs(gate - supply)))
-  let worst = max(worst, vecmax(abs(boost - supply)))
-  let worst = max(worst, vecmax(abs(control - gate)))
-  let worst = max(worst, vecmax(abs(control - boost)))
-  let worst = max(worst, vecmax(abs(gate - bottom)))
-  let worst = max(worst, vecmax(abs(bottom - input)))
-  let worst = max(worst, vecmax(abs(ground - bottom)))
-  let worst = max(worst, vecmax(abs(ground)))
-  let worst = max(worst, vecmax(abs(bottom)))
-  let worst = max(worst, vecmax(abs(control - bottom)))
-  let worst = max(worst, vecmax(abs(track - control)))
-  let worst = max(worst, vecmax(abs(track - bottom)))
-  let worst = max(worst, vecmax(abs(control - supply)))
-  let worst = max(worst, vecmax(abs(gate - middle)))
-  let worst = max(worst, vecmax(abs(supply - middle)))
-  let worst = max(worst, vecmax(abs(hold - middle)))
-  let worst = max(worst, vecmax(abs(hold - supply)))
-  let worst = max(worst, vecmax(abs(hold - bottom)))
-  let worst = max(worst, vecmax(abs(middle - bottom)))
-  let stress = max(stress, worst - vecmin(supply))
-end
-
-let overshoot = -10
-foreach net hold track track_b track_late ground iground_mid
-  let level = v(xdut.$net)
-  let overshoot = max(overshoot, max(vecmax(level - supply), -vecmin(level)))
-end
-
-* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
-let track_error_mv      = vecmax(abs(error)) * 1e3
-let track_error_diff_mv = vecmax(abs(differential)) * 1e3
-let track_residual_mv   = vecmax(abs(residual)) * 1e3
-let pedestal_mv         = fit_a * 1e3
-let aperture_ns         = fit_c * 1e3
-let high_pin_error_mv   = error[0] * 1e3
-let low_pin_error_mv    = error[1] * 1e3
+let track_error_mv      = vecmax(abs(e_pin)) * 1e3
+let track_error_diff_mv = vecmax(abs(e_diff)) * 1e3
+let residual_pin_mv     = residual_pin * 1e3
+let residual_diff_mv    = residual_diff * 1e3
+let pedestal_mv         = offset_pin * 1e3
+let aperture_ns         = delay_pin * 1e3
+let high_pin_error_mv   = e_pin[0] * 1e3
+let low_pin_error_mv    = e_pin[1] * 1e3
 let hold_droop_mv       = vecmax(droops) * 1e3
-let overstress_mv       = stress * 1e3
-let logic_overshoot_mv  = overshoot * 1e3
-print track_error_mv track_error_diff_mv track_residual_mv pedestal_mv aperture_ns
-print high_pin_error_mv low_pin_error_mv hold_droop_mv ron_ohm ron_low_ohm supply_ua overstress_mv logic_overshoot_mv
+print track_error_mv track_error_diff_mv residual_pin_mv residual_diff_mv pedestal_mv aperture_ns
+print high_pin_error_mv low_pin_error_mv hold_droop_mv ron_ohm ron_low_ohm supply_ua
 .endc
 
 .end

@@ -15,7 +15,10 @@ lassign [settle::read_table [file join $folder settle.dat]] times values
 
 set worst 0.0
 foreach {sense start stop} $steps {
-    lassign [settle::window $times $values $start $stop] part_t part_v before
+    lassign [settle::window $times $values $start $stop] part_t part_v
+
+    # the level before the 1 ns control ramp that starts the step
+    lassign [settle::window $times $values [expr {$start - 0.5e-9}] $stop] - - before
 
     # 0.25 LSB of a 256 LSB step
     set final [lindex [settle::time $part_t $part_v $start $window 1.0] 1]

@@ -9,6 +9,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas endpoint.tcl]
 source [file join $root meas settle.tcl]
 source [file join $root meas logvalues.tcl]
+source [file join $root meas levels.tcl]
+source [file join $root meas fullscale.tcl]
 
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
@@ -205,5 +207,90 @@ test logvalues-bad-1 {a missing value fails} -body {
 test logvalues-bad-2 {a failed measure fails} -body {
     logvalues::read "a = failed\n" {a}
 } -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Levels and codes
+# ----------------------------------------------------------------------------
+
+test levels-1 {most significant bit first} {
+    list [levels::code {1.8 0 0 0 0 0 0 0 0 0} 1.8 10 dout] \
+         [levels::code {0 0 0 0 0 0 0 0 0 1.8} 1.8 10 dout] \
+         [levels::code {1.62 0.02 0 0 0 1.6 0 0 0 0} 1.62 10 dout]
+} {512 1 528}
+
+test levels-2 {threshold at half the supply} {
+    list [levels::bit 0.91 1.8 x] [levels::bit 0.89 1.8 x] [levels::bit 0.82 1.62 x]
+} {1 0 1}
+
+test levels-bad-1 {a voltage beyond the rails fails} -body {
+    levels::bit 2.5 1.8 valid
+} -returnCodes error -match glob -result {*outside the logic levels*}
+
+test levels-bad-2 {a code of the wrong width fails} -body {
+    levels::code {1.8 0} 1.8 10 dout
+} -returnCodes error -match glob -result {*2 bits, not 10*}
+
+test levels-bad-3 {a garbled level fails} -body {
+    levels::bit failed 1.8 valid
+} -returnCodes error -match glob -result {*not a number*}
+
+# ----------------------------------------------------------------------------
+# Full scale from residues
+# ----------------------------------------------------------------------------
+
+# An ideal converter of 2 mV LSB leaves r = v - ((c - D0) - 511) LSB
+proc residue {code input lsb gain offset} {
+    set held [expr {$gain * $input + $offset * $lsb}]
+    return [expr {$held - (($code - ($code & 1)) - 511) * $lsb}]
+}
+
+test fullscale-1 {ideal transfer gives v / LSB + 512} {
+    set lsb 0.002
+    set v1 [expr {-415.5 * $lsb}]
+    set v2 [expr {416.5 * $lsb}]
+    lassign [fullscale::line [list 96 $v1 [residue 96 $v1 $lsb 1.0 0]] [list 928 $v2 [residue 928 $v2 $lsb 1.0 0]] $lsb] slope intercept
+    list [near $slope 500.0 1e-9] [near $intercept 512.0 1e-9] [near [fullscale::centre 96 [list $slope $intercept]] $v1 1e-12]
+} {1 1 1}
+
+test fullscale-2 {gain and offset of the held input are found} {
+    set lsb 0.002
+    set v1 -0.83
+    set v2 0.83
+    lassign [fullscale::line [list 96 $v1 [residue 96 $v1 $lsb 0.98 3.0]] [list 928 $v2 [residue 928 $v2 $lsb 0.98 3.0]] $lsb] slope intercept
+    list [near $slope [expr {0.98 * 500.0}] 1e-9] [near $intercept 515.0 1e-9]
+} {1 1}
+
+test fullscale-3 {odd and even codes sit on one line} {
+    set lsb 0.002
+    set v 0.1
+    set line [fullscale::line [list 562 $v [residue 562 $v $lsb 1.0 0]] [list 563 -0.1 [residue 563 -0.1 $lsb 1.0 0]] $lsb]
+    list [near [lindex $line 0] 500.0 1e-9] [near [lindex $line 1] 512.0 1e-9]
+} {1 1}
+
+test fullscale-4 {a positive residue moves the code up} {
+    set below [fullscale::position 96 -0.001 0.002]
+    set above [fullscale::position 96 0.001 0.002]
+    list [near $below 96.5 1e-12] [near $above 97.5 1e-12]
+} {1 1}
+
+test fullscale-5 {pattern of a code} {
+    list [fullscale::pattern 96] [fullscale::pattern 928] [fullscale::pattern 1]
+} {{926 96} {94 928} {1022 0}}
+
+test fullscale-bad-1 {equal inputs fail} -body {
+    fullscale::line {96 0.1 0} {928 0.1 0} 0.002
+} -returnCodes error -match glob -result {*inputs are equal*}
+
+test fullscale-bad-2 {a falling transfer fails} -body {
+    fullscale::line {96 0.8 0} {928 -0.8 0} 0.002
+} -returnCodes error -match glob -result {*does not rise*}
+
+test fullscale-bad-3 {a garbled residue fails} -body {
+    fullscale::position 96 nan? 0.002
+} -returnCodes error -match glob -result {*not a number*}
+
+test fullscale-bad-4 {a code out of range fails} -body {
+    fullscale::position 1100 0 0.002
+} -returnCodes error -match glob -result {*not a code*}
 
 cleanupTests

@@ -25,8 +25,9 @@ schgen::nand2 reset_gate clk_n enable reset vdd vss 0.84 0.84 "drives tail and f
 # ----------------------------------------------------------------------------
 
 # The input pair has a short channel because pfet_01v8 at L = 1 um has a
-# threshold near 1 V at ss and -40 C, which leaves 73 nA per device at the
-# 0.6 V common mode and 1.62 V. At L = 0.25 um each device carries about 5 uA.
+# threshold near 1 V at ss and -40 C, which leaves about 0.1 uA in a 5.6 um
+# device at the 0.6 V common mode and 1.62 V. At L = 0.25 um and W = 32 um
+# each device carries about 9 uA there.
 schgen::group "input pair and tail"
 schgen::pfet tail_switch 2.0 0.15 1 tail reset vdd vdd "switch, the pair sets the current"
 schgen::pfet input_p 32 0.25 8 side_n inp tail vdd "WL 8 um2 for offset, L 0.25 for ss current"
