@@ -88,15 +88,16 @@ file link -symbolic [file join $folder controller.vvp] $controller
 # 1 ns of another; a longer one fails the run.
 set reversals 0
 set reversal_most 0.0
+set cpu_total 0.0
 
 proc run_deck {folder name text} {
-    global reversals reversal_most
+    global reversals reversal_most cpu_total
     set path [file join $folder $name.sp]
     set file [open $path w]
     puts $file $text
     close $file
     set log [file join $folder $name.log]
-    set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b $name.sp >$name.log 2>&1"} message]
+    set status [catch {exec -ignorestderr bash -c "cd '$folder' && TIMEFORMAT='%3U %3S' && { time ngspice -b $name.sp >$name.log 2>&1 ; } 2>$name.cpu"} message]
     set file [open $log]
     set text [read $file]
     close $file
@@ -114,6 +115,13 @@ proc run_deck {folder name text} {
         lappend kept $line
     }
     set text [join $kept "\n"]
+    set file [open [file join $folder $name.cpu]]
+    set times [string trim [read $file]]
+    close $file
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $times -> user system]} {
+        error "adc: no CPU time of ngspice for $path: '$times'"
+    }
+    set cpu_total [expr {$cpu_total + $user + $system}]
     # ngspice only warns when d_cosim and the controller differ in ports
     if {$status || [regexp -line {^\s*(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small|.*mismatched XSPICE/co-simulator).*$} $text line]} {
         set reason [expr {[info exists line] ? $line : $message}]
@@ -327,7 +335,6 @@ set num_threads=1
 set norefvalue
 tran 0.5n $stop
 [join $measures "\n"]
-rusage totcputime
 .endc
 .end"]
 
@@ -390,7 +397,4 @@ puts [format "vcm_ua = %.4f" $ivcm]
 puts [format "supply_ua = %.4f" [expr {$ivdd + $ivref + abs($ivcm)}]]
 puts "cosim_reversals = $reversals"
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]
-if {![regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu]} {
-    error "adc: ngspice printed no CPU time"
-}
-puts "cpu_s = $cpu"
+puts [format "cpu_s = %.1f" $cpu_total]

@@ -28,10 +28,12 @@ renable enable_source comp_en 50
 * Top plates
 * ----------------------------------------------------------------------------
 
-* The differential input steps between -1 mV and +1 mV 5 ns after every
-* rising edge, so each evaluation must flip comp_out. Odd cycles are positive.
-vplate_p source_p 0 pulse({vcm-0.5m} {vcm+0.5m} 130n 1n 1n 124n 250n) ac 1
-vplate_n source_n 0 pulse({vcm+0.5m} {vcm-0.5m} 130n 1n 1n 124n 250n)
+* The differential input is -1 mV up to cycle 20 and then changes sign every
+* second cycle, +1 mV in cycles 21 and 22 and -1 mV in 23 and 24, 5 ns after
+* the rising edge. Only the first decision of each pair moves comp_out, and
+* an output that merely toggles misses a whole cycle.
+vplate_p source_p 0 pulse({vcm-0.5m} {vcm+0.5m} 2630n 1n 1n 249n 500n) ac 1
+vplate_n source_n 0 pulse({vcm+0.5m} {vcm-0.5m} 2630n 1n 1n 249n 500n)
 
 * 10 kohm leaves the plate nearly floating over a decision, as in conversion,
 * and still settles the 2 mV step to under 1 uV within the high phase.
@@ -59,42 +61,31 @@ ac lin 1 1meg 1meg
 let cin_ff = 1e15 * imag(i(vsense_p) / v(pin_p)) / (2 * pi * 1e6)
 print cin_ff
 
-* The first of two 16-cycle frames sets the latch, and the decisions of the
-* second are measured. A 1 mV decision was lost at the default reltol of 1e-3, which allows errors
-* near 0.6 mV on the plates. The run ends at 3900 ns because ngspice stopped
-* with too small a timestep at the clock edge at 3999.5 ns.
+* The first of two 16-cycle frames leaves comp_out low, and the decisions of
+* the second are measured. A 1 mV decision was lost at the default reltol of
+* 1e-3, which allows errors near 0.6 mV on the plates. The run ends at 3900 ns
+* because ngspice stopped with too small a timestep at the clock edge at
+* 3999.5 ns.
 option reltol=1e-5
 tran 0.1n 3900n 0 0.05n
 
 meas tran supply_level find v(vdd) at=10n
 let half = supply_level / 2
 
-* rising decisions, cycles 21, 23, 25, 27, 29
+* first decisions of the pairs
 meas tran rise_21 trig v(clk) val=$&half fall=1 td=2685n targ v(comp_out) val=$&half rise=1 td=2685n
-meas tran rise_23 trig v(clk) val=$&half fall=1 td=2935n targ v(comp_out) val=$&half rise=1 td=2935n
+meas tran fall_23 trig v(clk) val=$&half fall=1 td=2935n targ v(comp_out) val=$&half fall=1 td=2935n
 meas tran rise_25 trig v(clk) val=$&half fall=1 td=3185n targ v(comp_out) val=$&half rise=1 td=3185n
-meas tran rise_27 trig v(clk) val=$&half fall=1 td=3435n targ v(comp_out) val=$&half rise=1 td=3435n
+meas tran fall_27 trig v(clk) val=$&half fall=1 td=3435n targ v(comp_out) val=$&half fall=1 td=3435n
 meas tran rise_29 trig v(clk) val=$&half fall=1 td=3685n targ v(comp_out) val=$&half rise=1 td=3685n
-
-* falling decisions, cycles 22, 24, 26, 28, 30
-meas tran fall_22 trig v(clk) val=$&half fall=1 td=2810n targ v(comp_out) val=$&half fall=1 td=2810n
-meas tran fall_24 trig v(clk) val=$&half fall=1 td=3060n targ v(comp_out) val=$&half fall=1 td=3060n
-meas tran fall_26 trig v(clk) val=$&half fall=1 td=3310n targ v(comp_out) val=$&half fall=1 td=3310n
-meas tran fall_28 trig v(clk) val=$&half fall=1 td=3560n targ v(comp_out) val=$&half fall=1 td=3560n
-meas tran fall_30 trig v(clk) val=$&half fall=1 td=3810n targ v(comp_out) val=$&half fall=1 td=3810n
 
 * supply over 16 whole periods, cycles 15 to 30, enabled in 10
 meas tran supply_average avg i(vsupply) from=1875n to=3875n
 
 * worst of each edge
-let rise_a = (rise_21 gt rise_23) ? rise_21 : rise_23
-let rise_b = (rise_25 gt rise_27) ? rise_25 : rise_27
-let rise_c = (rise_a gt rise_b) ? rise_a : rise_b
-let rise_worst = (rise_c gt rise_29) ? rise_c : rise_29
-let fall_a = (fall_22 gt fall_24) ? fall_22 : fall_24
-let fall_b = (fall_26 gt fall_28) ? fall_26 : fall_28
-let fall_c = (fall_a gt fall_b) ? fall_a : fall_b
-let fall_worst = (fall_c gt fall_30) ? fall_c : fall_30
+let rise_first = (rise_21 gt rise_25) ? rise_21 : rise_25
+let rise_worst = (rise_first gt rise_29) ? rise_first : rise_29
+let fall_worst = (fall_23 gt fall_27) ? fall_23 : fall_27
 
 let resolve_rise_ns = 1e9 * rise_worst
 let resolve_fall_ns = 1e9 * fall_worst

@@ -63,6 +63,8 @@ save v(sigp) v(sign) v(vinp) v(vinn) v(topp) v(topn) i(vdd) v(vdd)
 + v(xdut.track_late) v(xdut.ground) v(xdut.iground_mid) v(xdut.start_p) v(xdut.start_n)
 + v(xdut.gate_p) v(xdut.boost_p) v(xdut.bottom_p) v(xdut.control_p) v(xdut.middle_p)
 + v(xdut.gate_n) v(xdut.boost_n) v(xdut.bottom_n) v(xdut.control_n) v(xdut.middle_n)
+* Truncation error is held tight so that the steps resolve the gate edges.
+option trtol=1
 tran 0.1n 18u
 
 * ----------------------------------------------------------------------------
@@ -123,6 +125,18 @@ end
 let overstress_mv      = stress * 1e3
 let logic_overshoot_mv = overshoot * 1e3
 print overstress_mv logic_overshoot_mv
+
+* ----------------------------------------------------------------------------
+* Supply over whole periods
+* ----------------------------------------------------------------------------
+
+* Charge by the trapezoid rule on the raw time points, conversions 1 to 8
+let last   = length(time) - 1
+let span   = (time ge 2u) * (time le 18u)
+let weight = span[1, last] * (time[1, last] - time[0, last - 1]) / 2
+let flow   = i(vdd)
+let supply_ua = -mean((flow[1, last] + flow[0, last - 1]) * weight) * last / 16u * 1e6
+print supply_ua
 
 linearize
 let step = time[1] - time[0]
@@ -194,14 +208,6 @@ let ron_ohm     = (v(platep)[late] - v(pinp)[late]) / ((1.3 - v(platep)[late]) /
 let ron_low_ohm = (v(platen)[late] - v(pinn)[late]) / ((0.3 - v(platen)[late]) / 20k)
 
 * ----------------------------------------------------------------------------
-* Supply over whole periods
-* ----------------------------------------------------------------------------
-
-let first = floor(2u / step + 0.5)
-let last  = floor(18u / step + 0.5)
-let supply_ua = -mean(i(vdd)[first, last - 1]) * 1e6
-
-* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
@@ -210,12 +216,14 @@ let track_error_diff_mv = vecmax(abs(e_diff)) * 1e3
 let residual_pin_mv     = residual_pin * 1e3
 let residual_diff_mv    = residual_diff * 1e3
 let pedestal_mv         = offset_pin * 1e3
-let aperture_ns         = delay_pin * 1e3
+let gain_error_pct      = gain_diff * 100
+let aperture_ns         = delay_diff * 1e3
 let high_pin_error_mv   = e_pin[0] * 1e3
 let low_pin_error_mv    = e_pin[1] * 1e3
 let hold_droop_mv       = vecmax(droops) * 1e3
-print track_error_mv track_error_diff_mv residual_pin_mv residual_diff_mv pedestal_mv aperture_ns
-print high_pin_error_mv low_pin_error_mv hold_droop_mv ron_ohm ron_low_ohm supply_ua
+print track_error_mv track_error_diff_mv residual_pin_mv residual_diff_mv
+print pedestal_mv gain_error_pct aperture_ns
+print high_pin_error_mv low_pin_error_mv hold_droop_mv ron_ohm ron_low_ohm
 .endc
 
 .end

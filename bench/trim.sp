@@ -2,15 +2,30 @@ odisar bridge error against the trim code
 * ============================================================================
 * trim.sp  bridge error and off free plates of the trim bank
 * ============================================================================
-* Each code is one transient of the calibration's own move: X and Y reset to
-* vcm, Y then X released, then the upper unit up and the 32 lower units down.
-* The differential step over that of the upper unit alone is D in LSB. A
-* longer run then swings the lower node over its whole range with the off
-* free plates floating.
+* D is read from the held top plates after the upper unit and the 32 lower
+* units move together, and is scaled by the step of the upper unit alone
+* (32 LSB) at the same code.
 
 .include ../spice/sar_core.spice
 
-.param trim=50
+* With preset=1 every cell is on for the first 60 ns of the reset, so an off
+* free plate starts at vref as a calibration trial leaves it. With preset=0
+* it starts at its leakage balance, as after a long idle.
+.param trim=50 preset=1
+.param bit6={floor(trim / 64) - 2 * floor(trim / 128)}
+.param bit5={floor(trim / 32) - 2 * floor(trim / 64)}
+.param bit4={floor(trim / 16) - 2 * floor(trim / 32)}
+.param bit3={floor(trim / 8) - 2 * floor(trim / 16)}
+.param bit2={floor(trim / 4) - 2 * floor(trim / 8)}
+.param bit1={floor(trim / 2) - 2 * floor(trim / 4)}
+.param bit0={trim - 2 * floor(trim / 2)}
+.param start6={min(1, bit6 + preset)}
+.param start5={min(1, bit5 + preset)}
+.param start4={min(1, bit4 + preset)}
+.param start3={min(1, bit3 + preset)}
+.param start2={min(1, bit2 + preset)}
+.param start1={min(1, bit1 + preset)}
+.param start0={min(1, bit0 + preset)}
 
 * supplies and references
 vvdd     vdd      0    {vdd}
@@ -102,19 +117,19 @@ vdac_lo0      dac_lo0_src     0 pwl(0 0 999.5n 0 1000.5n {vdd} 1749.5n {vdd} 175
 rdac_lo0      dac_lo0_src     dac_lo0     50
 
 * trim code, one bit a source
-vtrim6        trim6_src       0 {vdd * (floor(trim / 64) - 2 * floor(trim / 128))}
+vtrim6        trim6_src       0 pwl(0 {vdd * start6} 59.5n {vdd * start6} 60.5n {vdd * bit6})
 rtrim6        trim6_src       trim6       50
-vtrim5        trim5_src       0 {vdd * (floor(trim / 32) - 2 * floor(trim / 64))}
+vtrim5        trim5_src       0 pwl(0 {vdd * start5} 59.5n {vdd * start5} 60.5n {vdd * bit5})
 rtrim5        trim5_src       trim5       50
-vtrim4        trim4_src       0 {vdd * (floor(trim / 16) - 2 * floor(trim / 32))}
+vtrim4        trim4_src       0 pwl(0 {vdd * start4} 59.5n {vdd * start4} 60.5n {vdd * bit4})
 rtrim4        trim4_src       trim4       50
-vtrim3        trim3_src       0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+vtrim3        trim3_src       0 pwl(0 {vdd * start3} 59.5n {vdd * start3} 60.5n {vdd * bit3})
 rtrim3        trim3_src       trim3       50
-vtrim2        trim2_src       0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+vtrim2        trim2_src       0 pwl(0 {vdd * start2} 59.5n {vdd * start2} 60.5n {vdd * bit2})
 rtrim2        trim2_src       trim2       50
-vtrim1        trim1_src       0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+vtrim1        trim1_src       0 pwl(0 {vdd * start1} 59.5n {vdd * start1} 60.5n {vdd * bit1})
 rtrim1        trim1_src       trim1       50
-vtrim0        trim0_src       0 {vdd * (trim - 2 * floor(trim / 2))}
+vtrim0        trim0_src       0 pwl(0 {vdd * start0} 59.5n {vdd * start0} 60.5n {vdd * bit0})
 rtrim0        trim0_src       trim0       50
 
 * converter core
@@ -157,7 +172,10 @@ foreach code 0 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61
   meas tran unit_after   avg top from=385n  to=435n
   meas tran error_before avg top from=940n  to=995n
   meas tran error_after  avg top from=1010n to=1060n
+
+  * again where the fifth comparison of a trial would fall
   meas tran error_late   avg top from=1510n to=1560n
+
   let unit = unit_after - unit_before
   let d_code_$code = 32 * (error_after - error_before) / unit
   print d_code_$code
@@ -205,12 +223,14 @@ print d_step_max d_zero_code d_drift_max
 * Off free plates over the lower node swing
 * ----------------------------------------------------------------------------
 
-* Code 0 floats every free plate and gives Y its widest swing. Code 127
-* floats none, so its residue is that of the resets and switches alone.
+* The swing starts from the leakage balance, the worst case. Code 0 floats
+* every free plate and gives Y its widest swing. Code 127 floats none, so its
+* residue is that of the resets and switches alone.
 let peak         = 0
 let supply_level = 0
 
 foreach code 0 50 127
+  alterparam preset = 0
   alterparam trim = $code
   reset
   tran 0.5n 4375n
@@ -223,12 +243,9 @@ foreach code 0 50 127
   meas tran lower_max_$code   max v(xcore.yp) from=2120n to=4310n
   meas tran lower_min_$code   min v(xcore.yp) from=2120n to=4310n
   let lsb = (swing_unit_after - swing_unit_before) / 32
-  let up   = (swing_middle - swing_start) / lsb
-  let down = (swing_end - swing_middle) / lsb
-  let swing_residue_$code = up
-  if abs(down) gt abs(up)
-    let swing_residue_$code = down
-  end
+  let up   = abs(swing_middle - swing_start) / lsb
+  let down = abs(swing_end - swing_middle) / lsb
+  let swing_residue_$code = max(up, down)
   print swing_residue_$code
 
   * off plates only, from the bits of the code

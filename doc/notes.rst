@@ -38,3 +38,62 @@ and its fix.
        next step, so its last point lay outside the band.
      - Each window closes 5 ns before the next control edge
        (``settle::window``, with a known-answer test).
+   * - Late decisions of a conversion came out wrong by 5 to 8 LSB after a
+       large input (at -0.9 V differential, cycle 11 decided high at
+       -15 mV), so the outer codes sat 6 to 7 codes inside 96 and 928 and
+       the inner error at tt_1v80_27 read 1.40 LSB (bench adc at tt, switch
+       PMOS 0.42 um a unit).
+     - At the start of every evaluation the comparator's tail kicks both top
+       plates by about 100 mV within half a nanosecond. A bottom plate held
+       through a slow switch follows part of that kick, and the p and n
+       plates sit at opposite levels, so the kick split by up to 20 mV
+       between the sides, enough to flip the decision.
+     - The bottom-plate switches were made fast against the kick (vref PMOS
+       2.52 um, ground and vcm NMOS 0.84 um a unit). With the vref PMOS at
+       three times its first width the outer codes moved to 98 and 926; at
+       six times, with ground and vcm at twice, to 98 and 926 to 927
+       (short runs of bench adc at tt with calibration off).
+   * - A floating comparator tail settled in reset towards the lower input
+       plus a threshold, so each evaluation left up to 0.6 mV on the floating
+       top plates (bench comparator_memory).
+     - The gate charge of the input pair depended on the tail voltage, which
+       depended on the inputs and on the last evaluation.
+     - An NMOS clears the tail to ground in every reset (memory under
+       0.001 mV at all four corners).
+   * - The first comparator pair (W 5.6 um, L 1 um) never decided at
+       ss_1v62_m40.
+     - A 1 um pfet has a threshold near 1 V at ss and -40 C, which left
+       about 0.1 uA in the device at the 0.6 V common mode.
+     - L 0.25 um with W 32 um in 8 fingers (8 um2, 2.9 mV offset sigma by
+       the kit's coefficient).
+   * - The comparator's first decision after idle cycles came out wrong in
+       its own bench at the default tolerance.
+     - reltol of 1e-3 allowed an error larger than the 1 mV overdrive on
+       the integrating nodes.
+     - bench/comparator.sp runs at reltol 1e-5 with a 0.05 ns step limit.
+   * - The Icarus shim of d_cosim printed "Error: time reversal" lines at
+       ss_1v62_m40, and the whole-converter bench stopped on them.
+     - ngspice rejected a time step after the controller had advanced, and
+       the shim cannot step back. The controller then runs up to that step
+       ahead (0.1 ns in the runs seen).
+     - bench/adc.tcl counts steps back of up to 1 ns and prints them
+       (cosim_reversals, cosim_reversal_ps), because no controller input
+       changes within 1 ns of another, and fails the run on a longer one.
+   * - The comparator bench gave a clean pass to a stand-in that ignored its
+       inputs and toggled at every decision (tests/decks.test).
+     - The input flipped sign every cycle, so the expected edge always
+       followed.
+     - The input is held in pairs of equal sign and the first decision of
+       each pair is timed.
+   * - The settling post script took the level before a step from inside
+       the 1 ns control ramp (tests/decks.test, case settling-early).
+     - The last point before the step instant lies in the middle of the
+       ramp.
+     - The level is taken 0.5 ns before the ramp starts.
+   * - Inputs placed from the MSB step alone landed up to 0.5 LSB off their
+       code centres, and the tt inner error read 1.02 LSB where the codes
+       were otherwise right.
+     - The transfer differs from the MSB step by the sampling and the
+       charge redistribution (about 1 % in gain).
+     - bench/adc.tcl places the inputs on the transfer line found from the
+       residues of the two outer codes (meas/fullscale.tcl).

@@ -206,7 +206,7 @@ test comparator-2 {5 ns rise and 3 ns fall give a 5 ns worst} -body {
 
 # One slow decision of each edge, 4.5 ns rising and 6.5 ns falling, placed
 # so that every decision of the second frame is the worst once
-foreach {rise fall} {21 30 23 28 25 26 27 24 29 22} {
+foreach {rise fall} {21 27 25 23 29 27} {
     test comparator-slow-$rise-$fall "slow rise in cycle $rise and slow fall in cycle $fall are the worst" -body {
         set params [list \
             slow_rise_from [expr {125 * $rise + 20}]n slow_rise_to [expr {125 * $rise + 120}]n \

@@ -18,7 +18,7 @@ schgen::group "clock gating"
 schgen::inverter clock_inverter clk clk_n vdd vss 0.42 0.84 "first stage on clk"
 schgen::inverter enable_inverter comp_en enable_n vdd vss 0.42 0.84 "first stage on comp_en"
 schgen::inverter enable_buffer enable_n enable vdd vss 0.42 0.84 "restores polarity"
-schgen::nand2 reset_gate clk_n enable reset vdd vss 0.84 0.84 "drives tail and four resets"
+schgen::nand2 reset_gate clk_n enable reset vdd vss 0.84 0.84 "drives both tail devices and four resets"
 
 # ----------------------------------------------------------------------------
 # StrongARM
@@ -28,8 +28,14 @@ schgen::nand2 reset_gate clk_n enable reset vdd vss 0.84 0.84 "drives tail and f
 # threshold near 1 V at ss and -40 C, which leaves about 0.1 uA in a 5.6 um
 # device at the 0.6 V common mode and 1.62 V. At L = 0.25 um and W = 32 um
 # each device carries about 9 uA there.
+#
+# The tail is pulled to ground in reset, so that the pair is fully off in
+# every high phase. A floating tail settles towards the lower input plus a
+# threshold, and the gate charge that it leaves on the floating top plates
+# then depends on the inputs and on the last evaluation.
 schgen::group "input pair and tail"
 schgen::pfet tail_switch 2.0 0.15 1 tail reset vdd vdd "switch, the pair sets the current"
+schgen::nfet tail_clear 0.42 0.15 1 tail reset vss vss "minimum, clears the tail well within reset"
 schgen::pfet input_p 32 0.25 8 side_n inp tail vdd "WL 8 um2 for offset, L 0.25 for ss current"
 schgen::pfet input_n 32 0.25 8 side_p inn tail vdd "WL 8 um2 for offset, L 0.25 for ss current"
 

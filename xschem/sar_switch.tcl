@@ -1,83 +1,84 @@
 # ============================================================================
-# sar_switch.tcl  writes the bottom-plate switch bank schematic
+# sar_switch.tcl  writes the three-level bottom-plate switch bank
 # ============================================================================
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Bits and the unit capacitors that each bottom plate carries
-set bits {9 8 8 4 7 2 6 1 5 16 4 8 3 4 2 2 1 1 0 1}
+# Four-input NAND, the stack at minimum length
+proc nand4 {name a b c d out wn wp why} {
+    foreach input [list $a $b $c $d] index {a b c d} {
+        schgen::pfet ${name}p$index $wp 0.15 1 $out $input vdd vdd $why
+    }
+    schgen::nfet ${name}na $wn 0.15 1 $out $a ${name}_1 vss $why
+    schgen::nfet ${name}nb $wn 0.15 1 ${name}_1 $b ${name}_2 vss $why
+    schgen::nfet ${name}nc $wn 0.15 1 ${name}_2 $c ${name}_3 vss $why
+    schgen::nfet ${name}nd $wn 0.15 1 ${name}_3 $d vss vss $why
+}
+
+# Inverter with long channels, for delay
+proc slow_inverter {name in out length why} {
+    schgen::pfet ${name}p 0.42 $length 1 $out $in vdd vdd $why
+    schgen::nfet ${name}n 0.42 $length 1 $out $in vss vss $why
+}
+
+set bits {9 8 7 6 5 4 3 2 1 0}
+
+# Unit caps on each bit's bottom plate
+array set units {9 8 8 4 7 2 6 1 5 16 4 8 3 4 2 2 1 1 0 1}
 
 set ports {{inout vdd} {inout vss} {inout vref} {inout vcm}}
-foreach kind {dac_hi dac_lo} {
-    foreach {bit units} $bits {
-        lappend ports [list in $kind$bit]
-    }
-}
-foreach side {p n} {
-    foreach {bit units} $bits {
-        lappend ports [list inout bp_$side$bit]
-    }
-}
+foreach bit $bits { lappend ports [list in dac_hi$bit] }
+foreach bit $bits { lappend ports [list in dac_lo$bit] }
+foreach bit $bits { lappend ports [list inout bp_p$bit] }
+foreach bit $bits { lappend ports [list inout bp_n$bit] }
 schgen::begin sar_switch xschem/sar_switch.tcl $ports
 
-proc nor3 {name a b c out vdd vss wn wp why} {
-    schgen::pfet ${name}pa $wp 0.15 1 ${name}_m1 $a $vdd $vdd $why
-    schgen::pfet ${name}pb $wp 0.15 1 ${name}_m2 $b ${name}_m1 $vdd $why
-    schgen::pfet ${name}pc $wp 0.15 1 $out $c ${name}_m2 $vdd $why
-    schgen::nfet ${name}na $wn 0.15 1 $out $a $vss $vss $why
-    schgen::nfet ${name}nb $wn 0.15 1 $out $b $vss $vss $why
-    schgen::nfet ${name}nc $wn 0.15 1 $out $c $vss $vss $why
-}
+foreach bit $bits {
+    set count $units($bit)
+    set width [format %.2f [expr {0.42 * $count}]]
 
-# ----------------------------------------------------------------------------
-# One slice a bit
-# ----------------------------------------------------------------------------
+    # ------------------------------------------------------------------------
+    # Non-overlapping drivers
+    # ------------------------------------------------------------------------
 
-# A level switch closes only once the vcm gates read back open, and vcm
-# closes only once both level gates read back open, so no two of vref, vcm
-# and ground ever meet. The readbacks are taken one inverter after the gate
-# that they watch.
-foreach {bit units} $bits {
-    set b $bit
-    if {$units >= 8} {
-        set wn 1.0
-        set why "$units units, tau under 1 ns"
-    } elseif {$units >= 4} {
-        set wn 0.7
-        set why "$units units, tau under 1 ns"
-    } else {
-        set wn 0.42
-        set why "$units units, minimum"
+    # mid_b falls only once both outer switches of both sides are off, and
+    # high and low rise only once the vcm pair is off. Each of those three
+    # answers comes back through two more inverters, so that the switch that
+    # opens is well off before the next one starts to close.
+    schgen::group "bit $bit drivers"
+    schgen::inverter ihi$bit dac_hi$bit hi_b$bit vdd vss 0.42 0.42 "input stage"
+    schgen::inverter ilo$bit dac_lo$bit lo_b$bit vdd vss 0.42 0.42 "input stage"
+    nand4 imid$bit hi_b$bit lo_b$bit high_d$bit low_d$bit mid_b$bit 0.84 0.42 "vcm gate once the outer switches are off"
+    schgen::inverter imidn$bit mid_b$bit mid$bit vdd vss 0.42 0.84 "vcm nmos gate"
+    schgen::nor2 ihigh$bit hi_b$bit mid_d$bit high$bit vdd vss 0.42 0.84 "hi state once vcm is off"
+    schgen::inverter ihighb$bit high$bit high_b$bit vdd vss 0.42 0.84 "p-side vref gate"
+    schgen::nor2 ilow$bit lo_b$bit mid_d$bit low$bit vdd vss 0.42 0.84 "lo state once vcm is off"
+    schgen::inverter ilowb$bit low$bit low_b$bit vdd vss 0.42 0.84 "n-side vref gate"
+    foreach net {mid high_b low_b} late {mid_d high_d low_d} {
+        slow_inverter i${net}x$bit $net$bit ${net}_x$bit 0.4 "non-overlap delay"
+        schgen::inverter i${net}y$bit ${net}_x$bit $late$bit vdd vss 0.42 0.42 "non-overlap delay"
     }
-    set wp [expr {2 * $wn}]
 
-    schgen::group "bit $b requests"
-    schgen::inverter ihi$b dac_hi$b hi_b$b vdd vss 0.42 0.84 "first stage, gate load only"
-    schgen::inverter ilo$b dac_lo$b lo_b$b vdd vss 0.42 0.84 "first stage, gate load only"
-    schgen::nand2 gbusy$b hi_b$b lo_b$b busy$b vdd vss 0.42 0.84 "minimum logic"
+    # ------------------------------------------------------------------------
+    # Switches, in proportion to the load
+    # ------------------------------------------------------------------------
 
-    schgen::group "bit $b vcm gate"
-    nor3 gvcm$b busy$b up_late$b down_late$b vcm_on$b vdd vss 0.42 1.26 "three in series, wider p"
-    schgen::inverter ivcm$b vcm_on$b vcm_on_b$b vdd vss 0.42 0.84 "vcm p gate"
-    schgen::inverter ilate$b vcm_on_b$b vcm_late$b vdd vss 0.42 0.84 "readback of the vcm gates"
-
-    schgen::group "bit $b level gates"
-    schgen::nor2 gup$b hi_b$b vcm_late$b up$b vdd vss 0.42 1.26 "minimum logic"
-    schgen::inverter iup$b up$b up_b$b vdd vss 0.42 0.84 "vref p gate, p side"
-    schgen::inverter iupl$b up_b$b up_late$b vdd vss 0.42 0.84 "readback of the up gates"
-    schgen::nor2 gdown$b lo_b$b vcm_late$b down$b vdd vss 0.42 1.26 "minimum logic"
-    schgen::inverter idown$b down$b down_b$b vdd vss 0.42 0.84 "vref p gate, n side"
-    schgen::inverter idownl$b down_b$b down_late$b vdd vss 0.42 0.84 "readback of the down gates"
-
-    schgen::group "bit $b switches"
-    schgen::pfet srp$b $wp 0.15 1 bp_p$b up_b$b vref vdd $why
-    schgen::nfet sgp$b $wn 0.15 1 bp_p$b down$b vss vss $why
-    schgen::nfet scpn$b $wn 0.15 1 bp_p$b vcm_on$b vcm vss "$why, vcm through n and p"
-    schgen::pfet scpp$b $wp 0.15 1 bp_p$b vcm_on_b$b vcm vdd "$why, vcm through n and p"
-    schgen::pfet srn$b $wp 0.15 1 bp_n$b down_b$b vref vdd $why
-    schgen::nfet sgn$b $wn 0.15 1 bp_n$b up$b vss vss $why
-    schgen::nfet scnn$b $wn 0.15 1 bp_n$b vcm_on$b vcm vss "$why, vcm through n and p"
-    schgen::pfet scnp$b $wp 0.15 1 bp_n$b vcm_on_b$b vcm vdd "$why, vcm through n and p"
+    # The comparator's tail kicks both top plates by about 100 mV within
+    # half a nanosecond. A bottom plate held through a slow switch follows
+    # that kick and takes its side's share of it, so the two sides, whose
+    # plates sit at opposite levels, were kicked apart by up to 20 mV and
+    # the comparator decided wrong by several LSB. Every switch is therefore
+    # made fast against the kick, the PMOS three times the NMOS.
+    schgen::group "bit $bit switches, $count units"
+    set ref [expr {6 * $width}]
+    set low [expr {2 * $width}]
+    foreach side {p n} up {high_b low_b} down {low high} {
+        set plate bp_$side$bit
+        schgen::pfet mref_$side$bit $ref 0.15 1 $plate $up$bit vref vdd "to vref, 2.52 um a unit, stiff against the kick"
+        schgen::nfet mgnd_$side$bit $low 0.15 1 $plate $down$bit vss vss "to ground, 0.84 um a unit, stiff against the kick"
+        schgen::nfet mcmn_$side$bit $low 0.15 1 $plate mid$bit vcm vss "vcm n, 0.84 um a unit, stiff against the kick"
+        schgen::pfet mcmp_$side$bit $low 0.15 1 $plate mid_b$bit vcm vdd "vcm p, 0.84 um a unit"
+    }
 }
 
 schgen::finish xschem/sar_switch.sch
