@@ -13,6 +13,8 @@ vrefs  vrefs   0 {vref}
 vcms   vcms    0 {vcm}
 rref   vrefs   vref 1k
 rcm    vcms    vcm  1k
+
+* 4 pF of decoupling on each, in four kit MIM
 xdecvref0 vref vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xdecvref1 vref vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xdecvref2 vref vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
@@ -95,6 +97,7 @@ xdut vdd vss vref vcm
 + sar_switch
 
 * Top plates are on vss, which loads each bottom plate with its whole cap.
+* p side
 xup9_0 bp_p9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xup9_1 bp_p9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xup9_2 bp_p9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
@@ -142,6 +145,7 @@ xup2_0 bp_p2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xup2_1 bp_p2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xup1_0 bp_p1 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xup0_0 bp_p0 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
+* n side
 xun9_0 bp_n9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xun9_1 bp_n9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xun9_2 bp_n9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1

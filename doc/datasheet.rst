@@ -121,3 +121,226 @@ unit to vref and the 32 lower units to ground on the p side (the reverse on
 the n side, and both reversed in the second search), and takes the majority
 of five comparisons. The trim is t = 2ab / (a + b) - K rounded to the nearest
 code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 184.
+
+5 Performance
+-------------
+
+Every figure in this section is from the schematic: the leaf cells as
+transistors, the array with the estimated wire loads of
+spice/wires_estimated.spice, and no extraction. The converter figures come
+from bench ``adc`` in ``signoff run signoff/odisar.toml`` on a clean clone of
+revision dc7c0ec, unless a row says otherwise.
+
+5.1 Whole converter
+~~~~~~~~~~~~~~~~~~~
+
+Table 3 gives the six DC inputs of bench ``adc`` after the power-up
+calibration. The inputs sit at the centres of codes 96, 252, 388, 636, 772
+and 928 on the transfer line that the bench measures at the corner, and each
+is converted twice (both conversions gave the same code at every corner).
+The inner error is taken after an endpoint gain and offset correction from
+codes 96 and 928. Gain error is against the line that the bench measures,
+and the full scale is plus and minus the value given.
+
+.. list-table:: Table 3. Whole converter, bench adc
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Codes for 96, 252, 388
+     - 97, 253, 388
+     - 96, 252, 388
+     - 97, 252, 388
+     - 98, 253, 388
+   * - Codes for 636, 772, 928
+     - 636, 771, 927
+     - 636, 772, 928
+     - 636, 772, 927
+     - 636, 771, 926
+   * - Trim code, cal_clip
+     - 52, 0
+     - 49, 0
+     - 48, 0
+     - 57, 0
+   * - Full scale (V, differential)
+     - 1.105
+     - 1.113
+     - 1.114
+     - 1.096
+   * - Inner error (LSB)
+     - 0.38
+     - 0.00
+     - 0.63
+     - 0.60
+   * - Gain error, uncorrected (%)
+     - -0.24
+     - 0.00
+     - -0.24
+     - -0.48
+   * - Gain against a full scale of Vref (%)
+     - +8.3
+     - +7.9
+     - +7.4
+     - +8.9
+   * - Offset, uncorrected (LSB)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Current from vdd, vref, vcm (uA)
+     - 1.80, 0.50, 0.00
+     - 1.39, 0.48, 0.07
+     - 1.87, 0.49, 0.04
+     - 6.69, 0.46, -0.02
+   * - supply_ua (uA)
+     - 2.31
+     - 1.95
+     - 2.39
+     - 7.17
+   * - CPU time of the run (s)
+     - 900
+     - 862
+     - 878
+     - 906
+
+The CPU times above were taken with the four corners and the other benches
+running at once on 8 cores. Alone, the tt_1v80_27 run took 750 s of CPU
+(``make tb``, same design). The gain of about 8 % against Vref comes from the
+top-plate parasitic capacitance, which shrinks the DAC steps against the
+sampled input. The current at ff_1v98_125 is mostly leakage and is not a row.
+The comparator offset is left in the result, and the nominal devices of
+these runs give it no offset.
+
+5.2 Calibration
+~~~~~~~~~~~~~~~
+
+The trim moves the lower segment's weight by about 0.13 LSB of the 32-code
+step per code near code 50. Table 4 compares the calibrated run with runs in
+which the trim is held (``make tb-nocal`` and ``make tb-trim``), all at
+tt_1v80_27 on the same design.
+
+.. list-table:: Table 4. Calibration at tt_1v80_27, bench adc
+   :header-rows: 1
+
+   * - Run
+     - Trim code
+     - Codes for 252, 388, 636, 772
+     - Inner error (LSB)
+   * - Calibrated (sign-off run)
+     - 52
+     - 253, 388, 636, 771
+     - 0.38
+   * - Held at the power-up code 50 (``make tb-nocal``)
+     - 50
+     - 253, 388, 636, 771
+     - 0.38
+   * - Held at code 20 (``make tb-trim TRIM_INIT=20``)
+     - 20
+     - 250, 390 and 392, 632, 774 and 775
+     - 3.71
+
+The bridge was sized from the measured lower-node capacitance so that the
+bridge error is near zero at code 50, so at typical the power-up code and
+the calibrated code 52 give the same six codes. Held at code 20 (a bridge
+error of about -4 LSB, which corners and mismatch can bring), the inner codes
+move by up to 3.7 LSB, and the calibration returns them to 0.38 LSB. The
+outer codes 96 and 928 do not move, as the c mod 64 = 32 placement intends.
+
+5.3 Blocks
+~~~~~~~~~~
+
+Table 5 gives the block figures of the sign-off run and of ``signoff sim``
+runs of the block benches, all from the schematic.
+
+.. list-table:: Table 5. Block figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Corner
+     - Run
+   * - MSB settling to 0.25 LSB, vref through 1 kohm
+     - 19.7 ns
+     - ss_1v62_125
+     - bench settling, sign-off run
+   * - Comparator decision, 1 mV
+     - 6.14 ns (1.33 ns at tt)
+     - ss_1v62_m40
+     - bench comparator, sign-off run
+   * - Comparator input capacitance in reset
+     - 18.8 to 20.5 fF
+     - all four
+     - bench comparator, sign-off run
+   * - Comparator noise, estimate from .noise
+     - 179 uV rms
+     - tt_1v80_27
+     - bench comparator_noise, sign-off run
+   * - Comparator memory after a 0.9 V decision
+     - under 0.001 mV
+     - all four
+     - bench comparator_memory, signoff sim
+   * - Top-plate total capacitance (cx_ff)
+     - 602 fF
+     - tt_1v80_27
+     - bench nodes, sign-off run
+   * - Lower-node total capacitance with the bridge (cy_ff)
+     - 1510 fF
+     - tt_1v80_27
+     - bench nodes, sign-off run
+   * - Sampling switch at a 1.1 V pin
+     - 377 to 615 ohm
+     - all four
+     - bench sample, signoff sim
+   * - Sampling error left after a linear fit, 240 kHz, -1 dBFS
+     - 0.03 to 0.06 mV differential
+     - all four
+     - bench sample, signoff sim
+   * - Hold droop over ten comparisons
+     - 0.034 mV
+     - ff_1v98_125
+     - bench sample, signoff sim
+   * - Bottom-plate break before make
+     - 0.125 ns least
+     - ff_1v98_125
+     - bench switch, signoff sim
+   * - MSB bottom plate settled to 0.1 %
+     - 24.8 ns worst
+     - ss_1v62_m40
+     - bench switch, signoff sim
+
+The comparator offset sigma of its input pair is 2.9 mV by the kit's
+coefficient (8 um2 a device). The 20-sample mismatch run that must measure it
+is not built yet.
+
+6 Verification status
+---------------------
+
+Table 6 lists what has been run and what has not. The list in
+``signoff/pending``, which CI prints, holds every open item.
+
+.. list-table:: Table 6. Verification status
+   :header-rows: 1
+
+   * - Item
+     - Status
+   * - Whole converter at the four corners, schematic array
+     - run in CI (bench adc), rows met
+   * - Extracted array and drawn core
+     - not built (pending: dac-layout)
+   * - Real-number model, DNL, SNDR, agreement with transistors
+     - not built (pending: model)
+   * - Controller logic bench, reset test, stock flow
+     - not built (pending rows of logic and flow). The controller has its
+       own Icarus test (``make test-rtl``)
+   * - Planted faults
+     - not built (pending: fault-calibration, fault-circuit, fault-layout,
+       fault-logic)
+   * - Sampling switch within vdd on every terminal pair
+     - not met by up to 14.5 mV (pending: sample-overstress)
+   * - Block crossings outside the corners
+     - comparator, sampling switch and switch bank run at ff 1.62 V 125 C
+       and ss 1.98 V -40 C outside CI. The trim crossing at ff, 1.62 V,
+       125 C is not run (pending: crossing-trim)

@@ -36,8 +36,10 @@ that stands for it.
      - Harmonic mean of the two search results, with the bridge sized for
        D = 0 near code 50.
      - ``make test-rtl`` (bench/tb_sar_ctrl.sv) checks the arithmetic on
-       unequal pairs in both orders and on clipped searches. The forced
-       offset runs stand on pending row ``model``.
+       unequal pairs in both orders and on clipped searches, and the
+       residue of a behavioural bridge at offsets of -6 to +6 LSB. The
+       controller takes the midpoints t1 + 1/2 and t2 + 1/2 (doc/notes.rst).
+       The forced offset runs stand on pending row ``model``.
    * - 3
      - An offset sigma of 2.5 mV needs 60 fF of comparator input, and at
        3 sigma a search ran to code 127 with no flag.
@@ -110,3 +112,34 @@ that stands for it.
      - One corner timed first and recorded.
      - Bench ``adc`` prints ``cpu_s``; the datasheet records it for each
        corner.
+
+2 Second review
+---------------
+
+A second reading of the plan and the specification raised the case below.
+It was checked with the shortest transistor run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No
+     - Failing case
+     - Severity
+     - Outcome
+     - Test or run
+   * - 13
+     - The model's SNDR has no source for the sampling switch. A bootstrap
+       that is weak at ss_1v62_m40 (20 kohm for pins above 0.9 V) would lag
+       a -1 dBFS, 240 kHz input by up to 7 mV on the high pin, about
+       1.3 LSB rms of distortion, while the model still reports 59 dB.
+     - serious
+     - The switch is not weak there. At a 1.1 V pin it measured 407 ohm at
+       ss_1v62_m40, 377 ohm at tt_1v80_27, 615 ohm at ss_1v62_125 and
+       382 ohm at ff_1v98_125, and the differential sampling error left
+       after a straight-line fit was 0.03 to 0.06 mV (under 0.03 LSB). The
+       model, which must take this error against input and slope and the
+       hold droop from the same bench, is not built yet.
+     - Bench ``sample`` (240.1 kHz at -1 dBFS, ``residual_diff_mv``,
+       ``ron_ohm``, ``hold_droop_mv``) run by ``signoff sim`` at the four
+       corners, schematic. The model half stands on pending row ``model``.

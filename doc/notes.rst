@@ -97,3 +97,59 @@ and its fix.
        charge redistribution (about 1 % in gain).
      - bench/adc.tcl places the inputs on the transfer line found from the
        residues of the two outer codes (meas/fullscale.tcl).
+   * - The sampling switch's gate-to-top-plate voltage reached vdd plus 34
+       to 62 mV at the start of tracking (tt_1v80_27).
+     - The boost bottom plate charged faster than the top plate through a
+       strong input device.
+     - A weak input device (0.42/2.0) lets the top plate keep up.
+   * - The boost bottom plate fell to -0.1 to -0.23 V by charge sharing as
+       it was released.
+     - The gate took its charge from the boost cap while the bottom plate
+       was free.
+     - The bottom plate is held low through ``ground`` until the gates are
+       boosted, and the sharing is slowed by a MIM on ``control``.
+   * - The gate cascode saw vdd plus 115 mV from drain to source at hold
+       entry, and at ss_1v62_m40 the gate-to-bottom-plate voltage reached
+       vdd plus 107 mV.
+     - The cascode source fell before its gate, and the bottom plate fell
+       faster than the gate could follow.
+     - The gate discharges into the boost bottom plate, whose pull-down is
+       0.6 um, through a 5 um connect PMOS.
+   * - The hold-state current of the sampling switch was 1.5 uA at
+       ff_1v98_125.
+     - A pfet_01v8 at L 0.15 um leaks 0.22 uA/um there.
+     - L 0.25 um on the connect, charge and lift PMOS (43 pA/um).
+   * - A residual undershoot of 10 to 20 mV for under 0.1 ns remains on the
+       gate and cascode-source nets as ``hold`` falls, so bench sample
+       reports overstress_mv of +7.6 to +14.5 mV at the four corners.
+     - Gate overlap of ``mdischarge`` and ``mlift`` couples the hold edge.
+     - Not fixed. A larger ``hold`` capacitance and a smaller
+       ``mdischarge`` traded it for up to 29 mV of lag at hold entry. The
+       case stands on the pending list (sample-overstress).
+   * - With readbacks taken straight from the driving gates, the
+       break-before-make gap of the switch bank was 10 to 50 ps at tt and
+       -11 ps at ff_1v98_125.
+     - One gate delay is too short against the slow edge of a large
+       switch's gate.
+     - Two more inverters in each readback, the first at L 0.4 um, give at
+       least 0.125 ns (bench switch, all corners).
+
+2 Recorded runs
+---------------
+
+The settling bench was also run with 2 kohm on vref (``signoff sim
+signoff/odisar.toml settling --corner ss_1v62_125 --at rvref=2k``,
+schematic). The vref dip was 24.1 mV against 22.9 mV with the 1 kohm source
+of the sign-off run, and the MSB step settled to 0.25 LSB in 37.3 ns in
+both senses against 19.7 ns.
+
+The calibration was checked at tt_1v80_27 on revision dc7c0ec (bench adc,
+schematic). The calibrated run (trim 52) gave an inner error of 0.38 LSB.
+With the trim held at its power-up code 50 (``make tb-nocal``) the six codes
+and the inner error were the same, 0.38 LSB, because the bridge was sized for
+a bridge error near zero at code 50 from the capacitance that bench nodes
+measures. So at typical the run held at the power-up code does not show a
+larger error than the calibrated run. With the trim held at code 20 (``make
+tb-trim TRIM_INIT=20``) the inner error was 3.71 LSB (codes 250, 390 and 392,
+632, 774 and 775), and the outer codes stayed at 97 and 927. CPU time was
+832 s for each of the two held runs, with both running together.

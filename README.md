@@ -23,7 +23,27 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/odisar.toml` on a clean
+clone of revision dc7c0ec, with every analog block as transistors and the
+array still schematic (estimated wire loads, no extraction). The model,
+the logic bench, the stock flow and the drawn core are not built yet, so
+their rows are open and listed in `signoff/pending`.
+
+| Row | Limit | Result | Corner | Source |
+|---|---|---|---|---|
+| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0.63 LSB worst | ss_1v62_125 | bench adc, schematic |
+| The same at typical | 1 LSB | 0.38 LSB | tt_1v80_27 | bench adc, schematic |
+| Analog plus reference current at 500 kS/s | 16 uA | 2.31 uA | tt_1v80_27 | bench adc, schematic |
+| Settling to 0.25 LSB after an MSB step | 80 ns | 19.7 ns | ss_1v62_125 | bench settling, schematic |
+| Comparator decision at 1 mV | 20 ns | 6.14 ns | ss_1v62_m40 | bench comparator, schematic |
+| Model against transistors, six codes | 1 LSB | not built | tt_1v80_27 | pending |
+| Calibrated DNL, 20 mismatch draws | 0.9 LSB | not built | all | pending |
+| SNDR at -1 dBFS, 240 kHz | 55 dB | not built | all | pending |
+| Controller bench, reset test, flow slack | 0 | not built | | pending |
+
+The inner-code error at the other corners was 0.00 LSB at ss_1v62_m40 and
+0.60 LSB at ff_1v98_125 in the same run. doc/datasheet.rst gives the codes,
+trim, full scale, gain error, offset and CPU time of every corner.
 
 ## Set-up
 
