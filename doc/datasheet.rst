@@ -302,6 +302,10 @@ runs of the block benches, all from the schematic.
      - 0.034 mV
      - ff_1v98_125
      - bench sample, signoff sim
+   * - Bridge error zero crossing, largest step between codes
+     - code 52.5, 0.14 LSB
+     - tt_1v80_27
+     - bench trim, outside CI
    * - Bottom-plate break before make
      - 0.125 ns least
      - ff_1v98_125
@@ -342,5 +346,9 @@ Table 6 lists what has been run and what has not. The list in
      - not met by up to 14.5 mV (pending: sample-overstress)
    * - Block crossings outside the corners
      - comparator, sampling switch and switch bank run at ff 1.62 V 125 C
-       and ss 1.98 V -40 C outside CI. The trim crossing at ff, 1.62 V,
-       125 C is not run (pending: crossing-trim)
+       and ss 1.98 V -40 C outside CI. The trim bank run at ff, 1.62 V,
+       125 C fails (pending: trim-free-plates)
+   * - Trim bank free plates and reach
+     - off free plates drift above vref and lose bridge weight at every
+       corner, and the reach at code 127 is +6.70 LSB at ff (pending:
+       trim-free-plates, trim-reach)

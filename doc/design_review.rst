@@ -79,8 +79,10 @@ that stands for it.
      - moderate
      - Trim bits built from equal unit cells with switch slices in
        proportion.
-     - xschem/sar_trim.tcl builds each bit of equal cells. The extracted
-       sweep of D over codes 40 to 72 stands on pending row ``sar_trim-layout``.
+     - xschem/sar_trim.tcl builds each bit of equal cells. Bench ``trim``
+       (schematic) swept D over codes 40 to 72: the largest step was
+       0.14 LSB and 63 to 64 stepped by 0.12 LSB at tt_1v80_27 and
+       ff_1v98_125. The extracted sweep stands on pending row ``dac-layout``.
    * - 8
      - The model took comparator offset from nominal devices, so offset
        never acted on the calibration.
@@ -99,7 +101,10 @@ that stands for it.
        plan checked this at 1.98 V.
      - minor
      - The check runs at ff, 1.62 V and 125 C.
-     - Pending row ``crossing-trim``.
+     - Bench ``trim`` at ff, 1.62 V, 125 C, outside CI (schematic): the
+       off free plates peaked at 1.789 V, 169 mV over vdd, and lost
+       2.79 LSB of bridge weight at code 50, which fails. Pending row
+       ``trim-free-plates``.
    * - 11
      - The Vref current was booked at 2 uA for 1 pC a conversion, which is
        0.5 uA.

@@ -133,6 +133,19 @@ and its fix.
        switch's gate.
      - Two more inverters in each readback, the first at L 0.4 um, give at
        least 0.125 ns (bench switch, all corners).
+   * - Off trim free plates rose far above vref. At ff, 1.62 V, 125 C they
+       peaked at 1.789 V and the lower-node swing drained 2.79 LSB of
+       bridge weight at code 50 over 1 us (1.81 LSB at tt_1v80_27), and the
+       bridge error drifted 1.22 LSB over the five comparisons (bench trim,
+       schematic, runs outside CI).
+     - An off free plate has no DC path, so it drifts to a leakage balance
+       near vdd. The swing of Y then lifts it above the gate of its own off
+       PMOS, and charge drains through the channel into vref.
+     - Not fixed in the cells yet. In trial copies, a transmission gate from
+       every free plate to vcm while reset_lower is high, with on cells
+       tied to vcm, left 0.003 to 0.006 LSB at tt, ff_1v98_125 and
+       ss_1v62_m40, but cut the reach at code 0 from -8.7 to -7.6 LSB. The
+       case stands on the pending list (trim-free-plates, trim-reach).
 
 2 Recorded runs
 ---------------

@@ -42,7 +42,10 @@ their rows are open and listed in `signoff/pending`.
 | Controller bench, reset test, flow slack | 0 | not built | | pending |
 
 The inner-code error at the other corners was 0.00 LSB at ss_1v62_m40 and
-0.60 LSB at ff_1v98_125 in the same run. doc/datasheet.rst gives the codes,
+0.60 LSB at ff_1v98_125 in the same run. Two design faults found by block
+benches outside CI stand open on the pending list: off trim free plates
+drift above vref and lose bridge weight (bench trim), and the sampling switch
+exceeds vdd across a terminal pair by up to 14.5 mV (bench sample). doc/datasheet.rst gives the codes,
 trim, full scale, gain error, offset and CPU time of every corner.
 
 ## Set-up
