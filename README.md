@@ -45,15 +45,15 @@ The inner-code error at the other corners was 0.00 LSB at ss_1v62_m40 and
 0.60 LSB at ff_1v98_125 in the same run. Two design faults found by block
 benches outside CI stand open on the pending list: off trim free plates
 drift above vref and lose bridge weight (bench trim), and the sampling switch
-exceeds vdd across a terminal pair by up to 14.5 mV (bench sample). doc/datasheet.rst gives the codes,
-trim, full scale, gain error, offset and CPU time of every corner.
+exceeds vdd across a terminal pair by up to 14.5 mV (bench sample), both from
+schematic runs. doc/datasheet.rst gives the codes, trim, full scale, gain error, offset and CPU time of every corner.
 
 ## Set-up
 
 The tools are those of the machine image: xschem, ngspice 45 with d_cosim and
 Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, and
 `signoff`. `.ci/run` installs the Debian packages that it needs (Tcl with
-tcllib, make, patch, rsync) and fails with a clear message when a tool of the
+tcltest, make, patch, rsync) where they are missing and fails with a clear message when a tool of the
 image is missing.
 
 ```
