@@ -4,12 +4,14 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.65 um MIM, 6.5 fF at typical, about 0.13 LSB of the 32-code
-# step per code near code 50. Bit k holds 2^k equal cells whose free plates
-# are joined, so the schematic shows one device of 2^k cells per bit.
-set cell 1.65
+# Trim cell 1.65 um MIM, 6.5 fF at typical. Bit k holds 2^k equal cells
+# whose free plates are joined, so the schematic shows one device of 2^k
+# cells per bit, and one tie slice per cell.
+set cell      1.65
+set tie_w     0.42
+set tie_l     0.15
 
-set ports {{inout vdd} {inout vss} {inout vref} {inout yp} {inout yn}}
+set ports {{inout vdd} {inout vss} {inout vcm} {inout yp} {inout yn} {in reset_lower}}
 for {set bit 6} {$bit >= 0} {incr bit -1} {
     lappend ports [list in trim$bit]
 }
@@ -19,23 +21,28 @@ schgen::begin sar_trim xschem/sar_trim.tcl $ports
 # Bit drivers
 # ----------------------------------------------------------------------------
 
+# tie is high while reset_lower is high or the bit is on
 schgen::group "bit drivers"
+schgen::inverter ilower reset_lower lower_b vdd vss 0.42 0.84 "input stage"
 for {set bit 6} {$bit >= 0} {incr bit -1} {
-    schgen::inverter itrim$bit trim$bit trim_b$bit vdd vss 0.42 0.84 "static, gate load only"
+    schgen::inverter itrim$bit trim$bit trim_b$bit vdd vss 0.42 0.84 "input stage"
+    schgen::nand2 itie$bit trim_b$bit lower_b tie$bit vdd vss 0.42 0.84 "gate load only, static in conversion"
 }
 
 # ----------------------------------------------------------------------------
 # Cells of each side
 # ----------------------------------------------------------------------------
 
-# An on cell ties its free plate to vref through a PMOS, so an off one
-# floats near vref and its free plate stays inside the n-well.
+# Every free plate is tied to vcm while reset_lower is high, and an on cell
+# stays tied. An off cell is released with Y and follows it through its own
+# capacitor. The tie is an NMOS alone, because a PMOS passing 0.6 V barely
+# conducts and its junction would only load the off cells.
 foreach side {p n} {
     schgen::group "trim cells, $side side"
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         set cells [expr {1 << $bit}]
         schgen::mim ct${side}$bit $cell $cell $cells y$side free_${side}$bit "$cells cells of 6.5 fF"
-        schgen::pfet mt${side}$bit 0.42 0.15 1 free_${side}$bit trim_b$bit vref vdd "0.42 um slice a cell, DC only" $cells
+        schgen::nfet mt${side}$bit $tie_w $tie_l 1 free_${side}$bit tie$bit vcm vss "one slice a cell, tie to vcm" $cells
     }
 }
 

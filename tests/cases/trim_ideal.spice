@@ -1,10 +1,10 @@
 * ============================================================================
 * trim_ideal.spice  binary trim bank of ideal capacitors
 * ============================================================================
-* An on cell is grounded rather than tied to vref, so that the reference
-* dip drawn in bench settling cannot reach the lower node. Off cells float.
+* An on cell is grounded rather than tied to vcm, which is the same AC
+* ground for the node sums. Off cells float.
 
-.subckt sar_trim vdd vss vref yp yn trim6 trim5 trim4 trim3 trim2 trim1 trim0
+.subckt sar_trim vdd vss vcm yp yn reset_lower trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + cell=7f
 
 * p side
