@@ -10,6 +10,14 @@ proc slow_fall_inverter {name in out length why} {
     schgen::nfet ${name}n 0.42 $length 1 $out $in vss vss $why
 }
 
+# The same with the long device as a static series pull-down, so that the
+# channel charge of the switching device stays off the output
+proc starved_inverter {name in out length why} {
+    schgen::pfet ${name}p 0.42 0.15 1 $out $in vdd vdd $why
+    schgen::nfet ${name}s 0.42 $length 1 $out vdd ${name}_mid vss $why
+    schgen::nfet ${name}n 0.42 0.15 1 ${name}_mid $in vss vss $why
+}
+
 schgen::begin sar_sample xschem/sar_sample.tcl {
     {inout vdd} {inout vss} {in vinp} {in vinn} {inout topp} {inout topn} {in sample}
 }
@@ -22,7 +30,7 @@ schgen::begin sar_sample xschem/sar_sample.tcl {
 # nanoseconds into tracking, while the gates take their charge from the boost
 # caps. It rises at once when sample falls.
 schgen::group "phase drivers"
-schgen::inverter ihold sample hold vdd vss 0.42 0.42 "input stage, high while holding"
+starved_inverter ihold sample hold 1.0 "input stage, slow fall so that hold does not kick the gates below ground"
 schgen::inverter itrack hold track vdd vss 0.42 0.84 "high while tracking"
 slow_fall_inverter idelay track track_b 1.0 "delays the bottom plate release"
 schgen::mim cdelay 8 8 1 track_b vss "sets that delay"
@@ -58,7 +66,7 @@ foreach side {p n} {
     schgen::nfet minput_$side 0.42 2.0 1 $bottom $gate $input vss "slow bottom plate rise, so the top plate keeps up"
     schgen::nfet mbottom_$side 0.6 0.15 1 $bottom ground vss vss "bottom plate to ground, slow enough for the gate to follow"
     schgen::nfet mfollow_$side 0.42 0.15 1 $control $gate $bottom vss "keeps the connect gate at the input while tracking"
-    schgen::mim cslow_$side 4 4 1 $control vss "spreads the charge sharing over a nanosecond"
+    schgen::mim cslow_$side 5.66 5.66 1 $control vss "spreads the charge sharing over a nanosecond"
     schgen::nfet mstart_$side 0.42 1.0 1 $control track start_$side vss "turns the connect switch on slowly"
     schgen::nfet mwindow_$side 0.42 0.15 1 start_$side ground vss vss "only until the bottom plate is released"
     schgen::pfet mrelease_$side 0.42 0.5 1 $control $gate vdd vdd "turns the connect switch off once the gate is low"
