@@ -70,7 +70,8 @@ proc corner::section {path name} {
     return $cards
 }
 
-proc corner::header {values} {
+# A seed above 0 turns on the kit's mismatch with that seed
+proc corner::header {values {seed 0}} {
     global env
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set text [join [section $library [dict get $values process]] "\n"]
@@ -80,7 +81,15 @@ proc corner::header {values} {
         set text [string map [list res_nom res_$res cap_nom cap_$cap \
             res_typical__cap_typical res_${res}__cap_$cap] $text]
     }
-    append text "\n.option seed=1\n.temp [dict get $values temp]\n.param vdd=[dict get $values vdd]\n"
+    if {$seed > 0} {
+        if {![string match "*.param MC_MM_SWITCH=0*" $text]} {
+            error "corner: the kit's library has no mismatch switch to turn on"
+        }
+        set text [string map {".param MC_MM_SWITCH=0" ".param MC_MM_SWITCH=1"} $text]
+    } else {
+        set seed 1
+    }
+    append text "\n.option seed=$seed\n.temp [dict get $values temp]\n.param vdd=[dict get $values vdd]\n"
     foreach {key value} [dict get $values params] {
         append text ".param $key=$value\n"
     }
