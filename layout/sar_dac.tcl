@@ -1,0 +1,778 @@
+# ============================================================================
+# sar_dac.tcl  draws the capacitor array and the trim bank
+# ============================================================================
+# Run by Magic in batch from the project's root. LAYOUT_OUT names the output
+# folder (default build/layout).
+
+snap internal
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+# ----------------------------------------------------------------------------
+# Sizes, read from the schematic generators
+# ----------------------------------------------------------------------------
+
+proc generator_value {file name} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^set\\s+$name\\s+(\\S+)" $text -> value]} {
+        error "no 'set $name' in $file"
+    }
+    return $value
+}
+
+set unit    [generator_value xschem/sar_array.tcl unit]
+set bridge  [generator_value xschem/sar_array.tcl bridge]
+set cell    [generator_value xschem/sar_trim.tcl cell]
+set tie_w   [generator_value xschem/sar_trim.tcl tie_w]
+set tie_l   [generator_value xschem/sar_trim.tcl tie_l]
+
+# ----------------------------------------------------------------------------
+# Drawing primitives, in um
+# ----------------------------------------------------------------------------
+
+proc grid {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [grid [expr {min($x1, $x2)}]]
+    set xb [grid [expr {max($x1, $x2)}]]
+    set ya [grid [expr {min($y1, $y2)}]]
+    set yb [grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# cut size and metal pads of each via, metal3 pads at its minimum area
+array set vias {
+    via1 {m1 m2 0.26 0.32 0.32}
+    via2 {m2 m3 0.28 0.40 0.50}
+    via3 {m3 m4 0.32 0.50 0.40}
+    via4 {m4 m5 1.18 1.40 1.60}
+}
+
+proc via {kind x y} {
+    global vias
+    lassign $vias($kind) lower upper cut lower_pad upper_pad
+    square $lower $x $y $lower_pad
+    square $upper $x $y $upper_pad
+    square $kind $x $y $cut
+}
+
+# vias from metal m(from) up to m(to) at one point
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y
+    }
+}
+
+proc port_label {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Kit devices
+# ----------------------------------------------------------------------------
+
+# One generated cell for each size, placed many times
+array set device_cells {}
+proc device_cell {kind parameters} {
+    global device_cells
+    set key "$kind $parameters"
+    if {![info exists device_cells($key)]} {
+        box values 0 0 0 0
+        set instance [magic::gencell_create sky130_fd_pr__$kind sky130 $parameters]
+        set device_cells($key) [instance list celldef $instance]
+        select cell $instance
+        delete
+        select clear
+    }
+    return $device_cells($key)
+}
+
+# MIM with its capm centred on (x, y). The kit cell is centred on its metal3,
+# whose bottom-plate contact lies 1.66 um beyond the right capm edge.
+proc mim {size x y} {
+    set name [device_cell cap_mim_m3_1 [list w $size l $size wmin 1.0 lmin 1.0]]
+    getcell $name child 0 0 parent [grid [expr {$x + 0.73}]]um [grid $y]um
+}
+
+# Offsets from the capm centre of a MIM of side size
+proc mim_pad {size} {return [expr {$size / 2.0 - 0.195}]}
+proc mim_strip {size} {return [list [expr {$size / 2.0 + 1.16}] [expr {$size / 2.0 + 1.64}]]}
+proc mim_plate_right {size} {return [expr {$size / 2.0 + 1.66}]}
+
+# A dummy has both plates on vss: its top pad is joined to its plate contact
+proc mim_dummy {size x y} {
+    mim $size $x $y
+    set pad [mim_pad $size]
+    lassign [mim_strip $size] strip_left strip_right
+    rect m4 [expr {$x + $pad - 0.3}] [expr {$y - $pad}] [expr {$x + $strip_right}] [expr {$y + $pad}]
+}
+
+# ----------------------------------------------------------------------------
+# Transistor rows
+# ----------------------------------------------------------------------------
+
+# Devices stand in one row at the given pitch. Every pin drops a metal1 stub
+# to a metal2 track of its net: gate tracks on the dir side of the row,
+# source, drain and body tracks on the other. A net met on both sides is
+# joined by a metal3 jumper past the row's end. Pin offsets follow the kit's
+# generator with the gate contact on top and guard-ring metal on the left.
+array set tracks {}
+
+proc mos_row {block devices x0 pitch y dir} {
+    global tracks
+    set gate_nets {}
+    set other_nets {}
+    foreach device $devices {
+        lassign $device kind w l gate drain source
+        set body [expr {$kind eq "pfet_01v8" ? "vdd" : "vss"}]
+        if {$gate ni $gate_nets} {lappend gate_nets $gate}
+        foreach net [list $source $drain $body] {
+            if {$net ni $other_nets} {lappend other_nets $net}
+        }
+    }
+    set index 0
+    foreach net $gate_nets {
+        set tracks($block,g,$net) [list [expr {$y + $dir * (1.9 + $index * 0.5)}] 1e9 -1e9]
+        incr index
+    }
+    set index 0
+    foreach net $other_nets {
+        set tracks($block,s,$net) [list [expr {$y - $dir * (1.9 + $index * 0.5)}] 1e9 -1e9]
+        incr index
+    }
+
+    set x $x0
+    foreach device $devices {
+        lassign $device kind w l gate drain source
+        set body [expr {$kind eq "pfet_01v8" ? "vdd" : "vss"}]
+        set name [device_cell $kind [list w $w l $l nf 1 topc 1 botc 0 viagl 100 full_metal 0]]
+        set orient [expr {$dir > 0 ? "" : "v"}]
+        getcell $name {*}$orient child 0 0 parent [grid $x]um [grid $y]um
+        set side [expr {$l / 2.0 + 0.145}]
+        foreach {dx dy kind_of net} [list \
+                0 [expr {$w / 2.0 + 0.1}] g $gate \
+                [expr {-$side}] [expr {-$w / 2.0}] s $source \
+                $side [expr {-$w / 2.0}] s $drain \
+                [expr {-$l / 2.0 - 0.715}] 0 s $body] {
+            set pin_x [expr {$x + $dx}]
+            set pin_y [expr {$y + $dir * $dy}]
+            lassign $tracks($block,$kind_of,$net) track_y
+            rect m1 [expr {$pin_x - 0.115}] $pin_y [expr {$pin_x + 0.115}] $track_y
+            via via1 $pin_x $track_y
+            extend $block $kind_of $net $pin_x
+        }
+        set x [expr {$x + $pitch}]
+    }
+
+    set x [expr {$x - $pitch + 2.0}]
+    foreach net $gate_nets {
+        if {$net in $other_nets} {
+            jumper $block $net $x
+            set x [expr {$x + 0.8}]
+        }
+    }
+}
+
+proc extend {block kind_of net x} {
+    global tracks
+    lassign $tracks($block,$kind_of,$net) y low high
+    set tracks($block,$kind_of,$net) [list $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+
+proc track_y {block kind_of net} {
+    global tracks
+    return [lindex $tracks($block,$kind_of,$net) 0]
+}
+
+proc jumper {block net x} {
+    set y1 [track_y $block g $net]
+    set y2 [track_y $block s $net]
+    rect m3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via via2 $x $y1
+    via via2 $x $y2
+    extend $block g $net $x
+    extend $block s $net $x
+}
+
+proc draw_tracks {block} {
+    global tracks
+    foreach key [array names tracks $block,*] {
+        lassign $tracks($key) y low high
+        rect m2 [expr {$low - 0.2}] [expr {$y - 0.1}] [expr {$high + 0.2}] [expr {$y + 0.1}]
+    }
+}
+
+# ============================================================================
+# sar_array
+# ============================================================================
+
+load sar_array
+
+# Placement, top row first. Each slot is side and bit, b for the bridge,
+# . for a dummy. Upper units (top plate X) stand above the lower units (top
+# plate Y), every bit of a side is point-symmetric about its band's centre,
+# and both sides share the column centroid. The bridges and calibration units
+# sit in the middle of the row where the two bands meet.
+set upper_rows {
+    {n9 p9 n7 p7 .  .  p9 n9}
+    {n9 p9 n8 p8 p8 n8 p9 n9}
+    {n9 p9 n8 p8 p8 n8 p9 n9}
+    {n9 p9 n6 p6 p7 n7 p9 n9}
+}
+set lower_rows {
+    {n1 p1 nb pb p0 n0 p2 n2}
+    {n5 p5 n5 p5 p4 n4 p5 n5}
+    {n5 p5 n4 p4 p4 n4 p5 n5}
+    {n5 p5 n3 p3 p4 n4 p5 n5}
+    {n5 p5 n3 p3 p3 n3 p5 n5}
+    {n5 p5 n4 p4 p3 n3 p5 n5}
+    {n5 p5 n4 p4 p4 n4 p5 n5}
+    {n5 p5 n4 p4 p5 n5 p5 n5}
+    {n2 p2 .  .  .  .  .  . }
+}
+
+# Units of each bit, as in the schematic
+set units_per_bit {9 8 8 4 7 2 6 1 5 16 4 8 3 4 2 2 1 1 0 1}
+
+# Bottom-plate buses: left of the array, or right
+set left_bits {9 8 7 6 1}
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+# Pitch from the larger of unit and bridge: capm to a foreign metal3 plate
+# 1.34 um (capm.2b with capm.3), plate contact 1.66 um right of the capm
+set big      [expr {max($unit, $bridge)}]
+set pitch_x  [grid [expr {$big + 3.2}]]
+set pitch_y  [grid [expr {($big + $unit) / 2.0 + 1.85}]]
+set columns  [llength [lindex $upper_rows 0]]
+set strap    1.2
+
+# Band gap: bridge capm top (edge) to the capm of the upper unit above it.
+# It holds a vss shield on metal4 and, above it, the bridge's X connection.
+set edge     [expr {$big / 2.0}]
+set upper_y0 [expr {$edge + 3.2 + $unit / 2.0}]
+
+proc column_x {column} {
+    global pitch_x
+    return [expr {$column * $pitch_x}]
+}
+proc upper_y {row} {
+    global upper_y0 pitch_y
+    return [expr {$upper_y0 + $row * $pitch_y}]
+}
+proc lower_y {row} {
+    global pitch_y
+    return [expr {-$row * $pitch_y}]
+}
+
+# slots(band,row,column) = {side what}, rows counted away from the gap
+array set slots {}
+set count [llength $upper_rows]
+for {set row 0} {$row < $count} {incr row} {
+    set tokens [lindex $upper_rows [expr {$count - 1 - $row}]]
+    for {set column 0} {$column < $columns} {incr column} {
+        set slots(upper,$row,$column) [lindex $tokens $column]
+    }
+}
+set count [llength $lower_rows]
+for {set row 0} {$row < $count} {incr row} {
+    set tokens [lindex $lower_rows $row]
+    for {set column 0} {$column < $columns} {incr column} {
+        set slots(lower,$row,$column) [lindex $tokens $column]
+    }
+}
+set upper_count [llength $upper_rows]
+set lower_count [llength $lower_rows]
+
+# Check the table against the schematic
+array set placed {}
+foreach key [array names slots] {
+    set token $slots($key)
+    if {$token ne "." && [string index $token 1] ne "b"} {
+        incr placed($token)
+    }
+}
+foreach side {p n} {
+    foreach {bit units} $units_per_bit {
+        if {[info exists placed($side$bit)] ? $placed($side$bit) != $units : 1} {
+            error "placement holds [expr {[info exists placed($side$bit)] ? $placed($side$bit) : 0}] units of $side$bit, schematic $units"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+foreach key [array names slots] {
+    lassign [split $key ,] band row column
+    set token $slots($key)
+    set x [column_x $column]
+    set y [${band}_y $row]
+    if {$token eq "."} {
+        mim_dummy $unit $x $y
+    } elseif {[string index $token 1] eq "b"} {
+        mim $bridge $x $y
+    } else {
+        mim $unit $x $y
+    }
+}
+
+# Ring of dummies
+set ring_left   -1
+set ring_right  $columns
+set ring_top    [upper_y $upper_count]
+set ring_bottom [lower_y $lower_count]
+set ring_rows   [list $ring_top $ring_bottom]
+for {set row 0} {$row < $upper_count} {incr row} {lappend ring_rows [upper_y $row]}
+for {set row 0} {$row < $lower_count} {incr row} {lappend ring_rows [lower_y $row]}
+foreach y $ring_rows {
+    mim_dummy $unit [column_x $ring_left] $y
+    mim_dummy $unit [column_x $ring_right] $y
+}
+for {set column 0} {$column < $columns} {incr column} {
+    mim_dummy $unit [column_x $column] $ring_top
+    mim_dummy $unit [column_x $column] $ring_bottom
+}
+
+# Ring joined on metal4
+set left  [column_x $ring_left]
+set right [column_x $ring_right]
+rect m4 [expr {$left - 0.5}] $ring_bottom [expr {$left + 0.5}] $ring_top
+rect m4 [expr {$right - 0.5}] $ring_bottom [expr {$right + 0.5}] $ring_top
+rect m4 $left [expr {$ring_top - 0.5}] $right [expr {$ring_top + 0.5}]
+rect m4 $left [expr {$ring_bottom - 0.5}] $right [expr {$ring_bottom + 0.5}]
+
+# Dummies inside the bands reach the ring
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    if {$slots(upper,[expr {$upper_count - 1}],$column) eq "."} {
+        rect m4 [expr {$x - 0.5}] [upper_y [expr {$upper_count - 1}]] [expr {$x + 0.5}] $ring_top
+    }
+    if {$slots(lower,[expr {$lower_count - 1}],$column) eq "."} {
+        rect m4 [expr {$x - 0.5}] [lower_y [expr {$lower_count - 1}]] [expr {$x + 0.5}] $ring_bottom
+    }
+}
+
+# Shield between the bands, tied to the ring
+set shield_low  [expr {$edge + 0.45}]
+set shield_high [expr {$edge + 0.9}]
+rect m4 $left $shield_low $right $shield_high
+
+# ----------------------------------------------------------------------------
+# Top plates
+# ----------------------------------------------------------------------------
+
+# Each column of a band carries one top plate net on a metal4 strap over its
+# own units. The strap climbs to metal5 on its outermost unit and crosses the
+# ring to the buses: the p-side bus on metal5 next to the ring, the n-side bus
+# on metal4 beyond it, reached under the p-side bus.
+set upper_drop [expr {$ring_top + $unit / 2.0 + 1.2}]
+set lower_drop [expr {$ring_bottom - $unit / 2.0 - 1.2}]
+set bus_span   {}
+
+proc strap {band column} {
+    global slots strap upper_count lower_count
+    set count [set ${band}_count]
+    set last -1
+    set side ""
+    for {set row 0} {$row < $count} {incr row} {
+        set token $slots($band,$row,$column)
+        if {$token eq "."} {continue}
+        if {$last != $row - 1} {error "column $column of the $band band has a dummy between units"}
+        if {$side ne "" && $side ne [string index $token 0]} {error "column $column of the $band band mixes sides"}
+        set side [string index $token 0]
+        set last $row
+    }
+    set x [column_x $column]
+    rect m4 [expr {$x - $strap / 2}] [${band}_y 0] [expr {$x + $strap / 2}] [${band}_y $last]
+    via via4 $x [${band}_y $last]
+    return [list $side [${band}_y $last]]
+}
+
+set xp_columns {}
+set xn_columns {}
+set yp_columns {}
+set yn_columns {}
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    lassign [strap upper $column] side end
+    lappend x${side}_columns $x
+    if {$side eq "p"} {
+        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] [expr {$upper_drop + 4.0}]
+    } else {
+        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $upper_drop
+        via via4 $x $upper_drop
+        rect m4 [expr {$x - 0.5}] $upper_drop [expr {$x + 0.5}] [expr {$upper_drop + 5.4}]
+    }
+    lassign [strap lower $column] side end
+    lappend y${side}_columns $x
+    if {$side eq "p"} {
+        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] [expr {$lower_drop - 4.0}]
+    } else {
+        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $lower_drop
+        via via4 $x $lower_drop
+        rect m4 [expr {$x - 0.5}] $lower_drop [expr {$x + 0.5}] [expr {$lower_drop - 5.4}]
+    }
+}
+
+proc bus {layer xs y1 y2} {
+    rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y2
+}
+bus m5 $xp_columns [expr {$upper_drop + 2.4}] [expr {$upper_drop + 4.0}]
+bus m4 $xn_columns [expr {$upper_drop + 4.4}] [expr {$upper_drop + 5.4}]
+bus m5 $yp_columns [expr {$lower_drop - 2.4}] [expr {$lower_drop - 4.0}]
+bus m4 $yn_columns [expr {$lower_drop - 4.4}] [expr {$lower_drop - 5.4}]
+
+# Bridge bottom plates reach X under the shield on a metal3 tab, then rise
+# to a metal4 run over the shield into the strap above
+for {set column 0} {$column < $columns} {incr column} {
+    if {[string index $slots(lower,0,$column) 1] ne "b"} {continue}
+    set x [column_x $column]
+    set plate [mim_plate_right $bridge]
+    set tab_top [expr {$edge + 1.75}]
+    rect m3 [expr {$x + $plate - 0.56}] [expr {$bridge / 2.0 + 0.1}] [expr {$x + $plate}] $tab_top
+    via via3 [expr {$x + $plate - 0.28}] [expr {$edge + 1.5}]
+    rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $plate}] $tab_top
+    rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $strap / 2}] [upper_y 0]
+}
+
+# ----------------------------------------------------------------------------
+# Bottom plates
+# ----------------------------------------------------------------------------
+
+# In every row each bottom-plate net has its own metal2 track under the
+# units, entered by a via2 in the plate beside the capm. Tracks run out under
+# the ring to vertical metal2 buses, crossing the other buses on metal1.
+set bus_left_edge  [expr {[column_x $ring_left] - $unit / 2.0 - 0.8}]
+set bus_right_edge [expr {[column_x $ring_right] + [mim_plate_right $unit] + 0.6}]
+set left_nets  {}
+set right_nets {}
+foreach side {p n} {
+    foreach {bit units} $units_per_bit {
+        if {$bit in $left_bits} {lappend left_nets bp_$side$bit} else {lappend right_nets bp_$side$bit}
+    }
+}
+array set bus_x {}
+set index 0
+foreach net $left_nets {
+    set bus_x($net) [expr {$bus_left_edge - 1.0 - $index * 0.7}]
+    incr index
+}
+set index 0
+foreach net $right_nets {
+    set bus_x($net) [expr {$bus_right_edge + 1.0 + $index * 0.7}]
+    incr index
+}
+array set bus_low {}
+array set bus_high {}
+
+foreach band {upper lower} {
+    for {set row 0} {$row < [set ${band}_count]} {incr row} {
+        set y [${band}_y $row]
+        set row_nets {}
+        for {set column 0} {$column < $columns} {incr column} {
+            set token $slots($band,$row,$column)
+            if {$token eq "." || [string index $token 1] eq "b"} {continue}
+            set net bp_$token
+            if {$net ni $row_nets} {lappend row_nets $net}
+            set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
+            set via_x [expr {[column_x $column] + $unit / 2.0 + 0.45}]
+            via via2 $via_x $track
+            if {$net in $left_nets} {
+                rect m2 $bus_left_edge [expr {$track - 0.15}] $via_x [expr {$track + 0.15}]
+            } else {
+                rect m2 $via_x [expr {$track - 0.15}] $bus_right_edge [expr {$track + 0.15}]
+            }
+        }
+        foreach net $row_nets {
+            set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
+            set edge_x [expr {$net in $left_nets ? $bus_left_edge : $bus_right_edge}]
+            via via1 $edge_x $track
+            rect m1 $edge_x [expr {$track - 0.15}] $bus_x($net) [expr {$track + 0.15}]
+            via via1 $bus_x($net) $track
+            set bus_low($net)  [expr {[info exists bus_low($net)] ? min($bus_low($net), $track) : $track}]
+            set bus_high($net) [expr {[info exists bus_high($net)] ? max($bus_high($net), $track) : $track}]
+        }
+    }
+}
+foreach net [concat $left_nets $right_nets] {
+    rect m2 [expr {$bus_x($net) - 0.15}] [expr {$bus_low($net) - 0.2}] [expr {$bus_x($net) + 0.15}] [expr {$bus_high($net) + 0.6}]
+}
+
+# ----------------------------------------------------------------------------
+# Resets
+# ----------------------------------------------------------------------------
+
+# Top-plate resets above the X buses, lower-node resets below the Y buses,
+# each with its own inverter pair
+set device_pitch 3.5
+set top_row    [expr {$upper_drop + 5.4 + 1.0 + 9 * 0.5 + 1.9}]
+set bottom_row [expr {$lower_drop - 5.4 - 1.0 - 9 * 0.5 - 1.9}]
+set row_x0     [column_x 0]
+
+mos_row top [list \
+    {pfet_01v8 0.84 0.15 reset_top top_b vdd} \
+    {nfet_01v8 0.42 0.15 reset_top top_b vss} \
+    {pfet_01v8 0.84 0.15 top_b top_on vdd} \
+    {nfet_01v8 0.42 0.15 top_b top_on vss} \
+    {nfet_01v8 0.42 0.5 top_on xp rxp} \
+    {nfet_01v8 0.42 0.5 top_on rxp vcm} \
+    {nfet_01v8 0.42 0.5 top_on xn rxn} \
+    {nfet_01v8 0.42 0.5 top_on rxn vcm}] $row_x0 $device_pitch $top_row 1
+
+mos_row bottom [list \
+    {pfet_01v8 0.84 0.15 reset_lower lower_b vdd} \
+    {nfet_01v8 0.42 0.15 reset_lower lower_b vss} \
+    {pfet_01v8 0.84 0.15 lower_b lower_on vdd} \
+    {nfet_01v8 0.42 0.15 lower_b lower_on vss} \
+    {nfet_01v8 0.42 0.5 lower_on yp ryp} \
+    {nfet_01v8 0.42 0.5 lower_on ryp vcm} \
+    {nfet_01v8 0.42 0.5 lower_on yn ryn} \
+    {nfet_01v8 0.42 0.5 lower_on ryn vcm}] $row_x0 $device_pitch $bottom_row -1
+
+# Top plates to their resets: p side on metal5, n side on metal4
+set xp_x [lindex $xp_columns 0]
+set xn_x [lindex $xn_columns 0]
+foreach {block net x from to layer level} [list \
+        top xp $xp_x [expr {$upper_drop + 3.2}] [track_y top s xp] m5 5 \
+        top xn $xn_x [expr {$upper_drop + 4.9}] [track_y top s xn] m4 4 \
+        bottom yp $xp_x [expr {$lower_drop - 3.2}] [track_y bottom s yp] m5 5 \
+        bottom yn $xn_x [expr {$lower_drop - 4.9}] [track_y bottom s yn] m4 4] {
+    set half [expr {$layer eq "m5" ? 0.8 : 0.5}]
+    rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
+    stack $x $to 2 $level
+    extend $block s $net $x
+}
+
+# Supplies run down the sides on metal4: vss on the left, joined to the
+# ring through the shield, vdd and vcm on the right
+set vss_x [expr {[tcl::mathfunc::min {*}[lmap net $left_nets {set bus_x($net)}]] - 2.0}]
+set vdd_x [expr {[tcl::mathfunc::max {*}[lmap net $right_nets {set bus_x($net)}]] + 2.0}]
+set vcm_x [expr {$vdd_x + 1.5}]
+foreach {net x} [list vss $vss_x vdd $vdd_x vcm $vcm_x] {
+    set y1 [track_y top s $net]
+    set y2 [track_y bottom s $net]
+    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    foreach block {top bottom} {
+        stack $x [track_y $block s $net] 2 4
+        extend $block s $net $x
+    }
+}
+rect m4 $vss_x $shield_low $left $shield_high
+
+draw_tracks top
+draw_tracks bottom
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set middle [expr {($ring_top + $ring_bottom) / 2.0}]
+port_label vdd m4 $vdd_x $middle
+port_label vss m4 $vss_x $middle
+port_label vcm m4 $vcm_x $middle
+port_label xp m5 $xp_x [expr {$upper_drop + 3.2}]
+port_label xn m4 $xn_x [expr {$upper_drop + 4.9}]
+port_label yp m5 $xp_x [expr {$lower_drop - 3.2}]
+port_label yn m4 $xn_x [expr {$lower_drop - 4.9}]
+foreach side {p n} {
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        port_label bp_$side$bit m2 $bus_x(bp_$side$bit) [expr {$bus_high(bp_$side$bit) + 0.4}]
+    }
+}
+port_label reset_lower m2 [expr {[lindex $tracks(bottom,g,reset_lower) 1] - 0.15}] [track_y bottom g reset_lower]
+port_label reset_top m2 [expr {[lindex $tracks(top,g,reset_top) 1] - 0.15}] [track_y top g reset_top]
+
+gds write $out/sar_array.gds
+puts "sar_array drawn: pitch $pitch_x x $pitch_y um"
+
+# ============================================================================
+# sar_trim
+# ============================================================================
+
+load sar_trim
+array unset tracks
+
+# Cells of one side, bottom row first. Both sides hold the same table.
+set trim_rows {
+    {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0 .}
+    {4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
+    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
+}
+array set cells_of_bit {}
+foreach row $trim_rows {
+    foreach bit $row {
+        if {$bit ne "."} {incr cells_of_bit($bit)}
+    }
+}
+for {set bit 0} {$bit < 7} {incr bit} {
+    if {$cells_of_bit($bit) != (1 << $bit)} {error "trim table holds $cells_of_bit($bit) cells of bit $bit"}
+}
+
+# ----------------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------------
+
+# Each slot is a trim cell above its tie slice. In a row the slices' gate
+# tracks lie below them and the vcm, vss and free-plate tracks between the
+# slices and the cells, 1.34 um clear of the capm (capm.11). The top plates
+# join on a metal4 strap above the row.
+set half        [expr {$cell / 2.0}]
+set slot_x      [grid [expr {$cell + 3.2}]]
+set slot_count  [llength [lindex $trim_rows 0]]
+set row_pitch   [grid [expr {10.95 + $cell}]]
+set cell_rise   [expr {6.1 + $half}]
+set strap_low   [expr {$cell_rise + $half + 0.55}]
+set bank_width  [expr {($slot_count - 1) * $slot_x}]
+
+set bus_nets {}
+for {set bit 6} {$bit >= 0} {incr bit -1} {lappend bus_nets free_p$bit}
+lappend bus_nets vss vcm
+for {set bit 6} {$bit >= 0} {incr bit -1} {lappend bus_nets tie$bit}
+for {set bit 0} {$bit < 7} {incr bit} {lappend bus_nets free_n$bit}
+set bus_x0 [expr {$bank_width + [mim_plate_right $cell] + 1.5}]
+array set bus_x {}
+set index 0
+foreach net $bus_nets {
+    set bus_x($net) [expr {$bus_x0 + $index * 0.8}]
+    incr index
+}
+set bank_x(p) 0
+set bank_x(n) [expr {$bus_x0 + ($index - 1) * 0.8 + $half + 2.5}]
+array unset bus_low
+array unset bus_high
+proc bus_reach {net y} {
+    global bus_low bus_high
+    set bus_low($net)  [expr {[info exists bus_low($net)] ? min($bus_low($net), $y) : $y}]
+    set bus_high($net) [expr {[info exists bus_high($net)] ? max($bus_high($net), $y) : $y}]
+}
+
+# ----------------------------------------------------------------------------
+# Banks
+# ----------------------------------------------------------------------------
+
+set row_index 0
+foreach row $trim_rows {
+    set y [expr {$row_index * $row_pitch}]
+    set cell_y [expr {$y + $cell_rise}]
+    foreach side {p n} {
+        set block $side$row_index
+        set x0 $bank_x($side)
+        set devices {}
+        set column 0
+        foreach bit $row {
+            if {$bit ne "."} {
+                set x [expr {$x0 + $column * $slot_x}]
+                mim $cell $x $cell_y
+                rect m4 [expr {$x - 0.3}] $cell_y [expr {$x + 0.3}] [expr {$y + $strap_low + 0.5}]
+                lappend devices [list nfet_01v8 $tie_w $tie_l tie$bit free_$side$bit vcm]
+            }
+            incr column
+        }
+        mos_row $block $devices $x0 $slot_x $y -1
+
+        # bottom plates drop on metal3 to their free-plate track
+        set column 0
+        foreach bit $row {
+            if {$bit ne "."} {
+                set x [expr {$x0 + $column * $slot_x + $half + 0.6}]
+                set track [track_y $block s free_$side$bit]
+                rect m3 [expr {$x - 0.2}] $track [expr {$x + 0.2}] [expr {$cell_y - $half}]
+                via via2 $x $track
+                extend $block s free_$side$bit $x
+            }
+            incr column
+        }
+
+        # tracks out to the buses
+        foreach key [array names tracks $block,*] {
+            set net [lindex [split $key ,] 2]
+            set track [lindex $tracks($key) 0]
+            extend $block [lindex [split $key ,] 1] $net $bus_x($net)
+            via via2 $bus_x($net) $track
+            bus_reach $net $track
+        }
+        draw_tracks $block
+
+        # top-plate strap
+        if {$side eq "p"} {
+            rect m4 [expr {$x0 - $half - 2.5}] [expr {$y + $strap_low}] [expr {$x0 + $bank_width}] [expr {$y + $strap_low + 0.5}]
+        } else {
+            rect m4 $x0 [expr {$y + $strap_low}] [expr {$x0 + $bank_width + [mim_plate_right $cell] + 2.5}] [expr {$y + $strap_low + 0.5}]
+        }
+    }
+    incr row_index
+}
+set top_strap [expr {($row_index - 1) * $row_pitch + $strap_low + 0.5}]
+set yp_x [expr {$bank_x(p) - $half - 2.0}]
+set yn_x [expr {$bank_x(n) + $bank_width + [mim_plate_right $cell] + 2.0}]
+rect m4 [expr {$yp_x - 0.5}] $strap_low [expr {$yp_x + 0.5}] $top_strap
+rect m4 [expr {$yn_x - 0.5}] $strap_low [expr {$yn_x + 0.5}] $top_strap
+
+# ----------------------------------------------------------------------------
+# Bit drivers
+# ----------------------------------------------------------------------------
+
+# tie is high while reset_lower is high or the bit is on
+set drivers [list \
+    {pfet_01v8 0.84 0.15 reset_lower lower_b vdd} \
+    {nfet_01v8 0.42 0.15 reset_lower lower_b vss}]
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    lappend drivers \
+        [list pfet_01v8 0.84 0.15 trim$bit trim_b$bit vdd] \
+        [list nfet_01v8 0.42 0.15 trim$bit trim_b$bit vss] \
+        [list pfet_01v8 0.84 0.15 trim_b$bit tie$bit vdd] \
+        [list pfet_01v8 0.84 0.15 lower_b tie$bit vdd] \
+        [list nfet_01v8 0.42 0.15 trim_b$bit tie$bit itie${bit}_mid] \
+        [list nfet_01v8 0.42 0.15 lower_b itie${bit}_mid vss]
+}
+set driver_y [expr {-3.5 - 1.0 - 1.9 - 23 * 0.5 - 1.0}]
+mos_row driver $drivers 0 3.5 $driver_y -1
+foreach net {vss tie6 tie5 tie4 tie3 tie2 tie1 tie0} {
+    set track [track_y driver s $net]
+    extend driver s $net $bus_x($net)
+    via via2 $bus_x($net) $track
+    bus_reach $net $track
+}
+draw_tracks driver
+
+foreach net $bus_nets {
+    rect m3 [expr {$bus_x($net) - 0.2}] [expr {$bus_low($net) - 0.25}] [expr {$bus_x($net) + 0.2}] [expr {$bus_high($net) + 0.25}]
+}
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+port_label vdd m2 [expr {[lindex $tracks(driver,s,vdd) 1] - 0.15}] [track_y driver s vdd]
+port_label vss m3 $bus_x(vss) [expr {$bus_high(vss) + 0.2}]
+port_label vcm m3 $bus_x(vcm) [expr {$bus_high(vcm) + 0.2}]
+port_label yp m4 $yp_x $top_strap
+port_label yn m4 $yn_x $top_strap
+port_label reset_lower m2 [expr {[lindex $tracks(driver,g,reset_lower) 1] - 0.15}] [track_y driver g reset_lower]
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    port_label trim$bit m2 [expr {[lindex $tracks(driver,g,trim$bit) 1] - 0.15}] [track_y driver g trim$bit]
+}
+
+gds write $out/sar_trim.gds
+puts "sar_trim drawn: slot $slot_x x $row_pitch um"
