@@ -77,3 +77,23 @@ tb-trim: netlist build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
 
 test-decks:
 	$(TCLSH) tests/run.tcl tests/decks.test
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGIC      ?= magic
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: dac-layout
+
+# Magic draws both cells, signoff's extraction matches them against the
+# schematics with netgen and writes their capacitance-only netlists to
+# build/extracted, then the datasheet picture is drawn
+dac-layout: build/xschem/sar_array.spice build/xschem/sar_trim.spice
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	grep -q "^sar_trim drawn" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+	signoff extract signoff/sar_dac.toml sar_array sar_trim
+	$(PYTHON_EXE) layout/png.py doc/layout.png build/layout/sar_array.gds build/layout/sar_trim.gds

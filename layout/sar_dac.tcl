@@ -380,7 +380,8 @@ rect m4 $left $shield_low $right $shield_high
 # Each column of a band carries one top plate net on a metal4 strap over its
 # own units. The strap climbs to metal5 on its outermost unit and crosses the
 # ring to the buses: the p-side bus on metal5 next to the ring, the n-side bus
-# on metal4 beyond it, reached under the p-side bus.
+# on metal4 beyond it, reached under the p-side bus. The buses stand 2 um
+# apart to keep the p-to-n coupling of the top plates low.
 set upper_drop [expr {$ring_top + $unit / 2.0 + 1.2}]
 set lower_drop [expr {$ring_bottom - $unit / 2.0 - 1.2}]
 set bus_span   {}
@@ -417,7 +418,7 @@ for {set column 0} {$column < $columns} {incr column} {
     } else {
         rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $upper_drop
         via via4 $x $upper_drop
-        rect m4 [expr {$x - 0.5}] $upper_drop [expr {$x + 0.5}] [expr {$upper_drop + 5.4}]
+        rect m4 [expr {$x - 0.3}] $upper_drop [expr {$x + 0.3}] [expr {$upper_drop + 7.0}]
     }
     lassign [strap lower $column] side end
     lappend y${side}_columns $x
@@ -426,7 +427,7 @@ for {set column 0} {$column < $columns} {incr column} {
     } else {
         rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $lower_drop
         via via4 $x $lower_drop
-        rect m4 [expr {$x - 0.5}] $lower_drop [expr {$x + 0.5}] [expr {$lower_drop - 5.4}]
+        rect m4 [expr {$x - 0.3}] $lower_drop [expr {$x + 0.3}] [expr {$lower_drop - 7.0}]
     }
 }
 
@@ -434,9 +435,9 @@ proc bus {layer xs y1 y2} {
     rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y2
 }
 bus m5 $xp_columns [expr {$upper_drop + 2.4}] [expr {$upper_drop + 4.0}]
-bus m4 $xn_columns [expr {$upper_drop + 4.4}] [expr {$upper_drop + 5.4}]
+bus m4 $xn_columns [expr {$upper_drop + 6.0}] [expr {$upper_drop + 7.0}]
 bus m5 $yp_columns [expr {$lower_drop - 2.4}] [expr {$lower_drop - 4.0}]
-bus m4 $yn_columns [expr {$lower_drop - 4.4}] [expr {$lower_drop - 5.4}]
+bus m4 $yn_columns [expr {$lower_drop - 6.0}] [expr {$lower_drop - 7.0}]
 
 # Bridge bottom plates reach X under the shield on a metal3 tab, then rise
 # to a metal4 run over the shield into the strap above
@@ -449,6 +450,25 @@ for {set column 0} {$column < $columns} {incr column} {
     via via3 [expr {$x + $plate - 0.28}] [expr {$edge + 1.5}]
     rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $plate}] $tab_top
     rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $strap / 2}] [upper_y 0]
+}
+
+# A bridge's plate contact faces the next column's top plate across the
+# channel: vss walls on metal4 stand in both channels beside every bridge
+proc slot_size {token} {
+    global unit bridge
+    return [expr {[string index $token 1] eq "b" ? $bridge : $unit}]
+}
+for {set column 0} {$column < $columns} {incr column} {
+    if {[string index $slots(lower,0,$column) 1] ne "b"} {continue}
+    foreach pair [list [list [expr {$column - 1}] $column] [list $column [expr {$column + 1}]]] {
+        lassign $pair left_column right_column
+        set left_size  [expr {$left_column < 0 ? $unit : [slot_size $slots(lower,0,$left_column)]}]
+        set right_size [expr {$right_column >= $columns ? $unit : [slot_size $slots(lower,0,$right_column)]}]
+        set from [expr {[column_x $left_column] + $left_size / 2.0 + 1.66}]
+        set to   [expr {[column_x $right_column] - $right_size / 2.0}]
+        set x    [expr {($from + $to) / 2.0}]
+        rect m4 [expr {$x - 0.2}] [expr {-$big / 2.0 - 1.0}] [expr {$x + 0.2}] $shield_high
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -521,8 +541,8 @@ foreach net [concat $left_nets $right_nets] {
 # Top-plate resets above the X buses, lower-node resets below the Y buses,
 # each with its own inverter pair
 set device_pitch 3.5
-set top_row    [expr {$upper_drop + 5.4 + 1.0 + 9 * 0.5 + 1.9}]
-set bottom_row [expr {$lower_drop - 5.4 - 1.0 - 9 * 0.5 - 1.9}]
+set top_row    [expr {$upper_drop + 7.0 + 1.0 + 9 * 0.5 + 1.9}]
+set bottom_row [expr {$lower_drop - 7.0 - 1.0 - 9 * 0.5 - 1.9}]
 set row_x0     [column_x 0]
 
 mos_row top [list \
@@ -550,9 +570,9 @@ set xp_x [lindex $xp_columns 0]
 set xn_x [lindex $xn_columns 0]
 foreach {block net x from to layer level} [list \
         top xp $xp_x [expr {$upper_drop + 3.2}] [track_y top s xp] m5 5 \
-        top xn $xn_x [expr {$upper_drop + 4.9}] [track_y top s xn] m4 4 \
+        top xn $xn_x [expr {$upper_drop + 6.5}] [track_y top s xn] m4 4 \
         bottom yp $xp_x [expr {$lower_drop - 3.2}] [track_y bottom s yp] m5 5 \
-        bottom yn $xn_x [expr {$lower_drop - 4.9}] [track_y bottom s yn] m4 4] {
+        bottom yn $xn_x [expr {$lower_drop - 6.5}] [track_y bottom s yn] m4 4] {
     set half [expr {$layer eq "m5" ? 0.8 : 0.5}]
     rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
     stack $x $to 2 $level
@@ -587,9 +607,9 @@ port_label vdd m4 $vdd_x $middle
 port_label vss m4 $vss_x $middle
 port_label vcm m4 $vcm_x $middle
 port_label xp m5 $xp_x [expr {$upper_drop + 3.2}]
-port_label xn m4 $xn_x [expr {$upper_drop + 4.9}]
+port_label xn m4 $xn_x [expr {$upper_drop + 6.5}]
 port_label yp m5 $xp_x [expr {$lower_drop - 3.2}]
-port_label yn m4 $xn_x [expr {$lower_drop - 4.9}]
+port_label yn m4 $xn_x [expr {$lower_drop - 6.5}]
 foreach side {p n} {
     for {set bit 9} {$bit >= 0} {incr bit -1} {
         port_label bp_$side$bit m2 $bus_x(bp_$side$bit) [expr {$bus_high(bp_$side$bit) + 0.4}]
