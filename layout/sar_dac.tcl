@@ -378,13 +378,16 @@ rect m4 $left $shield_low $right $shield_high
 # ----------------------------------------------------------------------------
 
 # Each column of a band carries one top plate net on a metal4 strap over its
-# own units. The strap climbs to metal5 on its outermost unit and crosses the
-# ring to the buses: the p-side bus on metal5 next to the ring, the n-side bus
-# on metal4 beyond it, reached under the p-side bus. The buses stand 2 um
-# apart to keep the p-to-n coupling of the top plates low.
+# own units. The strap climbs to metal5 on its outermost unit, crosses the
+# ring and drops to its bus on metal4: the p-side bus next to the ring, the
+# n-side bus beyond it, reached over the p-side bus. Both buses lie on the
+# same layer and span the whole array, so that both sides see the same load,
+# and stand 3 um apart to
+# keep the p-to-n coupling of the top plates low.
 set upper_drop [expr {$ring_top + $unit / 2.0 + 1.2}]
 set lower_drop [expr {$ring_bottom - $unit / 2.0 - 1.2}]
-set bus_span   {}
+array set bus_rise {p {2.0 3.0} n {6.0 7.0}}
+array set bus_hop  {p 0.0 n 5.0}
 
 proc strap {band column} {
     global slots strap upper_count lower_count
@@ -405,39 +408,25 @@ proc strap {band column} {
     return [list $side [${band}_y $last]]
 }
 
-set xp_columns {}
-set xn_columns {}
-set yp_columns {}
-set yn_columns {}
+array set bus_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
-    lassign [strap upper $column] side end
-    lappend x${side}_columns $x
-    if {$side eq "p"} {
-        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] [expr {$upper_drop + 4.0}]
-    } else {
-        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $upper_drop
-        via via4 $x $upper_drop
-        rect m4 [expr {$x - 0.3}] $upper_drop [expr {$x + 0.3}] [expr {$upper_drop + 7.0}]
-    }
-    lassign [strap lower $column] side end
-    lappend y${side}_columns $x
-    if {$side eq "p"} {
-        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] [expr {$lower_drop - 4.0}]
-    } else {
-        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $lower_drop
-        via via4 $x $lower_drop
-        rect m4 [expr {$x - 0.3}] $lower_drop [expr {$x + 0.3}] [expr {$lower_drop - 7.0}]
+    foreach {band drop sign prefix} [list upper $upper_drop 1 x lower $lower_drop -1 y] {
+        lassign [strap $band $column] side end
+        lappend bus_columns($prefix$side) $x
+        set hop [expr {$drop + $sign * $bus_hop($side)}]
+        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $hop
+        via via4 $x $hop
+        rect m4 [expr {$x - 0.3}] $hop [expr {$x + 0.3}] [expr {$drop + $sign * [lindex $bus_rise($side) 1]}]
     }
 }
-
-proc bus {layer xs y1 y2} {
-    rect $layer [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] $y1 [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $y2
+foreach {prefix drop sign} [list x $upper_drop 1 y $lower_drop -1] {
+    foreach side {p n} {
+        lassign $bus_rise($side) near far
+        rect m4 [expr {[column_x 0] - 0.8}] [expr {$drop + $sign * $near}] \
+            [expr {[column_x [expr {$columns - 1}]] + 0.8}] [expr {$drop + $sign * $far}]
+    }
 }
-bus m5 $xp_columns [expr {$upper_drop + 2.4}] [expr {$upper_drop + 4.0}]
-bus m4 $xn_columns [expr {$upper_drop + 6.0}] [expr {$upper_drop + 7.0}]
-bus m5 $yp_columns [expr {$lower_drop - 2.4}] [expr {$lower_drop - 4.0}]
-bus m4 $yn_columns [expr {$lower_drop - 6.0}] [expr {$lower_drop - 7.0}]
 
 # Bridge bottom plates reach X under the shield on a metal3 tab, then rise
 # to a metal4 run over the shield into the strap above
@@ -565,14 +554,16 @@ mos_row bottom [list \
     {nfet_01v8 0.42 0.5 lower_on yn ryn} \
     {nfet_01v8 0.42 0.5 lower_on ryn vcm}] $row_x0 $device_pitch $bottom_row -1
 
-# Top plates to their resets: p side on metal5, n side on metal4
-set xp_x [lindex $xp_columns 0]
-set xn_x [lindex $xn_columns 0]
-foreach {block net x from to layer level} [list \
-        top xp $xp_x [expr {$upper_drop + 3.2}] [track_y top s xp] m5 5 \
-        top xn $xn_x [expr {$upper_drop + 6.5}] [track_y top s xn] m4 4 \
-        bottom yp $xp_x [expr {$lower_drop - 3.2}] [track_y bottom s yp] m5 5 \
-        bottom yn $xn_x [expr {$lower_drop - 6.5}] [track_y bottom s yn] m4 4] {
+# Top plates to their resets: the p side on metal5 from its drop, over the
+# n-side bus, the n side on metal4 from its bus
+set xp_x [lindex $bus_columns(xp) 0]
+set xn_x [lindex $bus_columns(xn) 0]
+foreach {block net x from layer level} [list \
+        top xp $xp_x $upper_drop m5 5 \
+        top xn $xn_x [expr {$upper_drop + 6.5}] m4 4 \
+        bottom yp $xp_x $lower_drop m5 5 \
+        bottom yn $xn_x [expr {$lower_drop - 6.5}] m4 4] {
+    set to [track_y $block s $net]
     set half [expr {$layer eq "m5" ? 0.8 : 0.5}]
     rect $layer [expr {$x - $half}] $from [expr {$x + $half}] $to
     stack $x $to 2 $level
@@ -606,10 +597,10 @@ set middle [expr {($ring_top + $ring_bottom) / 2.0}]
 port_label vdd m4 $vdd_x $middle
 port_label vss m4 $vss_x $middle
 port_label vcm m4 $vcm_x $middle
-port_label xp m5 $xp_x [expr {$upper_drop + 3.2}]
-port_label xn m4 $xn_x [expr {$upper_drop + 6.5}]
-port_label yp m5 $xp_x [expr {$lower_drop - 3.2}]
-port_label yn m4 $xn_x [expr {$lower_drop - 6.5}]
+port_label xp m4 [expr {$xp_x + 1.5}] [expr {$upper_drop + 2.5}]
+port_label xn m4 [expr {$xn_x + 1.5}] [expr {$upper_drop + 6.5}]
+port_label yp m4 [expr {$xp_x + 1.5}] [expr {$lower_drop - 2.5}]
+port_label yn m4 [expr {$xn_x + 1.5}] [expr {$lower_drop - 6.5}]
 foreach side {p n} {
     for {set bit 9} {$bit >= 0} {incr bit -1} {
         port_label bp_$side$bit m2 $bus_x(bp_$side$bit) [expr {$bus_high(bp_$side$bit) + 0.4}]
