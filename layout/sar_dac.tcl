@@ -222,9 +222,12 @@ load sar_array
 
 # Placement, top row first. Each slot is side and bit, b for the bridge,
 # . for a dummy. Upper units (top plate X) stand above the lower units (top
-# plate Y), every bit of a side is point-symmetric about its band's centre,
-# and both sides share the column centroid. The bridges and calibration units
-# sit in the middle of the row where the two bands meet.
+# plate Y), each bit of a side is point-symmetric about its band's centre
+# where the slots allow, and both sides share the column centroid. The
+# bridges sit in the middle of the row where the two bands meet, with the
+# calibration units beside them. Dummies flank each bridge: a bridge's bottom
+# plate is X, and a lower unit's plate beside it would couple its bit
+# straight onto X (about 0.2 fF, 0.2 LSB).
 set upper_rows {
     {n9 p9 n7 p7 .  .  p9 n9}
     {n9 p9 n8 p8 p8 n8 p9 n9}
@@ -232,15 +235,15 @@ set upper_rows {
     {n9 p9 n6 p6 p7 n7 p9 n9}
 }
 set lower_rows {
-    {n1 p1 nb pb p0 n0 p2 n2}
-    {n5 p5 n5 p5 p4 n4 p5 n5}
+    {n1 .  nb pb .  n0 p2 n2}
+    {n5 p5 .  .  p0 n4 p5 n5}
     {n5 p5 n4 p4 p4 n4 p5 n5}
     {n5 p5 n3 p3 p4 n4 p5 n5}
     {n5 p5 n3 p3 p3 n3 p5 n5}
     {n5 p5 n4 p4 p3 n3 p5 n5}
     {n5 p5 n4 p4 p4 n4 p5 n5}
-    {n5 p5 n4 p4 p5 n5 p5 n5}
-    {n2 p2 .  .  .  .  .  . }
+    {n5 p5 n4 p1 p4 .  p5 n5}
+    {n2 p2 n5 p4 p5 .  p5 n5}
 }
 
 # Units of each bit, as in the schematic
@@ -357,14 +360,16 @@ rect m4 [expr {$right - 0.5}] $ring_bottom [expr {$right + 0.5}] $ring_top
 rect m4 $left [expr {$ring_top - 0.5}] $right [expr {$ring_top + 0.5}]
 rect m4 $left [expr {$ring_bottom - 0.5}] $right [expr {$ring_bottom + 0.5}]
 
-# Dummies inside the bands reach the ring
-for {set column 0} {$column < $columns} {incr column} {
-    set x [column_x $column]
-    if {$slots(upper,[expr {$upper_count - 1}],$column) eq "."} {
-        rect m4 [expr {$x - 0.5}] [upper_y [expr {$upper_count - 1}]] [expr {$x + 0.5}] $ring_top
-    }
-    if {$slots(lower,[expr {$lower_count - 1}],$column) eq "."} {
-        rect m4 [expr {$x - 0.5}] [lower_y [expr {$lower_count - 1}]] [expr {$x + 0.5}] $ring_bottom
+# Dummies at the outer end of a column reach the ring
+foreach {band ring} [list upper $ring_top lower $ring_bottom] {
+    set count [set ${band}_count]
+    for {set column 0} {$column < $columns} {incr column} {
+        set row $count
+        while {$row > 0 && $slots($band,[expr {$row - 1}],$column) eq "."} {incr row -1}
+        if {$row < $count} {
+            set x [column_x $column]
+            rect m4 [expr {$x - 0.5}] [${band}_y $row] [expr {$x + 0.5}] $ring
+        }
     }
 }
 
@@ -394,16 +399,24 @@ proc strap {band column} {
     set count [set ${band}_count]
     set last -1
     set side ""
+    set x [column_x $column]
     for {set row 0} {$row < $count} {incr row} {
         set token $slots($band,$row,$column)
         if {$token eq "."} {continue}
-        if {$last != $row - 1} {error "column $column of the $band band has a dummy between units"}
         if {$side ne "" && $side ne [string index $token 0]} {error "column $column of the $band band mixes sides"}
         set side [string index $token 0]
+        if {$last < 0} {
+            set first $row
+        } elseif {$last != $row - 1} {
+            # over dummies on metal5
+            via via4 $x [${band}_y $last]
+            via via4 $x [${band}_y $row]
+            rect m5 [expr {$x - 0.8}] [${band}_y $last] [expr {$x + 0.8}] [${band}_y $row]
+        }
+        set from [expr {$last >= 0 && $last == $row - 1 ? $last : $row}]
+        rect m4 [expr {$x - $strap / 2}] [${band}_y $from] [expr {$x + $strap / 2}] [${band}_y $row]
         set last $row
     }
-    set x [column_x $column]
-    rect m4 [expr {$x - $strap / 2}] [${band}_y 0] [expr {$x + $strap / 2}] [${band}_y $last]
     via via4 $x [${band}_y $last]
     return [list $side [${band}_y $last]]
 }
@@ -456,7 +469,20 @@ for {set column 0} {$column < $columns} {incr column} {
         set from [expr {[column_x $left_column] + $left_size / 2.0 + 1.66}]
         set to   [expr {[column_x $right_column] - $right_size / 2.0}]
         set x    [expr {($from + $to) / 2.0}]
-        rect m4 [expr {$x - 0.2}] [expr {-$big / 2.0 - 1.0}] [expr {$x + 0.2}] $shield_high
+        rect m4 [expr {$x - 0.2}] [lower_y 1] [expr {$x + 0.2}] $shield_high
+        set wall($right_column) $x
+    }
+}
+
+# Dummies beside a bridge rise to the shield, those under it reach a wall
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    if {$slots(lower,0,$column) eq "."} {
+        rect m4 [expr {$x - 0.5}] [lower_y 0] [expr {$x + 0.5}] $shield_low
+    }
+    if {$slots(lower,1,$column) eq "." && [string index $slots(lower,0,$column) 1] eq "b"} {
+        set y [lower_y 1]
+        rect m4 $x [expr {$y - 0.5}] $wall([expr {$column + 1}]) [expr {$y + 0.5}]
     }
 }
 
