@@ -142,14 +142,16 @@ proc clean_pass {values} {
 # Known answers
 # ----------------------------------------------------------------------------
 
-# Wire loads of the product file, which every deck includes through sar_core
+# Wire loads of the product file, which every deck includes through
+# sar_core. The lower nodes have none there since the core is drawn.
 proc wire {node} {
     global root
     set text [slurp [file join $root spice wires_estimated.spice]]
-    if {![regexp -line "^c$node\\s+$node\\s+vss\\s+(\[0-9.\]+)f\\s*\$" $text -> value]} {
-        error "decks: no wire load on $node in wires_estimated.spice"
+    set total 0.0
+    foreach {- value} [regexp -all -inline -line "^c\\w+\\s+$node\\s+vss\\s+(\[0-9.\]+)f\\s*\$" $text] {
+        set total [expr {$total + $value}]
     }
-    return $value
+    return $total
 }
 
 # Stand-in values in fF: kit unit at typical, the bridged array, 9 fF
