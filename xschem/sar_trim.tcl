@@ -4,10 +4,13 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.65 um MIM, 6.5 fF at typical. Bit k holds 2^k equal cells
+# Trim cell 1.75 um MIM, 7.2 fF at typical. Bit k holds 2^k equal cells
 # whose free plates are joined, so the schematic shows one device of 2^k
-# cells per bit, and one tie slice per cell.
-set cell      1.65
+# cells per bit, and one tie slice per cell. The cell is the largest whose
+# step near the zero stays about 0.15 LSB at the high-cap corner, and it
+# gives each end of the trim 4 sigma of comparator offset plus 1 LSB at
+# ff_1v98_125 (bench trim).
+set cell      1.75
 set tie_w     0.42
 set tie_l     0.15
 
@@ -41,7 +44,7 @@ foreach side {p n} {
     schgen::group "trim cells, $side side"
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         set cells [expr {1 << $bit}]
-        schgen::mim ct${side}$bit $cell $cell $cells y$side free_${side}$bit "$cells cells of 6.5 fF"
+        schgen::mim ct${side}$bit $cell $cell $cells y$side free_${side}$bit "$cells cells of 7.2 fF"
         schgen::nfet mt${side}$bit $tie_w $tie_l 1 free_${side}$bit tie$bit vcm vss "one slice a cell, tie to vcm" $cells
     }
 }
