@@ -8,12 +8,17 @@
 module tb_sar_ctrl;
 
   localparam real PERIOD    = 125.0;
-  localparam int  K         = 184;
+  localparam int  K         = 176;
   localparam int  TRIM_INIT = 50;
 
-  // Bridge model, D = 0 at code 50
-  localparam real BRIDGE_K  = 184.0;
-  localparam real BRIDGE_A  = 32.0 * (BRIDGE_K + 50.0);
+  // Bridge model of bench trim at tt_1v80_27, D = 0 at code 46.1
+  localparam real BRIDGE_ZERO = 46.1;
+
+  // The same at the corners that hold the zero highest and lowest
+  localparam real BRIDGE_K_FAST    = 187.0;
+  localparam real BRIDGE_ZERO_FAST = 49.8;
+  localparam real BRIDGE_K_SLOW    = 164.0;
+  localparam real BRIDGE_ZERO_SLOW = 42.8;
 
   // Calibration budget on D
   localparam real RESIDUE   = 0.15;
@@ -56,8 +61,11 @@ module tb_sar_ctrl;
   int         vote;
   real        offset, vin, held;
 
+  // D = 32 - 32 (K + zero) / (K + code), K of the controller or of a corner
+  real bridge_k, bridge_zero;
+
   function automatic real bridge_error(input int code);
-    return 32.0 - BRIDGE_A / (BRIDGE_K + code);
+    return 32.0 - 32.0 * (bridge_k + bridge_zero) / (bridge_k + code);
   endfunction
 
   function automatic logic first_move();
@@ -319,19 +327,19 @@ module tb_sar_ctrl;
     t_disable = -1.0;
     wait_calibration(edges);
     tracing = 1'b0;
-    x1 = BRIDGE_A / (32.0 + vos) - BRIDGE_K;
-    x2 = BRIDGE_A / (32.0 - vos) - BRIDGE_K;
-    check($sformatf("bridge Vos=%+.1f: searches", vos),
+    x1 = 32.0 * (bridge_k + bridge_zero) / (32.0 + vos) - bridge_k;
+    x2 = 32.0 * (bridge_k + bridge_zero) / (32.0 - vos) - bridge_k;
+    check($sformatf("bridge K=%.0f Vos=%+.1f: searches", bridge_k, vos),
           cal_done === 1'b1 && dut.first_result - x1 <= 1.0 && x1 - dut.first_result <= 1.0
           && dut.code - x2 <= 1.0 && x2 - dut.code <= 1.0,
           $sformatf("t1 %0d at D=-Vos %.2f, t2 %0d at D=+Vos %.2f",
                     dut.first_result, x1, dut.code, x2));
-    check($sformatf("bridge Vos=%+.1f: trim", vos),
-          cal_done === 1'b1 && trim >= 49 && trim <= 51,
-          $sformatf("trim %0d, D there %+.3f LSB, D=0 at 50.00",
-                    trim, bridge_error(trim)));
+    check($sformatf("bridge K=%.0f Vos=%+.1f: trim", bridge_k, vos),
+          cal_done === 1'b1 && trim >= bridge_zero - 1.0 && trim <= bridge_zero + 1.0,
+          $sformatf("trim %0d, D there %+.3f LSB, D=0 at %.2f",
+                    trim, bridge_error(trim), bridge_zero));
     residue = bridge_error(trim);
-    check($sformatf("bridge Vos=%+.1f: residue", vos),
+    check($sformatf("bridge K=%.0f Vos=%+.1f: residue", bridge_k, vos),
           cal_done === 1'b1 && cal_clip === 1'b0
           && residue <= RESIDUE && residue >= -RESIDUE,
           $sformatf("D %+.3f LSB at trim %0d, limit %.2f, clip %b",
@@ -461,6 +469,8 @@ module tb_sar_ctrl;
     run_constant(ANSWER_ZERO, 127, 0);
 
     // Bridge with comparator offset
+    bridge_k    = K;
+    bridge_zero = BRIDGE_ZERO;
     run_bridge(3.5);
     check_trial();
     run_bridge(-3.5);
@@ -471,6 +481,17 @@ module tb_sar_ctrl;
     run_bridge(0.0);
     run_bridge(1.0);
     run_bridge(6.0);
+
+    // Corners whose K and zero differ from the controller's (bench trim,
+    // ff_1v98_125 and ss_1v62_m40), with 4 sigma of the 3.5 mV offset
+    bridge_k    = BRIDGE_K_FAST;
+    bridge_zero = BRIDGE_ZERO_FAST;
+    run_bridge(6.6);
+    run_bridge(-6.6);
+    bridge_k    = BRIDGE_K_SLOW;
+    bridge_zero = BRIDGE_ZERO_SLOW;
+    run_bridge(6.6);
+    run_bridge(-6.6);
     check("calibration: no dac_hi and dac_lo overlap", overlap_errors == 0,
           $sformatf("%0d overlaps", overlap_errors));
     check("calibration: outputs change on their edge", edge_errors == 0,
