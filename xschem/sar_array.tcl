@@ -4,9 +4,12 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Unit 4 um MIM, 34.4 fF at typical. Bridge sized to C_Y / 31 with C_Y of
-# 1478 fF at trim code 50: 32 units, 50 trim cells on, 77 off cells in
-# series with their switch junction, reset and wiring.
+# Unit 4 um MIM, 34.4 fF at typical. The bridge is set from the bridge
+# error that bench trim measures at the centre codes (schematic,
+# tt_1v80_27), where D = 0 falls at code 46. The zero sits a few codes below
+# the middle because it rises to code 50 at ff_1v98_125, and code 127 must
+# still reach 4 sigma of offset there. 0.1 um of side moves the zero by
+# about 9 codes.
 set unit      4.0
 set bridge    4.73
 set dummies   36
