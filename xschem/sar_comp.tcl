@@ -34,10 +34,23 @@ schgen::nand2 reset_gate clk_n enable reset vdd vss 0.84 0.84 "drives both tail 
 # threshold, and the gate charge that it leaves on the floating top plates
 # then depends on the inputs and on the last evaluation.
 schgen::group "input pair and tail"
-schgen::pfet tail_switch 2.0 0.15 1 tail reset vdd vdd "switch, the pair sets the current"
+schgen::pfet tail_switch 0.84 0.15 1 tail reset vdd vdd "slows the tail edge against the bottom-plate switches, 7.8 ns at ss_1v62_m40"
 schgen::nfet tail_clear 0.42 0.15 1 tail reset vss vss "minimum, clears the tail well within reset"
 schgen::pfet input_p 32 0.25 8 side_n inp tail vdd "WL 8 um2 for offset, L 0.25 for ss current"
 schgen::pfet input_n 32 0.25 8 side_p inn tail vdd "WL 8 um2 for offset, L 0.25 for ss current"
+
+# The tail lifts both top plates by 10 to 20 mV as the pair turns on, and
+# the array turns part of that into a differential step that depends on
+# the capacitor state (vref plates sit behind a PMOS and the 4 pF
+# decoupling, ground plates behind an NMOS). A slow inverter on the tail
+# pulls each top plate back down through its own MIM as the tail rises, so
+# the common-mode charge left on the plates while the decision forms stays
+# near zero.
+schgen::group "kick cancellation"
+schgen::pfet cancel_inverterp 0.42 0.15 1 cancel tail vdd vdd "minimum, the cancel node rises in reset"
+schgen::nfet cancel_invertern 0.42 0.5 1 cancel tail vss vss "long, the cancel edge follows the tail ramp"
+schgen::mim cancel_p 1.5 1.5 1 inp cancel "5.4 fF, about the tail charge on each gate at tt"
+schgen::mim cancel_n 1.5 1.5 1 inn cancel "5.4 fF, about the tail charge on each gate at tt"
 
 schgen::group "regenerative latch"
 schgen::pfet latch_pp 1.0 0.15 1 out_p out_n side_p vdd "small, light output load"

@@ -63,18 +63,25 @@ foreach bit $bits {
     # Switches, in proportion to the load
     # ------------------------------------------------------------------------
 
-    # The comparator's tail kicks both top plates by about 100 mV within
-    # half a nanosecond. A bottom plate held through a slow switch follows
-    # that kick and takes its side's share of it, so the two sides, whose
-    # plates sit at opposite levels, were kicked apart by up to 20 mV and
-    # the comparator decided wrong by several LSB. Every switch is therefore
-    # made fast against the kick, the PMOS three times the NMOS.
+    # A bottom plate held through a slow switch follows the comparator's
+    # common-mode kick on the top plate, and the p and n plates of a bit sit
+    # at opposite levels, so any difference between the vref PMOS and the
+    # ground NMOS turns the kick into a differential error. The vref PMOS
+    # sees only vref as gate drive, so on the upper bits, which sit on the
+    # top plate itself, it is made nine times the NMOS. The lower bits reach
+    # the top plate through the bridge at 1/32 and keep three times.
     schgen::group "bit $bit switches, $count units"
-    set ref [expr {6 * $width}]
+    if {$bit >= 6} {
+        set ref [expr {18 * $width}]
+        set ref_why "to vref, 7.56 um a unit, matched to the ground NMOS against the kick"
+    } else {
+        set ref [expr {6 * $width}]
+        set ref_why "to vref, 2.52 um a unit, behind the bridge"
+    }
     set low [expr {2 * $width}]
     foreach side {p n} up {high_b low_b} down {low high} {
         set plate bp_$side$bit
-        schgen::pfet mref_$side$bit $ref 0.15 1 $plate $up$bit vref vdd "to vref, 2.52 um a unit, stiff against the kick"
+        schgen::pfet mref_$side$bit $ref 0.15 1 $plate $up$bit vref vdd $ref_why
         schgen::nfet mgnd_$side$bit $low 0.15 1 $plate $down$bit vss vss "to ground, 0.84 um a unit, stiff against the kick"
         schgen::nfet mcmn_$side$bit $low 0.15 1 $plate mid$bit vcm vss "vcm n, 0.84 um a unit, stiff against the kick"
         schgen::pfet mcmp_$side$bit $low 0.15 1 $plate mid_b$bit vcm vdd "vcm p, 0.84 um a unit"
