@@ -12,6 +12,7 @@ source [file join $root meas endpoint.tcl]
 source [file join $root meas logvalues.tcl]
 source [file join $root meas levels.tcl]
 source [file join $root meas fullscale.tcl]
+source [file join $root meas decisions.tcl]
 source [file join $root bench corner.tcl]
 
 # ----------------------------------------------------------------------------
@@ -335,6 +336,7 @@ set num_threads=1
 set norefvalue
 tran 0.5n $stop
 [join $measures "\n"]
+wrdata [file join $folder decisions.txt] v(clk) v(xadc.comp_en) v(xadc.comp_out) v(xadc.xcore.xp) v(xadc.xcore.xn) v(xadc.xcore.xcomp.side_p) v(xadc.xcore.xcomp.side_n)
 .endc
 .end"]
 
@@ -372,6 +374,20 @@ foreach {code start} $inputs {
     }
     incr index
 }
+# decisions and kick of the twelve conversions
+set frames {}
+foreach {code start} $inputs {
+    foreach conversion {0 1} {
+        set begin [expr {$start + $conversion * $frame}]
+        lappend frames [list $begin [expr {$begin + $frame}]]
+    }
+}
+set judged [decisions::judge [decisions::read_table [file join $folder decisions.txt]] $frames $vdd 10]
+foreach item [dict get $judged wrong] {
+    lassign $item edge residue decision
+    puts [format "wrong decision at %.1f ns: residue %+.3f mV, decided %s" [expr {$edge * 1e9}] $residue [expr {$decision ? "high" : "low"}]]
+}
+
 set trim_code [levels::code [lmap bit {6 5 4 3 2 1 0} {dict get $values trim_b$bit}] $vdd 7 trim]
 
 set result [endpoint::inner_error $measured]
@@ -395,6 +411,11 @@ puts [format "vdd_ua = %.4f" $ivdd]
 puts [format "vref_ua = %.4f" $ivref]
 puts [format "vcm_ua = %.4f" $ivcm]
 puts [format "supply_ua = %.4f" [expr {$ivdd + $ivref + abs($ivcm)}]]
+puts "evaluations = [dict get $judged evaluations]"
+puts "wrong_decisions = [dict get $judged wrong_decisions]"
+puts "kick_evaluations = [dict get $judged kick_count]"
+puts [format "kick_median_mv = %.4f" [dict get $judged kick_median_mv]]
+puts [format "kick_mv = %.4f" [dict get $judged kick_mv]]
 puts "cosim_reversals = $reversals"
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]
 puts [format "cpu_s = %.1f" $cpu_total]
