@@ -158,7 +158,8 @@ proc decisions::median {values} {
 #
 # Returns a dict: evaluations, wrong_decisions, wrong (list of {time
 # residue_mv decision}), kick_count, kick_median_mv, kick_mv, kick_time
-# (edge of the worst), per_frame (evaluations in each frame).
+# (edge of the worst), kicks (list of {time kick_mv}), per_frame
+# (evaluations in each frame).
 proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_limit 4e-3}} {
     set times [dict get $table time]
     set half [expr {$vdd / 2.0}]
@@ -228,5 +229,5 @@ proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_l
     }
     return [dict create evaluations $evaluations wrong_decisions [llength $wrong] wrong $wrong \
         kick_count [llength $kicks] kick_median_mv $centre kick_mv $worst kick_time $worst_time \
-        per_frame $counts]
+        kicks $kicks per_frame $counts]
 }

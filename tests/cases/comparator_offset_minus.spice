@@ -1,0 +1,9 @@
+* ============================================================================
+* comparator_offset_minus.spice  ideal comparator with a -7.061 mV offset
+* ============================================================================
+
+.subckt sar_comp vdd vss inp inn clk comp_en comp_out
+voffset  inp shifted dc -7.061m
+xideal   vdd vss shifted inn clk comp_en comp_out comparator_ideal
++        rise=3n fall=5n cin=25f isupply=1u
+.ends sar_comp
