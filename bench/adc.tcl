@@ -285,6 +285,23 @@ foreach code $codes {
 }
 set stop [expr {$first_input + 2 * [llength $codes] * $frame + 20e-9}]
 
+# At its default step the run took decisions of residues under about 1 mV
+# wrong that the comparator takes right at a 0.05 ns step. A source on a
+# node of its own places a breakpoint every 0.1 ns over the first 3 ns of each
+# evaluation of the conversions, where the decision forms.
+set marks "0 0"
+set level 0
+foreach {code start} $inputs {
+    for {set cycle 0} {$cycle < 32} {incr cycle} {
+        set edge [expr {$start + $cycle * $period + 62.5e-9}]
+        for {set point 0} {$point <= 30} {incr point} {
+            set level [expr {1 - $level}]
+            append marks [format " %.4e %d" [expr {$edge + $point * 0.1e-9}] $level]
+        }
+        append marks "\n+"
+    }
+}
+
 # supply current over the last ten conversions
 set current_from [expr {$first_input + 2 * $frame}]
 set current_to   [expr {$current_from + 10 * $frame}]
@@ -331,6 +348,8 @@ rrst     rst_src   rst_n 50
 vcal     cal_src   0     [expr {$cal_en ? $vdd : 0}]
 rcal     cal_src   cal_en 50
 xadc     vdd 0 vinp vinn vref vcm clk rst_n cal_en $dout valid cal_done cal_clip $trim sar_adc
+vmarks   marks     0     pwl($marks)
+rmarks   marks     0     1k
 .control
 set num_threads=1
 set norefvalue
