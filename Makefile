@@ -9,7 +9,8 @@ TCLSH   ?= tclsh
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl tb tb-nocal tb-trim test test-meas test-netlist \
-        test-schematics test-rtl check pending clean
+        test-schematics test-rtl test-decks test-trim test-decisions \
+        test-offset check pending clean
 
 all: netlist rtl
 
@@ -42,7 +43,7 @@ tb-nocal: netlist rtl
 # Tests
 # ----------------------------------------------------------------------------
 
-test: test-meas test-schematics test-netlist test-rtl test-decks
+test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -77,6 +78,15 @@ tb-trim: netlist build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
 
 test-decks:
 	$(TCLSH) tests/run.tcl tests/decks.test
+
+test-trim:
+	$(TCLSH) tests/run.tcl tests/trim.test
+
+test-decisions:
+	$(TCLSH) tests/run.tcl tests/decisions.test
+
+test-offset:
+	$(TCLSH) tests/run.tcl tests/offset.test
 
 # ----------------------------------------------------------------------------
 # Drawn core

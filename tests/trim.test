@@ -321,10 +321,11 @@ proc run_post {folder} {
 proc wire {node} {
     global root
     set text [slurp [file join $root spice wires_estimated.spice]]
-    if {![regexp -line "^c$node\\s+$node\\s+vss\\s+(\[0-9.\]+)f\\s*\$" $text -> value]} {
-        error "trim.test: no wire load on $node in wires_estimated.spice"
+    set total 0.0
+    foreach {- value} [regexp -all -inline -line "^c\\w+\\s+$node\\s+vss\\s+(\[0-9.\]+)f\\s*\$" $text] {
+        set total [expr {$total + $value}]
     }
-    return $value
+    return $total
 }
 
 # Stand-in values in fF: kit unit at typical, 61 fF bridge, 40 fF and 70 fF
