@@ -107,3 +107,16 @@ dac-layout: build/xschem/sar_array.spice build/xschem/sar_trim.spice
 	grep -q "^sar_trim drawn" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 	signoff extract signoff/sar_dac.toml sar_array sar_trim
 	$(PYTHON_EXE) layout/png.py doc/layout.png build/layout/sar_array.gds build/layout/sar_trim.gds
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ff_1v62_125 ss_1v62_m40_rclow ff_1v98_125_rchigh
+CROSSING_BENCHES := comparator sample switch settling trim
+
+.PHONY: crossings
+crossings: netlist dac-layout
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    > build/crossings-$$bench-$$corner.log 2>&1 || exit 1; done; done
