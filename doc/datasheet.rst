@@ -120,7 +120,7 @@ trial code, releases the lower node and then the top plate, moves the upper
 unit to vref and the 32 lower units to ground on the p side (the reverse on
 the n side, and both reversed in the second search), and takes the majority
 of five comparisons. The trim is t = 2ab / (a + b) - K rounded to the nearest
-code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 184.
+code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 176.
 
 5 Performance
 -------------
@@ -217,8 +217,14 @@ these runs give it no offset.
 5.2 Calibration
 ~~~~~~~~~~~~~~~
 
-The trim moves the lower segment's weight by about 0.13 LSB of the 32-code
-step per code near code 50. Table 4 compares the calibrated run with runs in
+Each trim cell is a 1.75 um MIM (7.2 fF) with its own NMOS tie to vcm. Every
+free plate is tied while reset_lower is high, and an on cell stays tied. The
+trim moves the lower segment's weight by 0.144 LSB of the 32-code step per
+code at the zero, which lies at code 46.1 at tt_1v80_27 and between 42.7 and
+49.8 over the corners (bench trim, schematic, doc/notes.rst). Each end
+reaches at least 0.28 LSB beyond 4 sigma of the 3.5 mV offset budget plus
+1 LSB at every corner. The table below is from the first cut, whose trim
+cell was 1.65 um and whose off free plates floated. Table 4 compares the calibrated run with runs in
 which the trim is held (``make tb-nocal`` and ``make tb-trim``), all at
 tt_1v80_27 on the same design.
 
@@ -315,9 +321,34 @@ runs of the block benches, all from the schematic.
      - ss_1v62_m40
      - bench switch, signoff sim
 
-The comparator offset sigma of its input pair is 2.9 mV by the kit's
-coefficient (8 um2 a device). The 20-sample mismatch run that must measure it
-is not built yet.
+The rows of Table 5 come from the first cut. After the kick repair the
+comparator resolves 1 mV in 8.37 ns at ss_1v62_m40 with 25.0 fF to 27.3 fF
+of input, its .noise estimate is 164 uV rms at tt_1v80_27, and the
+bottom-plate break before make is 0.125 ns to 0.245 ns at the four corners
+(signoff sim of the block benches, schematic). The comparator offset over 20
+fixed-seed mismatch samples at tt_1v80_27 has a sigma of 2.22 mV and lies
+between -2.96 mV and +5.74 mV (bench comparator_offset, schematic). It is
+left untrimmed in the result.
+
+5.4 Layout
+~~~~~~~~~~
+
+The drawn core is sar_array (99.5 um by 129.9 um) and sar_trim (178.7 um by
+125.6 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
+devices. The units of both sides share one common-centroid grid of 8 columns
+with a ring of dummies, the bridges and calibration units at its centre. X
+and Y run on metal4 over their own units and meet nowhere but at the
+bridges, where metal4 vss walls and dummies keep them apart. The bottom
+plates run on metal2. Both trim banks hold their cells in the same order.
+``make dac-layout`` draws both cells, matches them against the schematics
+with netgen, extracts their capacitance and draws doc/layout.png.
+
+.. image:: layout.png
+   :width: 600
+
+The first extraction gave 60 fF and 62 fF of wiring on xp and xn, and 2.48 fF
+of X-to-Y coupling a side at the bridge, of which 2.36 fF is the bridge's own
+plate fringe (doc/notes.rst).
 
 6 Verification status
 ---------------------

@@ -82,7 +82,9 @@ that stands for it.
      - xschem/sar_trim.tcl builds each bit of equal cells. Bench ``trim``
        (schematic) swept D over codes 40 to 72: the largest step was
        0.14 LSB and 63 to 64 stepped by 0.12 LSB at tt_1v80_27 and
-       ff_1v98_125. The extracted sweep stands on pending row ``dac-layout``.
+       ff_1v98_125. Bench ``trim`` now prints ``step_deviation`` (row
+       ``trim_step_uniform``) and runs on the extracted sar_trim in the
+       sign-off run.
    * - 8
      - The model took comparator offset from nominal devices, so offset
        never acted on the calibration.
@@ -102,9 +104,9 @@ that stands for it.
      - minor
      - The check runs at ff, 1.62 V and 125 C.
      - Bench ``trim`` at ff, 1.62 V, 125 C, outside CI (schematic): the
-       off free plates peaked at 1.789 V, 169 mV over vdd, and lost
-       2.79 LSB of bridge weight at code 50, which fails. Pending row
-       ``trim-free-plates``.
+       first cut's off free plates peaked at 1.789 V, 169 mV over vdd.
+       With the vcm ties (finding 14) they stay at or below 1.101 V there
+       (bench ``trim``, row ``trim_free_high``).
    * - 11
      - The Vref current was booked at 2 uA for 1 pC a conversion, which is
        0.5 uA.
@@ -133,7 +135,7 @@ It was checked with the shortest transistor run that shows it.
      - Severity
      - Outcome
      - Test or run
-   * - 13
+   * - A
      - The model's SNDR has no source for the sampling switch. A bootstrap
        that is weak at ss_1v62_m40 (20 kohm for pins above 0.9 V) would lag
        a -1 dBFS, 240 kHz input by up to 7 mV on the high pin, about
@@ -148,3 +150,82 @@ It was checked with the shortest transistor run that shows it.
      - Bench ``sample`` (240.1 kHz at -1 dBFS, ``residual_diff_mv``,
        ``ron_ohm``, ``hold_droop_mv``) run by ``signoff sim`` at the four
        corners, schematic. The model half stands on pending row ``model``.
+
+3 Review of the first cut and of the changed plan
+-------------------------------------------------
+
+The first cut was read at its landing from its netlists, its sign-off run
+and the waveforms of one whole-converter run, and the changed plan (trim
+free plates on vcm) by hand calculation. The table below keeps the
+numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - Each evaluation kicked the top plates apart by up to 6.4 mV with a
+       sign set by the capacitor state, and codes 96 and 928 read 97 and
+       927 at tt_1v80_27.
+     - serious
+     - Slower comparator tail with a cancel MIM driven from it, and stiffer
+       vref PMOS on bits 9 to 6 (doc/notes.rst).
+     - Bench ``adc`` rows ``conversion_decisions`` (wrong_decisions) and
+       ``comparator_kick`` (kick_mv, 1 mV) at every corner, and its printed
+       codes. The crossing at ss, 1.98 V, -40 C reads 1.42 mV (pending row
+       ``kick-crossing``).
+   * - 14
+     - Off trim free plates drifted near vdd and drained bridge weight
+       into vref.
+     - serious
+     - Every free plate tied to vcm by an NMOS slice while reset_lower is
+       high or its bit is on.
+     - Bench ``trim`` rows ``trim_drift_trial``, ``trim_drift_conversion``,
+       ``trim_free_high`` and ``trim_free_low`` (the last pending, 0.035 V
+       at trial code 1).
+   * - 15
+     - The reach fell short of 4 sigma of offset plus 1 LSB at code 127 at
+       ff_1v98_125.
+     - serious
+     - 1.75 um trim cell, zero near code 46.
+     - Bench ``trim`` rows ``trim_reach_low`` and ``trim_reach_high`` at
+       every corner, and the run at ff, 1.62 V, 125 C in doc/notes.rst.
+   * - 16
+     - X-to-Y coupling at the bridge and missing junctions can move a
+       bridge sized from extracted C_Y by 0.5 to 1 LSB.
+     - serious
+     - X and Y kept apart at the bridge by vss walls and dummies; the
+       bridge is to be sized from D measured on the extracted core.
+     - Extraction in doc/notes.rst (2.48 fF a side, 2.36 fF of it the
+       bridge's own fringe). The resize stands on pending row
+       ``bridge-resize``; bench ``trim`` runs on the extracted core in the
+       sign-off run.
+   * - 17
+     - A circuit fault on node capacitance or offset moves no gating figure
+       of the model.
+     - moderate
+     - The model's fault acts on the sampling switch.
+     - Pending row ``fault-model``.
+   * - 18
+     - K of 184 leaves 0.07 to 0.10 LSB at 4 sigma with the first cut's
+       capacitances.
+     - minor
+     - K = 176 from bench nodes; tb_sar_ctrl checks the residue with the
+       fast and slow corners' own K.
+     - ``make test-rtl``. K from the extracted design stands on pending
+       row ``bridge-resize``.
+   * - 19
+     - A bridge drawn at 1.33 C_u moves the zero by about 9 codes.
+     - minor
+     - The bridge is 4.73 um, 1.39 C_u.
+     - Bench ``trim`` (zero code printed).
+   * - 20
+     - The kit holds MIM mismatch coefficients of 0.47 and 2.8 %·um.
+     - note
+     - The model reports both.
+     - Pending row ``model``.

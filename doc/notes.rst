@@ -123,9 +123,9 @@ and its fix.
        gate and cascode-source nets as ``hold`` falls, so bench sample
        reports overstress_mv of +7.6 to +14.5 mV at the four corners.
      - Gate overlap of ``mdischarge`` and ``mlift`` couples the hold edge.
-     - Not fixed. A larger ``hold`` capacitance and a smaller
+     - Reduced, not removed. A larger ``hold`` capacitance and a smaller
        ``mdischarge`` traded it for up to 29 mV of lag at hold entry. The
-       case stands on the pending list (sample-overstress).
+       four later attempts are the next entry.
    * - With readbacks taken straight from the driving gates, the
        break-before-make gap of the switch bank was 10 to 50 ps at tt and
        -11 ps at ff_1v98_125.
@@ -141,11 +141,92 @@ and its fix.
      - An off free plate has no DC path, so it drifts to a leakage balance
        near vdd. The swing of Y then lifts it above the gate of its own off
        PMOS, and charge drains through the channel into vref.
-     - Not fixed in the cells yet. In trial copies, a transmission gate from
-       every free plate to vcm while reset_lower is high, with on cells
-       tied to vcm, left 0.003 to 0.006 LSB at tt, ff_1v98_125 and
-       ss_1v62_m40, but cut the reach at code 0 from -8.7 to -7.6 LSB. The
-       case stands on the pending list (trim-free-plates, trim-reach).
+     - Every free plate is now tied to vcm through an NMOS slice while
+       reset_lower is high or its bit is on (sar_trim ports vcm and
+       reset_lower). The PMOS half of a transmission gate was left out,
+       because it barely conducts at 0.6 V and adds only junction. Free
+       plates now stay between -0.02 V and 1.13 V at every corner, and the
+       drift over a trial is at most 0.027 LSB (bench trim, schematic).
+   * - Hold-phase overstress of the sampling switch, four attempts
+       (bench sample, schematic, overstress_mv at tt_1v80_27,
+       ss_1v62_m40, ss_1v62_125 and ff_1v98_125).
+     - Coupled edges of ``hold`` and of the gate boost pull the gate, the
+       cascode source and the boost bottom plate a few millivolts outside
+       the rails for under a nanosecond.
+     - (1) A long NMOS in the ``hold`` inverter, for a slow fall, gave
+       21.4 mV at tt: its channel charge kicked ``hold`` 21 mV below
+       ground at hold entry. (2) A static long NMOS in series with a short
+       switching one gave 7.87, 13.29, 8.50 and 7.40 mV, worst where the
+       boost pulled the bottom plate 13 mV below ground. (3) The series
+       device at L 2 um with a 5.66 um ``cslow`` gave 25.9, 19.6, 27.4 and
+       29.1 mV, because ``hold`` floated and was pushed 28 mV above vdd.
+       (4) L 1 um with the 5.66 um ``cslow`` gave 7.58, 9.45, 8.50 and
+       6.46 mV and is kept. The row stays on the pending list
+       (sample-overstress).
+   * - The comparator kicked the top plates apart by up to 4.5 mV within
+       0.4 ns, with a sign set by the capacitor state, and a +0.36 mV
+       residue at code 928 was decided low (short bench of sar_core with
+       the bottom plates held at the code 96 and 928 states, tt_1v80_27).
+     - The tail rose from 0 V to 1.5 V in 0.4 ns and lifted both top
+       plates by 11 to 20 mV. A plate held to vref through its PMOS followed
+       about three times as far as one held to ground through its NMOS, and
+       the charge also lifted vref through its decoupling.
+     - Tail switch narrowed to 0.84 um, a slow inverter on the tail (NMOS
+       0.42/0.5) drives a 5.4 fF MIM onto each input to pull the plates
+       back, and the vref PMOS of bits 9 to 6 is 7.56 um a unit. A weaker
+       tail alone still left 0.8 to 1.4 mV and slowed the decision to
+       12 to 20 ns at ss_1v62_m40. A cancel MIM driven from reset or from a
+       fast inverter fell 0.1 to 0.2 ns out of step with the tail.
+   * - Three decisions with residues under 0.4 mV came out wrong in the
+       whole-converter run at tt_1v80_27.
+     - The run's 0.5 ns maximum step. The same state decided right at a
+       0.05 ns step.
+     - bench/adc.tcl places breakpoints every 0.1 ns over the first 3 ns of
+       each evaluation. The run then had no wrong decision and took less
+       CPU time.
+   * - The kick reads 1.42 mV at ss, 1.98 V, -40 C against the 1 mV budget
+       (signoff sim adc at vdd 1.98 V, schematic), and 0.995 mV at
+       ff_1v98_125.
+     - The fixed swing of the cancel MIM does not follow the input pair's
+       kick over process and supply, so it over-cancels at ss and
+       under-cancels at ff.
+     - Not fixed. A 2.5 um dummy PMOS in place of the MIM gave 2.2 mV at
+       ff in the short bench. The case stands on the pending list
+       (kick-crossing).
+   * - The trim reached only +6.70 LSB at code 127 at ff_1v98_125 with the
+       1.65 um cell (short runs of bench trim at codes 0, 50 and 127).
+     - Cap low shrinks the 1.65 um cell by 20 % but the units by 15 %, and
+       the junctions of the off ties add 0.31 fF a cell.
+     - 1.75 um cell (7.2 fF) with the zero near code 46, which leaves at
+       least 0.28 LSB of margin at each end at every corner. The step at
+       the zero is then 0.155 LSB at the ss corners, against 0.15
+       (pending row odisar:spec:trim_step_zero).
+   * - The bridge error at code 127 drifted 0.011 LSB at tt with no off
+       cell.
+     - The read window lay on the recovery of vref.
+     - D is read at the first comparison, 130 ns to 180 ns after the move.
+   * - Off free plates reached -0.01 V in bench trim.
+     - The bench swung 32 lower units at code 0, which no trial uses. At
+       trial code 1 the release charge of the ties still starts Y 20 mV
+       below vcm, so the plates reach 0.035 V and dip to -0.019 V for
+       0.4 ns (pending row odisar:spec:trim_free_low).
+     - The long runs use code 1.
+   * - Layout: the cell was renamed to its path by Magic's ``save``, port
+       labels on via pads moved onto the via layer, stacked-via pads broke
+       the metal3 minimum area, and trim cells at the end of a track were
+       left open (signoff extract and DRC of the first layouts).
+     - Magic's behaviour and slips in the first script.
+     - The script writes GDS only, labels sit off the pads, metal3 pads
+       are 0.5 um, and each track reaches its last via.
+   * - Layout: each bridge's plate contact faced the next column's Y plate
+       (xp-yp 2.62 fF), and lower bottom plates beside a bridge coupled
+       0.17 to 0.28 fF onto X (capacitance extraction of sar_array).
+     - The kit's metal4 contact strip of the bridge and its metal3 plate
+       lie on X next to foreign plates.
+     - vss walls on metal4 beside each bridge and dummies beside and under
+       it. X-to-Y coupling is now 2.48 fF a side, of which 2.36 fF is the
+       bridge's own plate fringe, and every lower bottom plate couples
+       0.04 fF or less onto X.
 
 2 Recorded runs
 ---------------
@@ -166,3 +247,83 @@ larger error than the calibrated run. With the trim held at code 20 (``make
 tb-trim TRIM_INIT=20``) the inner error was 3.71 LSB (codes 250, 390 and 392,
 632, 774 and 775), and the outer codes stayed at 97 and 927. CPU time was
 832 s for each of the two held runs, with both running together.
+
+The trim bank with the 1.75 um cell and the vcm ties was run at every
+corner with bench trim on the schematic (runs outside CI, the ss columns as
+hand runs of the same deck with the header of bench/corner.tcl). The reach
+needed is 4 sigma of the 3.5 mV offset budget plus 1 LSB, in each corner's
+own LSB, so the spread of the zero over the corners is already inside each
+corner's D(0) and D(127).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ff_1v98_125
+     - ff, 1.62 V, 125 C
+     - ss_1v62_m40
+     - ss_1v62_125
+   * - Zero code
+     - 46.07
+     - 49.79
+     - 49.79
+     - 42.84
+     - 42.73
+   * - Step at the zero, LSB
+     - 0.144
+     - 0.135
+     - 0.135
+     - 0.155
+     - 0.1545
+   * - Reach at code 0 and 127, LSB
+     - 8.42, 8.58
+     - 8.49, 7.87
+     - 8.49, 7.87
+     - 8.33, 9.24
+     - 8.29, 9.24
+   * - Reach needed, LSB
+     - 7.51
+     - 7.57
+     - 7.59
+     - 7.46
+     - 7.45
+   * - Drift over a trial and a conversion, LSB
+     - 0.002, 0.002
+     - 0.027, 0.004
+     - 0.025, 0.004
+     - 0.002, 0.001
+     - 0.006, 0.002
+   * - Free plates, lowest and highest, V
+     - -0.006, 1.121
+     - -0.019, 1.108
+     - -0.008, 1.101
+     - 0.008, 1.129
+     - 0.007, 1.118
+
+K = 176 comes from bench nodes at tt_1v80_27 with the trim at codes 0, 50
+and 127 (hand copies of the deck for codes 0 and 127): C_B + C_Y was
+1207.9, 1551.8 and 2080.0 fF, so one trim cell adds 6.867 fF and K =
+1207.9 / 6.867 = 175.9. The same reading gives 187 at ff_1v98_125 and 164
+at ss_1v62_m40, and bench/tb_sar_ctrl.sv checks the residue with those.
+The bridge has not yet been sized again from the extracted core (pending
+row bridge-resize).
+
+After the kick repair the whole converter gave codes 96, 252, 388, 636,
+772 and 928 exactly at every corner, with no wrong decision (bench adc,
+schematic array, runs outside CI on the branch that carried the repair).
+kick_mv was 0.24 mV at tt_1v80_27, 0.995 mV at ff_1v98_125, 0.51 mV at
+ss_1v62_m40 and 0.47 mV at ss_1v62_125, and supply_ua 2.58 uA at tt. The ss
+rows were run before the evaluation breakpoints were added. The comparator
+then resolved 1 mV in 8.37 ns at ss_1v62_m40 with 27.3 fF of input, its
+.noise estimate was 164 uV at tt, and its offset over 20 mismatch samples
+at tt had a sigma of 2.22 mV, from -2.96 mV to +5.74 mV, untrimmed (bench
+comparator_offset, schematic).
+
+The first extraction of the drawn core (Magic, capacitance only, typical)
+gave 60 fF and 62 fF of wiring on xp and xn, 97 fF and 103 fF on yp and yn
+inside sar_array, and 136 fF and 139 fF on them inside sar_trim. Each unit
+carries 1.86 fF of fringe and each trim cell 0.65 fF, so the extracted trim
+step is about 10 % above the schematic's. The settling bench with the
+extracted array and the first 1.65 um trim cell gave 20.10 ns at ss_1v62_125 with a 35.3 mV vref
+dip (signoff sim of bench settling).
