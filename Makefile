@@ -96,15 +96,19 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: dac-layout
+.PHONY: dac-layout dac-draw
+
+# Drawing alone, which a planted layout fault rebuilds without the match
+dac-draw: build/xschem/sar_array.spice build/xschem/sar_trim.spice
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	grep -q "^sar_trim drawn" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
 
 # Magic draws both cells, signoff's extraction matches them against the
 # schematics with netgen and writes their capacitance-only netlists to
 # build/extracted, then the datasheet picture is drawn
-dac-layout: build/xschem/sar_array.spice build/xschem/sar_trim.spice
-	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sar_dac.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	grep -q "^sar_trim drawn" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+dac-layout: dac-draw
 	signoff extract signoff/sar_dac.toml sar_array sar_trim
 	$(PYTHON_EXE) layout/png.py doc/layout.png build/layout/sar_array.gds build/layout/sar_trim.gds
 

@@ -361,25 +361,34 @@ Table 6 lists what has been run and what has not. The list in
 
    * - Item
      - Status
-   * - Whole converter at the four corners, schematic array
-     - run in CI (bench adc), rows met
-   * - Extracted array and drawn core
-     - not built (pending: dac-layout)
+   * - Whole converter at the four corners, extracted array and trim bank
+     - run in CI (bench adc). In the run of ff28d69 only ss_1v62_125
+       finished within the 25-minute time-out (inner error 0.00 LSB, codes
+       96 and 928 exact, no wrong decision, 1467 s of CPU); the time-out is
+       now 60 minutes (pending: adc-cpu)
+   * - Drawn core
+     - drawn, DRC clean and matched in CI (signoff/sar_dac.toml); settling
+       21.9 ns at ss_1v62_125 on the extracted array with the other cells
+       as schematics (pending: sar_dac:spec:settling)
+   * - Trim reach and uniformity on the extracted core
+     - not met: margin at code 0 of -7.14 LSB at tt_1v80_27 and -7.90 LSB
+       at ff_1v98_125, step deviation 0.61 at code 47 to 48 (pending:
+       odisar:spec:trim_reach_low, odisar:spec:trim_step_uniform,
+       bridge-resize)
    * - Real-number model, DNL, SNDR, agreement with transistors
      - not built (pending: model)
    * - Controller logic bench, reset test, stock flow
      - not built (pending rows of logic and flow). The controller has its
        own Icarus test (``make test-rtl``)
    * - Planted faults
-     - not built (pending: fault-calibration, fault-circuit, fault-layout,
-       fault-logic)
+     - comparator pair at L = 1 um (fails the comparator row) and an open
+       bridge tab in the layout (fails LVS) are built. The model fault and
+       the logic fault are not (pending: fault-model, fault-logic)
    * - Sampling switch within vdd on every terminal pair
-     - not met by up to 14.5 mV (pending: sample-overstress)
-   * - Block crossings outside the corners
-     - comparator, sampling switch and switch bank run at ff 1.62 V 125 C
-       and ss 1.98 V -40 C outside CI. The trim bank run at ff, 1.62 V,
-       125 C fails (pending: trim-free-plates)
-   * - Trim bank free plates and reach
-     - off free plates drift above vref and lose bridge weight at every
-       corner, and the reach at code 127 is +6.70 LSB at ff (pending:
-       trim-free-plates, trim-reach)
+     - not met by up to 9.45 mV after four attempts (pending:
+       sample-overstress)
+   * - Comparator kick at the crossing ss, 1.98 V, -40 C
+     - 1.42 mV against 1 mV (pending: kick-crossing)
+   * - Block crossings outside the corners, mismatch runs of the whole
+       converter
+     - not run on the repaired blocks (pending: crossings, tb-mismatch)

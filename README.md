@@ -23,30 +23,33 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-The figures below come from `signoff run signoff/odisar.toml` on a clean
-clone of revision dc7c0ec, with every analog block as transistors and the
-array still schematic (estimated wire loads, no extraction). The model,
-the logic bench, the stock flow and the drawn core are not built yet, so
-their rows are open and listed in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of revision ff28d69
+(`signoff run` of both configurations), with every analog block as
+transistors and sar_array and sar_trim extracted from their layouts
+(capacitance only). sar_sample, sar_switch and sar_comp are still
+schematics. The model, the logic bench and the stock flow are not built yet,
+and every open item stands in `signoff/pending`.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0.63 LSB worst | ss_1v62_125 | bench adc, schematic |
-| The same at typical | 1 LSB | 0.38 LSB | tt_1v80_27 | bench adc, schematic |
-| Analog plus reference current at 500 kS/s | 16 uA | 2.31 uA | tt_1v80_27 | bench adc, schematic |
-| Settling to 0.25 LSB after an MSB step | 80 ns | 19.7 ns | ss_1v62_125 | bench settling, schematic |
-| Comparator decision at 1 mV | 20 ns | 6.14 ns | ss_1v62_m40 | bench comparator, schematic |
-| Model against transistors, six codes | 1 LSB | not built | tt_1v80_27 | pending |
-| Calibrated DNL, 20 mismatch draws | 0.9 LSB | not built | all | pending |
-| SNDR at -1 dBFS, 240 kHz | 55 dB | not built | all | pending |
-| Controller bench, reset test, flow slack | 0 | not built | | pending |
+| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0.00 LSB at ss_1v62_125; the other three runs passed the 25-minute time-out | all | bench adc, extracted array |
+| The same at typical | 1 LSB | time-out, not measured | tt_1v80_27 | bench adc, extracted array |
+| Analog plus reference current at 500 kS/s | 16 uA | time-out, not measured | tt_1v80_27 | bench adc, extracted array |
+| Settling to 0.25 LSB after an MSB step | 80 ns | 21.9 ns | ss_1v62_125 | bench settling, extracted array |
+| Comparator decision at 1 mV | 20 ns | 8.37 ns | ss_1v62_m40 | bench comparator, schematic |
+| Comparator offset sigma, 20 samples, untrimmed | 3.5 mV | 2.22 mV (worst 5.74 mV) | tt_1v80_27 | bench comparator_offset, schematic |
+| Model against transistors, DNL, SNDR, controller bench, flow | | not built | | pending |
 
-The inner-code error at the other corners was 0.00 LSB at ss_1v62_m40 and
-0.60 LSB at ff_1v98_125 in the same run. Two design faults found by block
-benches outside CI stand open on the pending list: off trim free plates
-drift above vref and lose bridge weight (bench trim), and the sampling switch
-exceeds vdd across a terminal pair by up to 14.5 mV (bench sample), both from
-schematic runs. doc/datasheet.rst gives the codes, trim, full scale, gain error, offset and CPU time of every corner.
+The time-out of bench adc is now 60 minutes, because the extracted array
+made the run take 1467 s of CPU at ss_1v62_125 with the other benches
+sharing the machine. That run converted codes 96 and 928 exactly with no
+wrong decision and a kick of 0.42 mV. On the extracted core the trim span
+falls short of the reach that the offset budget needs at code 0 (pending row
+odisar:spec:trim_reach_low), so the trim cell and the bridge must be sized
+again. The sampling switch still exceeds vdd across a terminal pair by up to
+9.45 mV (pending row sample-overstress). The CI run took 30 minutes of wall
+time on 8 cores. doc/datasheet.rst gives the block figures and
+doc/notes.rst every run.
 
 ## Set-up
 
@@ -58,6 +61,7 @@ image is missing.
 
 ```
 make tb CORNER=tt_1v80_27     # whole converter on transistors: calibration, then six DC inputs
+make dac-layout               # draws sar_array and sar_trim, matches and extracts them
 make test                     # known-answer tests of the measurement scripts, netlist and controller tests
 ```
 
