@@ -227,6 +227,29 @@ and its fix.
        it. X-to-Y coupling is now 2.48 fF a side, of which 2.36 fF is the
        bridge's own plate fringe, and every lower bottom plate couples
        0.04 fF or less onto X.
+   * - In the first sign-off run with the extracted core (clean clone of
+       ff28d69), bench adc passed its 25-minute time-out at three corners.
+     - The extracted array made the run about 1.8 times slower (the full
+       scale part took 114 s to 121 s of CPU against 57 s to 73 s), and
+       the run at ss_1v62_125 took 1467 s of CPU with the other benches
+       sharing the machine.
+     - The time-out is 60 minutes. The 15-minute CPU target stands on the
+       pending list (adc-cpu).
+   * - The planted layout fault was refused as a build failure.
+     - Its build was ``make dac-layout``, whose own netgen match fails on
+       the faulty layout.
+     - The fault rebuilds with ``make dac-draw``, the drawing alone, and
+       the sign-off's LVS catches it.
+   * - On the extracted core the trim reaches only 0.63 LSB at code 0 at
+       tt_1v80_27, and the bridge error crosses zero near code 5 (bench
+       trim in the sign-off run of ff28d69).
+     - Extraction added about 210 fF to Y, and the wiring of each free
+       plate stays in series with its cell when the cell is off, so the
+       step at the zero fell from 0.144 LSB to 0.107 LSB and the span from
+       about 17 LSB to 10.7 LSB.
+     - Not fixed. The trim cell must grow and the free-plate buses
+       shrink, and the bridge and K must then be set from the extracted
+       core (pending rows odisar:spec:trim_reach_low and bridge-resize).
 
 2 Recorded runs
 ---------------
@@ -327,3 +350,15 @@ carries 1.86 fF of fringe and each trim cell 0.65 fF, so the extracted trim
 step is about 10 % above the schematic's. The settling bench with the
 extracted array and the first 1.65 um trim cell gave 20.10 ns at ss_1v62_125 with a 35.3 mV vref
 dip (signoff sim of bench settling).
+
+The sign-off run of a clean clone of ff28d69 (``.ci/run``, 30 minutes of
+wall time on 8 cores) gave, on the extracted sar_array and sar_trim: settling
+21.9 ns at ss_1v62_125; comparator 8.37 ns at ss_1v62_m40 (schematic);
+comparator offset sigma 2.22 mV over 20 samples (schematic); trim margins at
+code 127 of 1.83 LSB to 2.76 LSB and at code 0 of -7.90 LSB to -6.45 LSB;
+free plates between 0.19 V and 0.95 V; cx_ff 629.7 fF and cy_ff 1761.6 fF at
+tt_1v80_27. Of the four adc runs only ss_1v62_125 finished, with trim code
+9, codes 96 and 928 exact, inner error 0.00 LSB, no wrong decision and
+kick_mv 0.42 mV. The comparator fault was caught, and the layout fault was
+refused as a build failure in that run; a later ``signoff run
+signoff/sar_dac.toml --only faults`` caught it with ``make dac-draw``.
