@@ -8,7 +8,7 @@ TCLSH   ?= tclsh
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl tb tb-nocal tb-trim test test-meas test-netlist \
+.PHONY: all netlist schematics rtl tb tb-nocal tb-trim tb-mismatch test test-meas test-netlist \
         test-schematics test-rtl test-decks test-trim test-decisions \
         test-offset check pending clean
 
@@ -33,11 +33,20 @@ schematics:
 # Whole converter on transistors
 # ----------------------------------------------------------------------------
 
-tb: netlist rtl
+tb: netlist extracted rtl
 	$(TCLSH) bench/adc.tcl -corner $(CORNER)
 
-tb-nocal: netlist rtl
+tb-nocal: netlist extracted rtl
 	$(TCLSH) bench/adc.tcl -corner $(CORNER) -nocal 1
+
+# Three fixed mismatch seeds at typical, outside CI (make -j3 tb-mismatch)
+SEEDS := 1 2 3
+
+tb-mismatch: $(SEEDS:%=tb-seed-%)
+
+tb-seed-%: netlist extracted rtl
+	$(TCLSH) bench/adc.tcl -corner tt_1v80_27 -seed $* > build/tb-seed-$*.log 2>&1 || { cat build/tb-seed-$*.log; exit 1; }
+	cat build/tb-seed-$*.log
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -73,7 +82,7 @@ build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp: rtl/sar_ctrl_cosim.sv $(RTL_CTRL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Psar_ctrl_cosim.TRIM_INIT=$(TRIM_INIT) -o $@ rtl/sar_ctrl_cosim.sv $(RTL_CTRL)
 
-tb-trim: netlist build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
+tb-trim: netlist extracted build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
 	$(TCLSH) bench/adc.tcl -corner $(CORNER) -nocal 1 -controller build/rtl/sar_ctrl_cosim_trim$(TRIM_INIT).vvp
 
 test-decks:
@@ -96,7 +105,7 @@ MAGIC      ?= magic
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: dac-layout dac-draw
+.PHONY: dac-layout dac-draw extracted
 
 # Drawing alone, which a planted layout fault rebuilds without the match
 dac-draw: build/xschem/sar_array.spice build/xschem/sar_trim.spice
@@ -105,11 +114,13 @@ dac-draw: build/xschem/sar_array.spice build/xschem/sar_trim.spice
 	grep -q "^sar_trim drawn" build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 
 
-# Magic draws both cells, signoff's extraction matches them against the
+# Magic draws both cells, and signoff's extraction matches them against the
 # schematics with netgen and writes their capacitance-only netlists to
-# build/extracted, then the datasheet picture is drawn
-dac-layout: dac-draw
+# build/extracted
+extracted: dac-draw
 	signoff extract signoff/sar_dac.toml sar_array sar_trim
+
+dac-layout: extracted
 	$(PYTHON_EXE) layout/png.py doc/layout.png build/layout/sar_array.gds build/layout/sar_trim.gds
 
 # ----------------------------------------------------------------------------
@@ -120,7 +131,7 @@ CROSSINGS := ff_1v62_125 ss_1v62_m40_rclow ff_1v98_125_rchigh
 CROSSING_BENCHES := comparator sample switch settling trim
 
 .PHONY: crossings
-crossings: netlist dac-layout
+crossings: netlist
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	    > build/crossings-$$bench-$$corner.log 2>&1 || exit 1; done; done

@@ -3,9 +3,10 @@
 # ============================================================================
 # Under sign-off the header, cells and run folder come from SIGNOFF_*. Run by
 # hand (make tb) it takes -corner NAME and builds them from the kit and
-# build/xschem. -nocal 1 holds the trim at its power-up code, and
+# the netlists of make netlist and make extracted (sar_array and sar_trim
+# from their layouts). -nocal 1 holds the trim at its power-up code,
 # -controller takes another compiled controller (one with another power-up
-# code, for example).
+# code, for example), and -seed N turns on the kit's mismatch with seed N.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas endpoint.tcl]
@@ -24,8 +25,10 @@ set codes    {96 252 388 636 772 928}
 set period   125e-9
 set frame    [expr {16 * $period}]
 set release  187.5e-9
+set max_step 2n
 set cal_en   1
 set corner_name ""
+set seed     0
 set controller [file join $root build rtl sar_ctrl_cosim.vvp]
 
 foreach {option value} $argv {
@@ -33,11 +36,15 @@ foreach {option value} $argv {
         -corner {set corner_name $value}
         -nocal  {set cal_en [expr {!$value}]}
         -controller {set controller [file normalize $value]}
+        -seed   {set seed $value}
         default {error "adc: unknown option $option"}
     }
 }
 
 if {[info exists env(SIGNOFF_HEADER)]} {
+    if {$seed > 0} {
+        error "adc: -seed is for runs outside sign-off, whose header sets the mismatch"
+    }
     set header  $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
     set folder  $env(SIGNOFF_DIR)
@@ -53,20 +60,27 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     if {[file tail $controller] ne "sar_ctrl_cosim.vvp"} {
         append run _[file rootname [file tail $controller]]
     }
+    if {$seed > 0} {
+        append run _seed$seed
+    }
     set folder [file join $root build tb $run]
     file mkdir $folder
     set values [corner::read [file join $root signoff odisar.limits.toml] $corner_name]
     set vdd [dict get $values vdd]
     set header [file join $folder header.spice]
     set file [open $header w]
-    puts $file [corner::header $values]
+    puts $file [corner::header $values $seed]
     close $file
     set netlist [file join $folder cells.spice]
     set file [open $netlist w]
     foreach cell $cells {
-        set path [file join $root build xschem $cell.spice]
+        if {$cell in {sar_array sar_trim}} {
+            set path [file join $root build extracted $cell.spice]
+        } else {
+            set path [file join $root build xschem $cell.spice]
+        }
         if {![file readable $path]} {
-            error "adc: $path is missing; run make netlist"
+            error "adc: $path is missing; run make netlist and make extracted"
         }
         set source [open $path]
         puts $file [read $source]
@@ -285,22 +299,17 @@ foreach code $codes {
 }
 set stop [expr {$first_input + 2 * [llength $codes] * $frame + 20e-9}]
 
-# At its default step the run took decisions of residues under about 1 mV
-# wrong that the comparator takes right at a 0.05 ns step. A source on a
-# node of its own places a breakpoint every 0.1 ns over the first 3 ns of each
-# evaluation of the conversions, where the decision forms.
+# A step of 0.5 ns or more across the regeneration took decisions of
+# residues under about 1 mV wrong that the comparator takes right at a
+# 0.05 ns step. A source on a node of its own repeats breakpoints every
+# 0.1 ns over the first 4 ns of each evaluation, calibration included.
 set marks "0 0"
 set level 0
-foreach {code start} $inputs {
-    for {set cycle 0} {$cycle < 32} {incr cycle} {
-        set edge [expr {$start + $cycle * $period + 62.5e-9}]
-        for {set point 0} {$point <= 30} {incr point} {
-            set level [expr {1 - $level}]
-            append marks [format " %.4e %d" [expr {$edge + $point * 0.1e-9}] $level]
-        }
-        append marks "\n+"
-    }
+for {set point 0} {$point <= 40} {incr point} {
+    set level [expr {1 - $level}]
+    append marks [format " %.2fn %d" [expr {62.5 + $point * 0.1}] $level]
 }
+append marks " 125n $level"
 
 # supply current over the last ten conversions
 set current_from [expr {$first_input + 2 * $frame}]
@@ -348,12 +357,12 @@ rrst     rst_src   rst_n 50
 vcal     cal_src   0     [expr {$cal_en ? $vdd : 0}]
 rcal     cal_src   cal_en 50
 xadc     vdd 0 vinp vinn vref vcm clk rst_n cal_en $dout valid cal_done cal_clip $trim sar_adc
-vmarks   marks     0     pwl($marks)
+vmarks   marks     0     pwl($marks) r=0
 rmarks   marks     0     1k
 .control
 set num_threads=1
 set norefvalue
-tran 0.5n $stop
+tran 0.5n $stop 0 $max_step
 [join $measures "\n"]
 wrdata [file join $folder decisions.txt] v(clk) v(xadc.comp_en) v(xadc.comp_out) v(xadc.xcore.xp) v(xadc.xcore.xn) v(xadc.xcore.xcomp.side_p) v(xadc.xcore.xcomp.side_n)
 .endc
