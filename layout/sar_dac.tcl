@@ -27,6 +27,7 @@ set bridge  [generator_value xschem/sar_array.tcl bridge]
 set cell    [generator_value xschem/sar_trim.tcl cell]
 set tie_w   [generator_value xschem/sar_trim.tcl tie_w]
 set tie_l   [generator_value xschem/sar_trim.tcl tie_l]
+set finger_slices [generator_value xschem/sar_trim.tcl finger_slices]
 
 # ----------------------------------------------------------------------------
 # Drawing primitives, in um
@@ -639,132 +640,144 @@ gds write $out/sar_array.gds
 puts "sar_array drawn: pitch $pitch_x x $pitch_y um"
 
 # ============================================================================
+# ============================================================================
 # sar_trim
 # ============================================================================
 
 load sar_trim
 array unset tracks
 
-# Cells of one side, bottom row first. Both sides hold the same table.
-set trim_rows {
-    {3 3 3 3 3 3 3 3 2 2 2 2 1 1 0 .}
-    {4 4 4 4 4 4 4 4 4 4 4 4 4 4 4 4}
-    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
-    {5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5}
-    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
-    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
-    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
-    {6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6}
-}
-array set cells_of_bit {}
-foreach row $trim_rows {
-    foreach bit $row {
-        if {$bit ne "."} {incr cells_of_bit($bit)}
-    }
-}
-for {set bit 0} {$bit < 7} {incr bit} {
-    if {$cells_of_bit($bit) != (1 << $bit)} {error "trim table holds $cells_of_bit($bit) cells of bit $bit"}
+# Bits from left to right, each with its columns and rows of cells. Every
+# bit of a side is one kit MIM array whose bottom plates join on the
+# array's own metal4 strips, so no free-plate wire runs beside another bit.
+# Both sides hold the same order.
+set trim_bits {6 {8 8} 5 {4 8} 4 {2 8} 3 {1 8} 2 {1 4} 1 {1 2} 0 {1 1}}
+foreach {bit shape} $trim_bits {
+    lassign $shape columns rows
+    if {$columns * $rows != (1 << $bit)} {error "trim bit $bit holds [expr {$columns * $rows}] cells"}
 }
 
 # ----------------------------------------------------------------------------
 # Grid
 # ----------------------------------------------------------------------------
 
-# Each slot is a trim cell above its tie slice. In a row the slices' gate
-# tracks lie below them and the vcm, vss and free-plate tracks between the
-# slices and the cells, 1.34 um clear of the capm (capm.11). The top plates
-# join on a metal4 strap above the row.
+# Pitches of the kit array, capm centre to capm centre. Bits stand a
+# further bit_gap apart. The bottom-plate strip of a column lies right of
+# its capm, and the top-plate strip on the capm centre.
 set half        [expr {$cell / 2.0}]
-set slot_x      [grid [expr {$cell + 3.2}]]
-set slot_count  [llength [lindex $trim_rows 0]]
-set row_pitch   [grid [expr {10.95 + $cell}]]
-set cell_rise   [expr {6.1 + $half}]
-set strap_low   [expr {$cell_rise + $half + 0.55}]
-set bank_width  [expr {($slot_count - 1) * $slot_x}]
+set column_dx   [expr {$cell + 3.06}]
+set row_dy      [expr {$cell + 1.6}]
+set bit_gap     1.0
+set strip_low   [expr {$half + 1.16}]
+set strip_high  [expr {$half + 1.64}]
+set top_end     [expr {7 * $row_dy + $row_dy / 2.0}]
+set top_bar     [expr {$top_end + 1.7}]
+set free_bar    [expr {-$row_dy / 2.0 - 0.675}]
 
-set bus_nets {}
-for {set bit 6} {$bit >= 0} {incr bit -1} {lappend bus_nets free_p$bit}
-lappend bus_nets vss vcm
-for {set bit 6} {$bit >= 0} {incr bit -1} {lappend bus_nets tie$bit}
-for {set bit 0} {$bit < 7} {incr bit} {lappend bus_nets free_n$bit}
-set bus_x0 [expr {$bank_width + [mim_plate_right $cell] + 1.5}]
-array set bus_x {}
+# Tie rows under the cells: source and drain ends at pin_y, the vss and
+# vcm tracks between the ties and the free-plate bars, gate tracks below.
+# A drain's via stack stands below its bar, because its metal3 pad must
+# keep 1.34 um from every capm (capm.11) and 1.2 um from the plates
+# (capm.2b).
+set pin_y       [expr {$free_bar - 2.6}]
+set stack_y     [expr {$free_bar - 0.5}]
+set vss_y       [expr {$pin_y + 1.0}]
+set vcm_y       [expr {$pin_y + 1.5}]
+set finger_max  [expr {$finger_slices * $tie_w}]
+set finger_dx   3.0
+set gate_y0     [expr {$pin_y - $finger_max - 1.1}]
 set index 0
-foreach net $bus_nets {
-    set bus_x($net) [expr {$bus_x0 + $index * 0.8}]
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    set gate_y($bit) [expr {$gate_y0 - $index * 0.5}]
     incr index
 }
-set bank_x(p) 0
-set bank_x(n) [expr {$bus_x0 + ($index - 1) * 0.8 + $half + 2.5}]
-array unset bus_low
-array unset bus_high
-proc bus_reach {net y} {
-    global bus_low bus_high
-    set bus_low($net)  [expr {[info exists bus_low($net)] ? min($bus_low($net), $y) : $y}]
-    set bus_high($net) [expr {[info exists bus_high($net)] ? max($bus_high($net), $y) : $y}]
+
+# capm column centres of each bit, from the side's origin
+set x 0.0
+foreach {bit shape} $trim_bits {
+    lassign $shape columns rows
+    set centres($bit) {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend centres($bit) $x
+        set x [expr {$x + $column_dx}]
+    }
+    set x [expr {$x + $bit_gap}]
 }
+set side_width [expr {[lindex $centres(0) end] + $half + 1.66}]
+set side_gap   12.0
+set bank_x(p)  0.0
+set bank_x(n)  [expr {$side_width + $side_gap}]
 
 # ----------------------------------------------------------------------------
 # Banks
 # ----------------------------------------------------------------------------
 
-set row_index 0
-foreach row $trim_rows {
-    set y [expr {$row_index * $row_pitch}]
-    set cell_y [expr {$y + $cell_rise}]
-    foreach side {p n} {
-        set block $side$row_index
-        set x0 $bank_x($side)
-        set devices {}
-        set column 0
-        foreach bit $row {
-            if {$bit ne "."} {
-                set x [expr {$x0 + $column * $slot_x}]
-                mim $cell $x $cell_y
-                rect m4 [expr {$x - 0.3}] $cell_y [expr {$x + 0.3}] [expr {$y + $strap_low + 0.5}]
-                lappend devices [list nfet_01v8 $tie_w $tie_l tie$bit free_$side$bit vcm]
-            }
-            incr column
-        }
-        mos_row $block $devices $x0 $slot_x $y -1
+proc trim_track {kind net y x} {
+    global tracks
+    if {![info exists tracks(ties,$kind,$net)]} {
+        set tracks(ties,$kind,$net) [list $y $x $x]
+    }
+    extend ties $kind $net $x
+}
 
-        # bottom plates drop on metal3 to their free-plate track
-        set column 0
-        foreach bit $row {
-            if {$bit ne "."} {
-                set x [expr {$x0 + $column * $slot_x + $half + 0.6}]
-                set track [track_y $block s free_$side$bit]
-                rect m3 [expr {$x - 0.2}] $track [expr {$x + 0.2}] [expr {$cell_y - $half}]
-                via via2 $x $track
-                extend $block s free_$side$bit $x
-            }
-            incr column
-        }
+foreach side {p n} {
+    set x0 $bank_x($side)
+    foreach {bit shape} $trim_bits {
+        lassign $shape columns rows
+        set name [device_cell cap_mim_m3_1 [list w $cell l $cell wmin 1.0 lmin 1.0 \
+            nx $columns ny $rows bconnect 1 tconnect 1]]
+        set first [expr {$x0 + [lindex $centres($bit) 0]}]
+        set last  [expr {$x0 + [lindex $centres($bit) end]}]
+        set centre_x [expr {($first + $last) / 2.0 + 0.73}]
+        set centre_y [expr {($rows - 1) * $row_dy / 2.0}]
+        getcell $name child 0 0 parent [grid $centre_x]um [grid $centre_y]um
 
-        # tracks out to the buses
-        foreach key [array names tracks $block,*] {
-            set net [lindex [split $key ,] 2]
-            set track [lindex $tracks($key) 0]
-            extend $block [lindex [split $key ,] 1] $net $bus_x($net)
-            via via2 $bus_x($net) $track
-            bus_reach $net $track
+        # top plates rise to the metal5 bar, bottom plates drop to the bit's bar
+        set top_row [expr {($rows - 1) * $row_dy}]
+        foreach centre $centres($bit) {
+            set xc [expr {$x0 + $centre}]
+            rect m4 [expr {$xc - 0.26}] $top_row [expr {$xc + 0.26}] $top_bar
+            via via4 $xc $top_bar
+            rect m4 [expr {$xc + $strip_low}] $free_bar [expr {$xc + $strip_high}] 0
         }
-        draw_tracks $block
+        rect m4 [expr {$first - $half}] [expr {$free_bar - 0.25}] [expr {$last + $strip_high}] [expr {$free_bar + 0.25}]
 
-        # top-plate strap
-        if {$side eq "p"} {
-            rect m4 [expr {$x0 - $half - 2.5}] [expr {$y + $strap_low}] [expr {$x0 + $bank_width}] [expr {$y + $strap_low + 0.5}]
-        } else {
-            rect m4 $x0 [expr {$y + $strap_low}] [expr {$x0 + $bank_width + [mim_plate_right $cell] + 2.5}] [expr {$y + $strap_low + 0.5}]
+        # tie fingers under the bit's own columns, gate at the bottom
+        set slices  [expr {1 << $bit}]
+        set fingers [expr {max(1, $slices / $finger_slices)}]
+        set width   [expr {$slices * $tie_w / $fingers}]
+        set device  [device_cell nfet_01v8 [list w $width l $tie_l nf 1 topc 1 botc 0 viagl 100 full_metal 0]]
+        set middle  [expr {($first - $half + $last + $strip_high) / 2.0}]
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set xc [expr {$middle + ($finger - ($fingers - 1) / 2.0) * $finger_dx}]
+            set yc [expr {$pin_y - $width / 2.0}]
+            getcell $device v child 0 0 parent [grid $xc]um [grid $yc]um
+            set side_dx [expr {$tie_l / 2.0 + 0.145}]
+            set body_x  [expr {$xc - $tie_l / 2.0 - 0.715}]
+            set gate_pin [expr {$yc - $width / 2.0 - 0.1}]
+
+            # drain up to the free-plate bar
+            set drain_x [expr {$xc + $side_dx}]
+            rect m1 [expr {$drain_x - 0.115}] $pin_y [expr {$drain_x + 0.115}] $stack_y
+            stack $drain_x $stack_y 1 4
+            rect m4 [expr {$drain_x - 0.2}] $stack_y [expr {$drain_x + 0.2}] $free_bar
+
+            set source_x [expr {$xc - $side_dx}]
+            rect m1 [expr {$source_x - 0.115}] $pin_y [expr {$source_x + 0.115}] $vcm_y
+            via via1 $source_x $vcm_y
+            trim_track s vcm $vcm_y $source_x
+
+            rect m1 [expr {$body_x - 0.115}] $yc [expr {$body_x + 0.115}] $vss_y
+            via via1 $body_x $vss_y
+            trim_track s vss $vss_y $body_x
+
+            rect m1 [expr {$xc - 0.115}] $gate_pin [expr {$xc + 0.115}] $gate_y($bit)
+            via via1 $xc $gate_y($bit)
+            trim_track g tie$bit $gate_y($bit) $xc
         }
     }
-    incr row_index
+    rect m5 [expr {$x0 - 0.8}] [expr {$top_bar - 0.8}] [expr {$x0 + [lindex $centres(0) end] + 0.8}] [expr {$top_bar + 0.8}]
 }
-set top_strap [expr {($row_index - 1) * $row_pitch + $strap_low + 0.5}]
-set yp_x [expr {$bank_x(p) - $half - 2.0}]
-set yn_x [expr {$bank_x(n) + $bank_width + [mim_plate_right $cell] + 2.0}]
-rect m4 [expr {$yp_x - 0.5}] $strap_low [expr {$yp_x + 0.5}] $top_strap
-rect m4 [expr {$yn_x - 0.5}] $strap_low [expr {$yn_x + 0.5}] $top_strap
 
 # ----------------------------------------------------------------------------
 # Bit drivers
@@ -783,33 +796,40 @@ for {set bit 6} {$bit >= 0} {incr bit -1} {
         [list nfet_01v8 0.42 0.15 trim_b$bit tie$bit itie${bit}_mid] \
         [list nfet_01v8 0.42 0.15 lower_b itie${bit}_mid vss]
 }
-set driver_y [expr {-3.5 - 1.0 - 1.9 - 23 * 0.5 - 1.0}]
+set driver_y [expr {$gate_y(0) - 1.0 - 1.9 - 23 * 0.5}]
 mos_row driver $drivers 0 3.5 $driver_y -1
+
+# driver outputs and vss rise to the tie rows on metal3 in the gap
+set bus_x0 [expr {$side_width + 1.5}]
+set index 0
 foreach net {vss tie6 tie5 tie4 tie3 tie2 tie1 tie0} {
-    set track [track_y driver s $net]
-    extend driver s $net $bus_x($net)
-    via via2 $bus_x($net) $track
-    bus_reach $net $track
+    set x [expr {$bus_x0 + $index * 0.8}]
+    set low [track_y driver s $net]
+    set high [expr {$net eq "vss" ? $vss_y : $gate_y([string index $net 3])}]
+    set kind [expr {$net eq "vss" ? "s" : "g"}]
+    rect m3 [expr {$x - 0.2}] [expr {$low - 0.25}] [expr {$x + 0.2}] [expr {$high + 0.25}]
+    via via2 $x $low
+    via via2 $x $high
+    extend driver s $net $x
+    extend ties $kind $net $x
+    incr index
 }
 draw_tracks driver
-
-foreach net $bus_nets {
-    rect m3 [expr {$bus_x($net) - 0.2}] [expr {$bus_low($net) - 0.25}] [expr {$bus_x($net) + 0.2}] [expr {$bus_high($net) + 0.25}]
-}
+draw_tracks ties
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
 port_label vdd m2 [expr {[lindex $tracks(driver,s,vdd) 1] - 0.15}] [track_y driver s vdd]
-port_label vss m3 $bus_x(vss) [expr {$bus_high(vss) + 0.2}]
-port_label vcm m3 $bus_x(vcm) [expr {$bus_high(vcm) + 0.2}]
-port_label yp m4 $yp_x $top_strap
-port_label yn m4 $yn_x $top_strap
+port_label vss m2 [expr {[lindex $tracks(ties,s,vss) 1] - 0.15}] $vss_y
+port_label vcm m2 [expr {[lindex $tracks(ties,s,vcm) 1] - 0.15}] $vcm_y
+port_label yp m5 $bank_x(p) $top_bar
+port_label yn m5 $bank_x(n) $top_bar
 port_label reset_lower m2 [expr {[lindex $tracks(driver,g,reset_lower) 1] - 0.15}] [track_y driver g reset_lower]
 for {set bit 6} {$bit >= 0} {incr bit -1} {
     port_label trim$bit m2 [expr {[lindex $tracks(driver,g,trim$bit) 1] - 0.15}] [track_y driver g trim$bit]
 }
 
 gds write $out/sar_trim.gds
-puts "sar_trim drawn: slot $slot_x x $row_pitch um"
+puts "sar_trim drawn: cell pitch $column_dx x $row_dy um"

@@ -4,15 +4,14 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.75 um MIM, 7.2 fF at typical. Bit k holds 2^k equal cells
+# Trim cell 1.78 um MIM, 7.4 fF at typical. Bit k holds 2^k equal cells
 # whose free plates are joined, so the schematic shows one device of 2^k
-# cells per bit, and one tie slice per cell. The cell is the largest whose
-# step near the zero stays about 0.15 LSB at the high-cap corner, and it
-# gives each end of the trim 4 sigma of comparator offset plus 1 LSB at
-# ff_1v98_125 (bench trim).
-set cell      1.75
-set tie_w     0.42
-set tie_l     0.15
+# cells per bit. Its tie is one device of 2^k slices of tie_w, drawn as
+# fingers of at most finger_slices slices.
+set cell           1.78
+set tie_w          0.42
+set tie_l          0.15
+set finger_slices  16
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout yp} {inout yn} {in reset_lower}}
 for {set bit 6} {$bit >= 0} {incr bit -1} {
@@ -45,7 +44,10 @@ foreach side {p n} {
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         set cells [expr {1 << $bit}]
         schgen::mim ct${side}$bit $cell $cell $cells y$side free_${side}$bit "$cells cells of 7.2 fF"
-        schgen::nfet mt${side}$bit $tie_w $tie_l 1 free_${side}$bit tie$bit vcm vss "one slice a cell, tie to vcm" $cells
+        set fingers [expr {max(1, $cells / $finger_slices)}]
+        set width [expr {$cells * $tie_w / $fingers}]
+        schgen::nfet mt${side}$bit $width $tie_l 1 free_${side}$bit tie$bit vcm vss \
+            "$fingers x $width um, Ron C of the bit that of one 0.42 um slice and one cell" $fingers
     }
 }
 
