@@ -8,17 +8,19 @@
 module tb_sar_ctrl;
 
   localparam real PERIOD    = 125.0;
-  localparam int  K         = 176;
+  localparam int  K         = 184;
   localparam int  TRIM_INIT = 50;
 
-  // Bridge model of bench trim at tt_1v80_27, D = 0 at code 46.1
-  localparam real BRIDGE_ZERO = 46.1;
+  // Bridge model of bench trim at tt_1v80_27 on the extracted core, D = 0
+  // at code 44.1
+  localparam real BRIDGE_ZERO = 44.1;
 
-  // The same at the corners that hold the zero highest and lowest
-  localparam real BRIDGE_K_FAST    = 187.0;
-  localparam real BRIDGE_ZERO_FAST = 49.8;
-  localparam real BRIDGE_K_SLOW    = 164.0;
-  localparam real BRIDGE_ZERO_SLOW = 42.8;
+  // The same at the corners that hold the zero highest and lowest, with K
+  // from D(0) and the zero (K = -32 zero / D(0))
+  localparam real BRIDGE_K_FAST    = 197.0;
+  localparam real BRIDGE_ZERO_FAST = 45.3;
+  localparam real BRIDGE_K_SLOW    = 172.0;
+  localparam real BRIDGE_ZERO_SLOW = 42.7;
 
   // Calibration budget on D
   localparam real RESIDUE   = 0.15;
@@ -483,7 +485,7 @@ module tb_sar_ctrl;
     run_bridge(6.0);
 
     // Corners whose K and zero differ from the controller's (bench trim,
-    // ff_1v98_125 and ss_1v62_m40), with 4 sigma of the 3.5 mV offset
+    // ff_1v98_125 and ss_1v62_125), with 4 sigma of the 3.5 mV offset
     bridge_k    = BRIDGE_K_FAST;
     bridge_zero = BRIDGE_ZERO_FAST;
     run_bridge(6.6);

@@ -4,11 +4,11 @@
 // ============================================================================
 
 // K is (C_B + C_Y at code 0) over the step of C_Y per trim code, from bench
-// nodes at codes 0 and 127, tt_1v80_27, schematic (1207.9 fF over 6.867 fF).
-// Bench trim gives 164 at ss_1v62_m40 and 187 at ff_1v98_125.
+// nodes at codes 0 and 127, tt_1v80_27, extracted core (1296.5 fF over
+// 7.055 fF, the mean step from code 0 to 127).
 module sar_ctrl #(
   parameter int TRIM_INIT = 50,
-  parameter int K         = 176
+  parameter int K         = 184
 ) (
   input  logic       clk,
   input  logic       rst_n,
