@@ -4,10 +4,12 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.78 um MIM, 7.4 fF at typical. Bit k holds 2^k equal cells
-# whose free plates are joined, so the schematic shows one device of 2^k
-# cells per bit. Its tie is one device of 2^k slices of tie_w, drawn as
-# fingers of at most finger_slices slices.
+# Trim cell 1.78 um MIM, 7.4 fF at typical. The step at the zero is the
+# cell's on-off difference over the bridge, 0.12 to 0.13 LSB on the
+# extracted core, under the 0.15 LSB of the calibration residue. Bit k holds
+# 2^k equal cells whose free plates are joined, so the schematic shows one
+# device of 2^k cells per bit. Its tie is one device of 2^k slices of tie_w,
+# drawn as fingers of at most finger_slices slices.
 set cell           1.78
 set tie_w          0.42
 set tie_l          0.15
