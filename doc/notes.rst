@@ -250,6 +250,31 @@ and its fix.
      - Not fixed. The trim cell must grow and the free-plate buses
        shrink, and the bridge and K must then be set from the extracted
        core (pending rows odisar:spec:trim_reach_low and bridge-resize).
+   * - In the sign-off run of fed7afd (clean clone) bench adc took
+       decisions with residues of +0.295 mV and +0.164 mV low at
+       tt_1v80_27, so codes 252 and 636 read 251 and 635 once each, and
+       wrong decisions also came at two other corners.
+     - The breakpoint times were written with five significant digits.
+       Near 38 us the 31 breakpoints of an evaluation fell on three or
+       four whole nanoseconds, and a 0.19 ns step crossed the
+       regeneration, within which the side nodes changed order.
+     - A repeating source places a breakpoint every 0.1 ns over the first
+       4 ns of every cycle, calibration included, and the maximum step is
+       2 ns. At tt_1v80_27 the run then gave every code exactly with no
+       wrong decision, the same trim (5) and kick (0.25 mV) as a run at a
+       0.5 ns maximum step, in 742 s of CPU against 1083 s.
+   * - At ss_1v62_m40 the repaired bench still took two decisions with
+       residues of +0.052 mV and +0.071 mV low (code 252 read 251 in both
+       conversions, inner error 1.0 LSB).
+     - The state-dependent kick (0.53 mV at this corner, inside its 1 mV
+       budget) moves the differential top plate from +0.05 mV to about
+       -0.2 mV within 1.5 ns of the evaluation, before the latch
+       resolves. A decision is judged against the residue before the
+       evaluation, so a residue smaller than the kick can flip.
+     - Not fixed. The kick attempts above (a weaker tail, a cancel MIM
+       from reset or a fast inverter, a dummy PMOS, the slow inverter
+       with its MIM) left 0.24 mV to 0.99 mV over the corners. The row
+       stands on the pending list (odisar:spec:conversion_decisions).
 
 2 Recorded runs
 ---------------
@@ -362,3 +387,106 @@ tt_1v80_27. Of the four adc runs only ss_1v62_125 finished, with trim code
 kick_mv 0.42 mV. The comparator fault was caught, and the layout fault was
 refused as a build failure in that run; a later ``signoff run
 signoff/sar_dac.toml --only faults`` caught it with ``make dac-draw``.
+
+The crossing runs (``signoff sim bench/crossings.toml``, schematic cells,
+revision bdc4807, outside CI) gave the figures below for the shortest bench
+of the comparator, the sampling switch, the bottom-plate switch and the
+array. Every figure with a row of the specification or of the design stays
+inside its limit except the sampling switch's overstress, which is the
+listed case ``sample-overstress`` and reads 11.06 mV at ss with res and cap
+low. Bench trim was not run at the crossings, because the trim bank was
+being redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 125 C
+     - ss, 1.62 V, -40 C, res and cap low
+     - ff, 1.98 V, 125 C, res and cap high
+   * - Comparator resolve time, ns (limit 20)
+     - 1.77
+     - 8.59
+     - 1.14
+   * - Comparator input capacitance, fF (limit 40)
+     - 24.4
+     - 24.8
+     - 25.6
+   * - Sampling switch overstress, mV
+     - 8.13
+     - 11.06
+     - 5.34
+   * - Sampling switch track error, mV (pin, differential)
+     - 9.27, 1.99
+     - 8.61, 2.08
+     - 11.57, 3.95
+   * - Bottom-plate switch settling, ns (upper, lower)
+     - 20.1, 25.9
+     - 21.0, 27.9
+     - 24.4, 31.8
+   * - Bottom-plate switch non-overlap, ns
+     - 0.17
+     - 0.23
+     - 0.13
+   * - MSB settling to 0.25 LSB, ns (limit 80)
+     - 16.0
+     - 16.5
+     - 18.9
+   * - vref dip in the MSB step, mV
+     - 36.1
+     - 28.8
+     - 34.9
+
+Bench adc was timed after the breakpoint repair on the extracted netlist of
+the sign-off run of fed7afd, with its parallel trim cells and ties merged
+into multiplied devices as a stand-in for the redrawn bank with one tie a
+bit (runs outside CI, the machine shared with other runs). The table gives
+the CPU time of the whole bench, full-scale part included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Trim
+     - Wrong decisions
+     - Inner error, LSB
+     - kick_mv
+     - CPU, s
+   * - Breakpoints, 0.5 ns maximum step
+     - tt_1v80_27
+     - 5
+     - 0
+     - 0.00
+     - 0.25
+     - 1083
+   * - Breakpoints, 2 ns maximum step
+     - tt_1v80_27
+     - 5
+     - 0
+     - 0.00
+     - 0.25
+     - 742
+   * - No breakpoints, trtol 1, 2 ns maximum step
+     - tt_1v80_27
+     - 6
+     - 1 (+0.29 mV)
+     - 1.00
+     - 0.26
+     - 524
+   * - Breakpoints, 2 ns maximum step
+     - ff_1v98_125
+     - 2
+     - 0
+     - 0.00
+     - 0.88
+     - 727
+   * - Breakpoints, 2 ns maximum step
+     - ss_1v62_m40
+     - 9
+     - 2 (+0.052 and +0.071 mV)
+     - 1.00
+     - 0.53
+     - 802
+
+The bench keeps the breakpoints and the 2 ns maximum step.

@@ -4,13 +4,22 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.78 um MIM, 7.4 fF at typical. The step at the zero is the
-# cell's on-off difference over the bridge, 0.12 to 0.13 LSB on the
-# extracted core, under the 0.15 LSB of the calibration residue. Bit k holds
-# 2^k equal cells whose free plates are joined, so the schematic shows one
-# device of 2^k cells per bit. Its tie is one device of 2^k slices of tie_w,
-# drawn as fingers of at most finger_slices slices.
-set cell           1.78
+# Trim cell 1.83 um MIM, 7.8 fF at typical. The step at the zero is the
+# cell's on-off difference over the bridge, under the 0.15 LSB of the
+# calibration residue. Bit k holds 2^k equal cells whose free plates are
+# joined, so the schematic shows one device of 2^k cells per bit. Its tie is
+# one device of 2^k slices of tie_w, drawn as fingers of at most
+# finger_slices slices.
+#
+# Each free plate also carries about 0.9 fF of bar, via stack and drain that
+# does not grow with the bit, which cost bit 0 11 % and bits 1 to 3 1 to
+# 2 % of their weight a cell on the extracted core. Their cells are drawn
+# larger by that much.
+set cell           1.83
+set cell_bit3      1.84
+set cell_bit2      1.84
+set cell_bit1      1.85
+set cell_bit0      1.95
 set tie_w          0.42
 set tie_l          0.15
 set finger_slices  16
@@ -45,7 +54,8 @@ foreach side {p n} {
     schgen::group "trim cells, $side side"
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         set cells [expr {1 << $bit}]
-        schgen::mim ct${side}$bit $cell $cell $cells y$side free_${side}$bit "$cells cells of 7.2 fF"
+        set size [expr {$bit < 4 ? [set cell_bit$bit] : $cell}]
+        schgen::mim ct${side}$bit $size $size $cells y$side free_${side}$bit "$cells cells"
         set fingers [expr {max(1, $cells / $finger_slices)}]
         set width [expr {$cells * $tie_w / $fingers}]
         schgen::nfet mt${side}$bit $width $tie_l 1 free_${side}$bit tie$bit vcm vss \
