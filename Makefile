@@ -131,7 +131,7 @@ CROSSINGS := ff_1v62_125 ss_1v62_m40_rclow ff_1v98_125_rchigh
 CROSSING_BENCHES := comparator sample switch settling trim
 
 .PHONY: crossings
-crossings: netlist
+crossings: netlist dac-layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
 	    > build/crossings-$$bench-$$corner.log 2>&1 || exit 1; done; done

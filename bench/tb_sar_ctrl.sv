@@ -8,19 +8,19 @@
 module tb_sar_ctrl;
 
   localparam real PERIOD    = 125.0;
-  localparam int  K         = 184;
+  localparam int  K         = 173;
   localparam int  TRIM_INIT = 50;
 
   // Bridge model of bench trim at tt_1v80_27 on the extracted core, D = 0
-  // at code 44.1
-  localparam real BRIDGE_ZERO = 44.1;
+  // at code 47.3
+  localparam real BRIDGE_ZERO = 47.3;
 
   // The same at the corners that hold the zero highest and lowest, with K
   // from D(0) and the zero (K = -32 zero / D(0))
-  localparam real BRIDGE_K_FAST    = 197.0;
-  localparam real BRIDGE_ZERO_FAST = 45.3;
-  localparam real BRIDGE_K_SLOW    = 172.0;
-  localparam real BRIDGE_ZERO_SLOW = 42.7;
+  localparam real BRIDGE_K_FAST    = 186.0;
+  localparam real BRIDGE_ZERO_FAST = 48.6;
+  localparam real BRIDGE_K_SLOW    = 163.0;
+  localparam real BRIDGE_ZERO_SLOW = 45.6;
 
   // Calibration budget on D
   localparam real RESIDUE   = 0.15;

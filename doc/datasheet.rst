@@ -120,7 +120,7 @@ trial code, releases the lower node and then the top plate, moves the upper
 unit to vref and the 32 lower units to ground on the p side (the reverse on
 the n side, and both reversed in the second search), and takes the majority
 of five comparisons. The trim is t = 2ab / (a + b) - K rounded to the nearest
-code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 176.
+code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 173.
 
 5 Performance
 -------------
@@ -217,13 +217,18 @@ these runs give it no offset.
 5.2 Calibration
 ~~~~~~~~~~~~~~~
 
-Each trim cell is a 1.75 um MIM (7.2 fF) with its own NMOS tie to vcm. Every
-free plate is tied while reset_lower is high, and an on cell stays tied. The
-trim moves the lower segment's weight by 0.144 LSB of the 32-code step per
-code at the zero, which lies at code 46.1 at tt_1v80_27 and between 42.7 and
-49.8 over the corners (bench trim, schematic, doc/notes.rst). Each end
-reaches at least 0.28 LSB beyond 4 sigma of the 3.5 mV offset budget plus
-1 LSB at every corner. The table below is from the first cut, whose trim
+Each trim bit of each side is one MIM array of 2^k cells with one NMOS tie
+to vcm. The cells are 1.83 um (7.8 fF), and those of bits 3 to 0 are drawn
+slightly larger (1.84 to 1.96 um) to make up for the wiring of each free
+plate, which does not grow with the bit. Every free plate is tied while
+reset_lower is high, and an on cell stays tied. On the extracted core the
+trim moves the lower segment's weight by 0.134 LSB of the 32-code step per
+code at the zero, which lies at code 47.3 at tt_1v80_27 and between 45.6
+and 48.6 over the corners (bench trim, extracted sar_array and sar_trim,
+doc/notes.rst). Each end reaches 4 sigma of the 3.5 mV offset budget plus
+1 LSB at every corner, with the least margin (0.08 LSB) at code 127 at
+ff_1v98_125. The step at the zero is 0.153 LSB at the ss corners against
+a budget of 0.15 LSB, which is listed as unmet. The table below is from the first cut, whose trim
 cell was 1.65 um and whose off free plates floated. Table 4 compares the calibrated run with runs in
 which the trim is held (``make tb-nocal`` and ``make tb-trim``), all at
 tt_1v80_27 on the same design.

@@ -178,7 +178,8 @@ numbers of that review.
      - Bench ``adc`` rows ``conversion_decisions`` (wrong_decisions) and
        ``comparator_kick`` (kick_mv, 1 mV) at every corner, and its printed
        codes. The crossing at ss, 1.98 V, -40 C reads 1.42 mV (pending row
-       ``kick-crossing``).
+       ``kick-crossing``). Residues smaller than the kick still flip at
+       ss_1v62_m40 (pending row ``odisar:spec:conversion_decisions``).
    * - 14
      - Off trim free plates drifted near vdd and drained bridge weight
        into vref.
@@ -192,19 +193,22 @@ numbers of that review.
      - The reach fell short of 4 sigma of offset plus 1 LSB at code 127 at
        ff_1v98_125.
      - serious
-     - 1.75 um trim cell, zero near code 46.
+     - One MIM array and one tie a trim bit, 1.83 um cell with larger low
+       bits, zero at code 47.3 on the extracted core.
      - Bench ``trim`` rows ``trim_reach_low`` and ``trim_reach_high`` at
-       every corner, and the run at ff, 1.62 V, 125 C in doc/notes.rst.
+       every corner on the extracted core, and the crossing runs in
+       doc/notes.rst. The step at the zero at ss stands on the pending list
+       (``odisar:spec:trim_step_zero``).
    * - 16
      - X-to-Y coupling at the bridge and missing junctions can move a
        bridge sized from extracted C_Y by 0.5 to 1 LSB.
      - serious
      - X and Y kept apart at the bridge by vss walls and dummies; the
-       bridge is to be sized from D measured on the extracted core.
+       bridge (4.97 um) is sized from D measured by bench trim on the
+       extracted core.
      - Extraction in doc/notes.rst (2.48 fF a side, 2.36 fF of it the
-       bridge's own fringe). The resize stands on pending row
-       ``bridge-resize``; bench ``trim`` runs on the extracted core in the
-       sign-off run.
+       bridge's own fringe); bench ``trim`` runs on the extracted core in
+       the sign-off run.
    * - 17
      - A circuit fault on node capacitance or offset moves no gating figure
        of the model.
@@ -215,14 +219,13 @@ numbers of that review.
      - K of 184 leaves 0.07 to 0.10 LSB at 4 sigma with the first cut's
        capacitances.
      - minor
-     - K = 176 from bench nodes; tb_sar_ctrl checks the residue with the
-       fast and slow corners' own K.
-     - ``make test-rtl``. K from the extracted design stands on pending
-       row ``bridge-resize``.
+     - K = 173 from bench trim on the extracted core; tb_sar_ctrl checks
+       the residue with the fast and slow corners' own K (186 and 163).
+     - ``make test-rtl``.
    * - 19
      - A bridge drawn at 1.33 C_u moves the zero by about 9 codes.
      - minor
-     - The bridge is 4.73 um, 1.39 C_u.
+     - The bridge is 4.97 um on the extracted core.
      - Bench ``trim`` (zero code printed).
    * - 20
      - The kit holds MIM mismatch coefficients of 0.47 and 2.8 %·um.

@@ -247,9 +247,11 @@ and its fix.
        plate stays in series with its cell when the cell is off, so the
        step at the zero fell from 0.144 LSB to 0.107 LSB and the span from
        about 17 LSB to 10.7 LSB.
-     - Not fixed. The trim cell must grow and the free-plate buses
-       shrink, and the bridge and K must then be set from the extracted
-       core (pending rows odisar:spec:trim_reach_low and bridge-resize).
+     - Each bit of each side is now one kit MIM array with one tie, so
+       no free-plate wire runs beside another bit (0.36, 0.09 and 0.76 fF
+       a cell to vss, vcm and Y for bit 6, against 1.5, 0.7 and 0.7), and
+       the bridge and K are set from bench trim on the extracted core
+       (the rows below).
    * - In the sign-off run of fed7afd (clean clone) bench adc took
        decisions with residues of +0.295 mV and +0.164 mV low at
        tt_1v80_27, so codes 252 and 636 read 251 and 635 once each, and
@@ -275,6 +277,35 @@ and its fix.
        from reset or a fast inverter, a dummy PMOS, the slow inverter
        with its MIM) left 0.24 mV to 0.99 mV over the corners. The row
        stands on the pending list (odisar:spec:conversion_decisions).
+   * - The first redrawn trim bank (one MIM array and one tie a bit and
+       side, 1.78 um cell, 4.90 um bridge) gave steps from code 40 to 72
+       that departed from their neighbours by 0.71 to 1.13 steps, and code
+       0 fell 0.10 LSB short at tt_1v80_27 and 0.55 LSB short at
+       ff_1v98_125 (bench trim on the extracted core, signoff sim).
+     - Each free plate carries about 0.9 fF of bar, via stack and drain
+       that does not grow with its bit, so bit 0 lost about 11 % and bits
+       1 to 3 1 to 3 % of their weight a cell. The span at ff_1v98_125,
+       15.4 LSB, was short of the 15.8 LSB that both ends need.
+     - Cells of bits 3 to 0 are drawn at 1.84, 1.85, 1.89 and 1.96 um
+       against 1.83 um for the rest, and the bridge is 4.97 um. The
+       largest departure is then 0.09 to 0.13 steps, and both ends reach
+       4 sigma of the offset budget plus 1 LSB at every corner.
+   * - With the span that ff_1v98_125 needs, the step at the zero reads
+       0.153 LSB at both ss corners against 0.15 (bench trim on the
+       extracted core, 1.83 um cell).
+     - Cap high grows every MIM against the extracted wiring on Y, which
+       does not follow the corner, so a trim step in LSB is about 9 %
+       larger at ss than at ff over codes 40 to 72, and the zero sits
+       about 3 codes lower, where the hyperbola's steps are larger. Both
+       ends at ff and the step at ss then leave no cell size and zero
+       place with margin. Recorded attempts: 1.78 um cell with the zero
+       at 44.1 (tt), step at ss 0.131 LSB but code 0 short by 0.55 LSB
+       at ff; 1.83 um cell with the zero at 48.2, step at ss 0.152 LSB
+       and code 127 short by 0.03 LSB at ff; 1.83 um cell with larger low
+       bits and the zero at 47.3, step at ss 0.153 LSB with both ends met.
+     - Not fixed. The reach, which the offset needs, is kept, and the row
+       stands on the pending list (odisar:spec:trim_step_zero). Less
+       wiring on Y would narrow the corner spread of the step.
 
 2 Recorded runs
 ---------------
@@ -490,3 +521,164 @@ the CPU time of the whole bench, full-scale part included.
      - 802
 
 The bench keeps the breakpoints and the 2 ns maximum step.
+
+``make -j3 tb-mismatch`` ran the whole converter at tt_1v80_27 with the
+kit's mismatch on, seeds 1, 2 and 3, on revision bdc4807, whose extracted
+trim bank still had the short reach of the first drawing (its bridge error
+crossed zero near code 5). With mismatch the comparator offset of each seed
+moves its decisions away from the sign of the residue, so wrong_decisions
+counts the offset's work as well as the kick's. Two of the three
+calibrations clipped at the low end of the trim, as that reach predicts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Codes (two conversions each)
+     - Trim, clip
+     - Inner error, LSB
+     - Offset, LSB
+     - Wrong decisions
+     - kick_mv
+     - CPU, s
+   * - 1
+     - 96 96, 251 251, 388 388, 635 635, 772 772, 927 927
+     - 6, clipped
+     - 0.81
+     - -0.50
+     - 5 (+0.47 to +0.58 mV and +0.025 mV)
+     - 0.25
+     - 1272
+   * - 2
+     - 97 97, 252 252, 389 389, 636 636, 773 773, 928 928
+     - 4, not clipped
+     - 0.81
+     - +0.50
+     - 8 (-0.13 to -1.09 mV)
+     - 0.26
+     - 1292
+   * - 3
+     - 96 96, 251 251, 388 388, 635 635, 772 772, 927 928
+     - 6, clipped
+     - 0.91
+     - -0.25
+     - 5 (+0.43 to +0.62 mV)
+     - 0.29
+     - 1319
+
+The three runs shared the machine with two bench trim runs.
+
+``make -j3 tb-mismatch`` was run again on the redrawn bank (trim cell
+1.83 um with larger low bits, bridge 4.97 um, K = 173), outside CI. No
+calibration clipped, and every seed placed the trim within one code of the
+zero that bench trim measures at tt_1v80_27 (47.3). The offset of each
+seed's comparator shows as the converter's offset of up to one LSB and as
+wrong decisions with residues up to 2.8 mV, which are the offset's work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Codes (two conversions each)
+     - Trim, clip
+     - Inner error, LSB
+     - Offset, LSB
+     - Wrong decisions
+     - kick_mv
+     - CPU, s
+   * - 1
+     - 97 97, 253 253, 390 390, 637 637, 773 773, 929 929
+     - 47, not clipped
+     - 1.00
+     - +1.00
+     - 12 (-0.56 to -2.33 mV)
+     - 0.23
+     - 854
+   * - 2
+     - 96 96, 252 252, 389 389, 636 636, 773 773, 929 929
+     - 47, not clipped
+     - 0.65
+     - +0.50
+     - 6 (-0.28 to -0.67 mV)
+     - 0.22
+     - 880
+   * - 3
+     - 95 95, 250 250, 387 387, 634 634, 771 771, 927 927
+     - 48, not clipped
+     - 1.00
+     - -1.00
+     - 16 (+0.63 to +2.80 mV)
+     - 0.21
+     - 875
+
+The redrawn trim bank (1.83 um cell, bits 3 to 0 at 1.84, 1.85, 1.89 and
+1.96 um, one tie a bit and side, bridge 4.97 um) gave the figures below in
+bench trim on the extracted sar_array and sar_trim (``signoff sim``, outside
+CI, the design as committed with this table). The last three
+columns are the crossing runs of ``make crossings`` with the same extracted
+cells. The extracted sar_trim holds 66 transistors and 254 MIM cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ff_1v98_125
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff, 1.62 V, 125 C
+     - ss, -40 C, rc low
+     - ff, 1.98 V, rc high
+   * - Zero code
+     - 47.27
+     - 48.62
+     - 45.71
+     - 45.62
+     - 48.61
+     - 48.11
+     - 46.08
+   * - Step at the zero, LSB (limit 0.15)
+     - 0.134
+     - 0.136
+     - 0.153
+     - 0.153
+     - 0.136
+     - 0.135
+     - 0.154
+   * - Largest step departure, steps (limit 0.5)
+     - 0.09
+     - 0.17
+     - 0.13
+     - 0.13
+     - 0.17
+     - 0.16
+     - 0.12
+   * - Margin at code 0 and 127, LSB
+     - 0.90, 0.64
+     - 0.45, 0.08
+     - 1.26, 1.21
+     - 1.23, 1.22
+     - 0.44, 0.07
+     - 0.25, 0.06
+     - 1.42, 1.22
+   * - Drift over a trial and a conversion, LSB
+     - 0.0002, 0.0002
+     - 0.0034, 0.0073
+     - 0.0002, 0.0002
+     - 0.0013, 0.0002
+     - 0.0009, 0.0013
+     - 0.0002, 0.0002
+     - 0.0025, 0.0054
+   * - Free plates, lowest and highest, V
+     - 0.083, 1.060
+     - 0.083, 1.037
+     - 0.080, 1.085
+     - 0.080, 1.069
+     - 0.090, 1.033
+     - 0.100, 1.042
+     - 0.066, 1.076
+
+K = 173 is -32 zero / D(0) at tt_1v80_27 (47.27 and -8.72 LSB, 173.5), and
+bench/tb_sar_ctrl.sv checks the residue with K = 186 and the zero at 48.6
+(ff_1v98_125) and K = 163 and the zero at 45.6 (ss_1v62_125) from the same
+runs.

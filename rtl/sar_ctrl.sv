@@ -3,12 +3,12 @@
 // SAR sequencer and bridge-weight calibration
 // ============================================================================
 
-// K is (C_B + C_Y at code 0) over the step of C_Y per trim code, from bench
-// nodes at codes 0 and 127, tt_1v80_27, extracted core (1296.5 fF over
-// 7.055 fF, the mean step from code 0 to 127).
+// K is (C_B + C_Y at code 0) over the step of C_Y per trim code. With
+// D = 32 - 32 (K + zero) / (K + code) it is -32 zero / D(0), 173.5 from
+// bench trim at tt_1v80_27 on the extracted core (zero 47.27, D(0) -8.72).
 module sar_ctrl #(
   parameter int TRIM_INIT = 50,
-  parameter int K         = 184
+  parameter int K         = 173
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] schgen.tcl]
 # code 44.1 (tt_1v80_27) and 45.3 (ff_1v98_125) in bench trim on the
 # extracted core, and 0.1 um of side moves the zero by about 8 codes.
 set unit      4.0
-set bridge    4.98
+set bridge    4.97
 set dummies   36
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout xp} {inout xn} {inout yp} {inout yn}}

@@ -17,9 +17,9 @@ source [file join [file dirname [info script]] schgen.tcl]
 # larger by that much.
 set cell           1.83
 set cell_bit3      1.84
-set cell_bit2      1.84
-set cell_bit1      1.85
-set cell_bit0      1.95
+set cell_bit2      1.85
+set cell_bit1      1.89
+set cell_bit0      1.96
 set tie_w          0.42
 set tie_l          0.15
 set finger_slices  16

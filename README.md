@@ -62,6 +62,7 @@ image is missing.
 ```
 make tb CORNER=tt_1v80_27     # whole converter on transistors: calibration, then six DC inputs
 make dac-layout               # draws sar_array and sar_trim, matches and extracts them
+make -j3 tb-mismatch          # the same at tt_1v80_27 with three fixed mismatch seeds, outside CI
 make test                     # known-answer tests of the measurement scripts, netlist and controller tests
 ```
 
