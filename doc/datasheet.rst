@@ -338,13 +338,15 @@ left untrimmed in the result.
 5.4 Layout
 ~~~~~~~~~~
 
-The drawn core is sar_array (99.5 um by 129.9 um) and sar_trim (178.7 um by
-125.6 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
+The drawn core is sar_array (101.7 um by 131.5 um) and sar_trim (196.6 um
+by 68.1 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
 devices. The units of both sides share one common-centroid grid of 8 columns
 with a ring of dummies, the bridges and calibration units at its centre. X
 and Y run on metal4 over their own units and meet nowhere but at the
 bridges, where metal4 vss walls and dummies keep them apart. The bottom
-plates run on metal2. Both trim banks hold their cells in the same order.
+plates run on metal2. Each trim bit of each side is one kit MIM array with
+its tie under its own columns, and both banks hold their bits in the same
+order.
 ``make dac-layout`` draws both cells, matches them against the schematics
 with netgen, extracts their capacitance and draws doc/layout.png.
 
@@ -367,19 +369,21 @@ Table 6 lists what has been run and what has not. The list in
    * - Item
      - Status
    * - Whole converter at the four corners, extracted array and trim bank
-     - run in CI (bench adc). In the run of ff28d69 only ss_1v62_125
-       finished within the 25-minute time-out (inner error 0.00 LSB, codes
-       96 and 928 exact, no wrong decision, 1467 s of CPU); the time-out is
-       now 60 minutes (pending: adc-cpu)
+     - run in CI (bench adc). In the run of 048b35a every corner gave
+       codes 96 and 928 exactly and an inner error of 1 LSB or less, in
+       949 s to 1041 s of CPU a corner with the machine shared. Four
+       decisions at ff_1v98_125 and two at ss_1v62_m40, all on residues
+       under 0.13 mV, went against the residue (pending:
+       odisar:spec:conversion_decisions)
    * - Drawn core
      - drawn, DRC clean and matched in CI (signoff/sar_dac.toml); settling
        21.9 ns at ss_1v62_125 on the extracted array with the other cells
        as schematics (pending: sar_dac:spec:settling)
    * - Trim reach and uniformity on the extracted core
-     - not met: margin at code 0 of -7.14 LSB at tt_1v80_27 and -7.90 LSB
-       at ff_1v98_125, step deviation 0.61 at code 47 to 48 (pending:
-       odisar:spec:trim_reach_low, odisar:spec:trim_step_uniform,
-       bridge-resize)
+     - met at every corner in CI (least margin 0.08 LSB at code 127 at
+       ff_1v98_125, step deviation 0.17 or less). The step at the zero is
+       0.153 LSB at the ss corners against 0.15 (pending:
+       odisar:spec:trim_step_zero)
    * - Real-number model, DNL, SNDR, agreement with transistors
      - not built (pending: model)
    * - Controller logic bench, reset test, stock flow
@@ -396,4 +400,9 @@ Table 6 lists what has been run and what has not. The list in
      - 1.42 mV against 1 mV (pending: kick-crossing)
    * - Block crossings outside the corners, mismatch runs of the whole
        converter
-     - not run on the repaired blocks (pending: crossings, tb-mismatch)
+     - run outside CI and recorded in doc/notes.rst (``make crossings``,
+       ``make -j3 tb-mismatch``). The crossings meet every row except the
+       sampling switch's overstress (11.06 mV at ss with res and cap low)
+       and the trim's step at the zero at ff, 1.98 V with res and cap high
+       (0.154 LSB). The three mismatch seeds calibrated to trim 47, 47 and
+       48 with inner errors of 0.65 to 1.00 LSB

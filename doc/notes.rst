@@ -682,3 +682,55 @@ K = 173 is -32 zero / D(0) at tt_1v80_27 (47.27 and -8.72 LSB, 173.5), and
 bench/tb_sar_ctrl.sv checks the residue with K = 186 and the zero at 48.6
 (ff_1v98_125) and K = 163 and the zero at 45.6 (ss_1v62_125) from the same
 runs.
+
+The sign-off run of a clean clone of 048b35a (``.ci/run``, 1350 s of wall
+time on 8 cores) ended SIGNOFF OPEN for both configurations. Bench adc, on
+the extracted sar_array and sar_trim, gave the figures below; the other rows
+are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Inner error, LSB
+     - Wrong decisions
+     - kick_mv
+     - supply_ua
+     - CPU, s
+   * - tt_1v80_27
+     - 47
+     - 0
+     - 0
+     - 0.21
+     - 2.94
+     - 1015
+   * - ss_1v62_m40
+     - 45
+     - 1
+     - 2 (+0.051 and +0.067 mV)
+     - 0.47
+     - 2.55
+     - 1041
+   * - ss_1v62_125
+     - 46
+     - 0
+     - 0
+     - 0.42
+     - 3.04
+     - 1038
+   * - ff_1v98_125
+     - 48
+     - 1
+     - 4 (-0.126 to +0.127 mV)
+     - 0.88
+     - 8.57
+     - 949
+
+``make tb`` by hand on the same revision, with the two ss corners running
+together and nothing else on the machine, took 827 s of CPU at ss_1v62_m40
+and 810 s at ss_1v62_125, both with trim 46, inner error 0 LSB and no wrong
+decision. The sign-off run at ss_1v62_m40 settled on trim 45 instead. The
+two runs differ only in how the model header is built (bench/corner.tcl by
+hand, signoff's own in the sign-off run), and the cause of the one-code
+difference was not traced.

@@ -23,7 +23,7 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision ff28d69
+The figures below come from `.ci/run` on a clean clone of revision 048b35a
 (`signoff run` of both configurations), with every analog block as
 transistors and sar_array and sar_trim extracted from their layouts
 (capacitance only). sar_sample, sar_switch and sar_comp are still
@@ -32,23 +32,26 @@ and every open item stands in `signoff/pending`.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0.00 LSB at ss_1v62_125; the other three runs passed the 25-minute time-out | all | bench adc, extracted array |
-| The same at typical | 1 LSB | time-out, not measured | tt_1v80_27 | bench adc, extracted array |
-| Analog plus reference current at 500 kS/s | 16 uA | time-out, not measured | tt_1v80_27 | bench adc, extracted array |
+| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 1 LSB (0 at tt_1v80_27 and ss_1v62_125) | ss_1v62_m40 | bench adc, extracted array |
+| The same at typical | 1 LSB | 0 LSB | tt_1v80_27 | bench adc, extracted array |
+| Analog plus reference current at 500 kS/s | 16 uA | 2.94 uA | tt_1v80_27 | bench adc, extracted array |
 | Settling to 0.25 LSB after an MSB step | 80 ns | 21.9 ns | ss_1v62_125 | bench settling, extracted array |
 | Comparator decision at 1 mV | 20 ns | 8.37 ns | ss_1v62_m40 | bench comparator, schematic |
 | Comparator offset sigma, 20 samples, untrimmed | 3.5 mV | 2.22 mV (worst 5.74 mV) | tt_1v80_27 | bench comparator_offset, schematic |
+| Trim reach beyond 4 sigma of offset plus 1 LSB, code 0 and 127 | 0 LSB | 0.45 and 0.08 LSB | ff_1v98_125 | bench trim, extracted array |
 | Model against transistors, DNL, SNDR, controller bench, flow | | not built | | pending |
 
-The time-out of bench adc is now 60 minutes, because the extracted array
-made the run take 1467 s of CPU at ss_1v62_125 with the other benches
-sharing the machine. That run converted codes 96 and 928 exactly with no
-wrong decision and a kick of 0.42 mV. On the extracted core the trim span
-falls short of the reach that the offset budget needs at code 0 (pending row
-odisar:spec:trim_reach_low), so the trim cell and the bridge must be sized
-again. The sampling switch still exceeds vdd across a terminal pair by up to
-9.45 mV (pending row sample-overstress). The CI run took 30 minutes of wall
-time on 8 cores. doc/datasheet.rst gives the block figures and
+Every conversion of bench adc gave codes 96 and 928 exactly at every corner.
+Decisions on residues smaller than the comparator's state-dependent kick
+(0.21 mV to 0.88 mV over the corners, inside its 1 mV budget) still went the
+wrong way: four at ff_1v98_125 and two at ss_1v62_m40, all on residues under
+0.13 mV (pending row odisar:spec:conversion_decisions). The trim's step at
+the zero is 0.153 LSB at the ss corners against 0.15 LSB (pending row
+odisar:spec:trim_step_zero), and the sampling switch still exceeds vdd
+across a terminal pair by up to 9.45 mV (pending row sample-overstress).
+Bench adc took 949 s to 1041 s of CPU a corner in this run, with the four
+corners and the other benches sharing 8 cores, and the CI run took 22.5
+minutes of wall time. doc/datasheet.rst gives the block figures and
 doc/notes.rst every run.
 
 ## Set-up
