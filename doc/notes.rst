@@ -731,6 +731,8 @@ are in the README.
 together and nothing else on the machine, took 827 s of CPU at ss_1v62_m40
 and 810 s at ss_1v62_125, both with trim 46, inner error 0 LSB and no wrong
 decision. The sign-off run at ss_1v62_m40 settled on trim 45 instead. The
-two runs differ only in how the model header is built (bench/corner.tcl by
-hand, signoff's own in the sign-off run), and the cause of the one-code
-difference was not traced.
+two runs' netlists hold the same devices (compared line by line after
+joining continuation lines), written in another order, and their headers
+load the same model cards. The cause of the one-code difference was not
+traced; it points to a trial decision that lies within the numerical noise
+of the run.
