@@ -672,7 +672,8 @@ foreach {bit shape} $trim_bits {
 # its capm, and the top-plate strip on the capm centre.
 set half        [expr {$cell / 2.0}]
 set column_dx   [expr {$cell + 3.06}]
-set row_dy      [expr {$cell + 1.6}]
+set row_gap     1.6
+set row_dy      [expr {$cell + $row_gap}]
 set bit_gap     1.0
 set top_end     [expr {7 * $row_dy + $row_dy / 2.0}]
 set top_bar     [expr {$top_end + 1.7}]
@@ -730,30 +731,32 @@ foreach side {p n} {
         lassign $shape columns rows
         set size $cell_of($bit)
         set bit_half [expr {$size / 2.0}]
+        set bit_dy   [expr {$size + $row_gap}]
+        lassign [mim_strip $size] strip_left strip_right
         set name [device_cell cap_mim_m3_1 [list w $size l $size wmin 1.0 lmin 1.0 \
             nx $columns ny $rows bconnect 1 tconnect 1]]
         set first [expr {$x0 + [lindex $centres($bit) 0]}]
         set last  [expr {$x0 + [lindex $centres($bit) end]}]
         set centre_x [expr {($first + $last) / 2.0 + 0.73}]
-        set centre_y [expr {($rows - 1) * ($size + 1.6) / 2.0}]
+        set centre_y [expr {($rows - 1) * $bit_dy / 2.0}]
         getcell $name child 0 0 parent [grid $centre_x]um [grid $centre_y]um
 
         # top plates rise to the metal5 bar, bottom plates drop to the bit's bar
-        set top_row [expr {($rows - 1) * ($size + 1.6)}]
+        set top_row [expr {($rows - 1) * $bit_dy}]
         foreach centre $centres($bit) {
             set xc [expr {$x0 + $centre}]
             rect m4 [expr {$xc - 0.26}] $top_row [expr {$xc + 0.26}] $top_bar
             via via4 $xc $top_bar
-            rect m4 [expr {$xc + $bit_half + 1.16}] $free_bar [expr {$xc + $bit_half + 1.64}] 0
+            rect m4 [expr {$xc + $strip_left}] $free_bar [expr {$xc + $strip_right}] 0
         }
-        rect m4 [expr {$first - $bit_half}] [expr {$free_bar - 0.25}] [expr {$last + $bit_half + 1.64}] [expr {$free_bar + 0.25}]
+        rect m4 [expr {$first - $bit_half}] [expr {$free_bar - 0.25}] [expr {$last + $strip_right}] [expr {$free_bar + 0.25}]
 
         # tie fingers under the bit's own columns, gate at the bottom
         set slices  [expr {1 << $bit}]
         set fingers [expr {max(1, $slices / $finger_slices)}]
         set width   [expr {$slices * $tie_w / $fingers}]
         set device  [device_cell nfet_01v8 [list w $width l $tie_l nf 1 topc 1 botc 0 viagl 100 full_metal 0]]
-        set middle  [expr {($first - $bit_half + $last + $bit_half + 1.64) / 2.0}]
+        set middle  [expr {($first - $bit_half + $last + $strip_right) / 2.0}]
         for {set finger 0} {$finger < $fingers} {incr finger} {
             set xc [expr {$middle + ($finger - ($fingers - 1) / 2.0) * $finger_dx}]
             set yc [expr {$pin_y - $width / 2.0}]
