@@ -4,12 +4,11 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Unit 4 um MIM, 34.4 fF at typical. The bridge is set from the lower node
-# of the extracted core, 31 times C_Y at the chosen zero (bench nodes at
-# codes 0 and 127, tt_1v80_27). It is larger than the unit, so it sets the
-# array pitch. With the 1.78 um trim cell a 4.90 um bridge put D = 0 at
-# code 44.1 (tt_1v80_27) and 45.3 (ff_1v98_125) in bench trim on the
-# extracted core, and 0.1 um of side moves the zero by about 8 codes.
+# Unit 4 um MIM, 34.4 fF at typical. The bridge is set from the bridge
+# error that bench trim measures on the extracted core, which puts D = 0 at
+# code 47.3 at tt_1v80_27 and 48.6 at ff_1v98_125, where code 127 keeps
+# 0.08 LSB beyond 4 sigma of offset. It is larger than the unit, so it sets
+# the array pitch. 0.1 um of side moves the zero by about 8 to 10 codes.
 set unit      4.0
 set bridge    4.97
 set dummies   36

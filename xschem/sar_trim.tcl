@@ -4,17 +4,18 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.83 um MIM, 7.8 fF at typical. The step at the zero is the
-# cell's on-off difference over the bridge, under the 0.15 LSB of the
-# calibration residue. Bit k holds 2^k equal cells whose free plates are
-# joined, so the schematic shows one device of 2^k cells per bit. Its tie is
-# one device of 2^k slices of tie_w, drawn as fingers of at most
-# finger_slices slices.
+# Trim cell 1.83 um MIM, 7.8 fF at typical, the size at which both ends of
+# the trim reach 4 sigma of offset plus 1 LSB at ff_1v98_125 on the
+# extracted core. The step at the zero is then 0.134 LSB at tt_1v80_27 and
+# 0.153 LSB at the ss corners (bench trim). Bit k holds 2^k equal cells
+# whose free plates are joined, so the schematic shows one device of 2^k
+# cells per bit. Its tie is one device of 2^k slices of tie_w, drawn as
+# fingers of at most finger_slices slices.
 #
 # Each free plate also carries about 0.9 fF of bar, via stack and drain that
-# does not grow with the bit, which cost bit 0 11 % and bits 1 to 3 1 to
-# 2 % of their weight a cell on the extracted core. Their cells are drawn
-# larger by that much.
+# does not grow with the bit, which cost bit 0 about 11 % and bits 1 to 3 1
+# to 3 % of their weight a cell on the extracted core. Their cells are drawn
+# larger until bench trim shows the steps even.
 set cell           1.83
 set cell_bit3      1.84
 set cell_bit2      1.85
@@ -55,7 +56,8 @@ foreach side {p n} {
     for {set bit 6} {$bit >= 0} {incr bit -1} {
         set cells [expr {1 << $bit}]
         set size [expr {$bit < 4 ? [set cell_bit$bit] : $cell}]
-        schgen::mim ct${side}$bit $size $size $cells y$side free_${side}$bit "$cells cells"
+        schgen::mim ct${side}$bit $size $size $cells y$side free_${side}$bit \
+            [expr {$bit < 4 ? "$cells cells, larger for the fixed free-plate wiring" : "$cells cells of the trim step"}]
         set fingers [expr {max(1, $cells / $finger_slices)}]
         set width [expr {$cells * $tie_w / $fingers}]
         schgen::nfet mt${side}$bit $width $tie_l 1 free_${side}$bit tie$bit vcm vss \
