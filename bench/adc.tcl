@@ -299,17 +299,23 @@ foreach code $codes {
 }
 set stop [expr {$first_input + 2 * [llength $codes] * $frame + 20e-9}]
 
-# A step of 0.5 ns or more across the regeneration took decisions of
-# residues under about 1 mV wrong that the comparator takes right at a
-# 0.05 ns step. A source on a node of its own repeats breakpoints every
-# 0.1 ns over the first 4 ns of each evaluation, calibration included.
+# A 0.19 ns step across the regeneration took decisions of residues under
+# 0.3 mV wrong. A source on a node of its own repeats breakpoints every
+# clock period, every 0.1 ns over the first 4 ns of the evaluation,
+# calibration included. Carried on at 0.25 ns up to 10 ns, where a 1 mV
+# input resolves at ss_1v62_m40, they gave the same trim and decisions at
+# that corner and at tt_1v80_27 for a quarter more CPU time.
+set offsets {}
+for {set point 0} {$point <= 40} {incr point} {
+    lappend offsets [expr {$point * 0.1}]
+}
 set marks "0 0"
 set level 0
-for {set point 0} {$point <= 40} {incr point} {
+foreach offset $offsets {
     set level [expr {1 - $level}]
-    append marks [format " %.2fn %d" [expr {62.5 + $point * 0.1}] $level]
+    append marks [format " %.3fn %d" [expr {$period / 2 * 1e9 + $offset}] $level]
 }
-append marks " 125n $level"
+append marks [format " %.3fn %d" [expr {$period * 1e9}] $level]
 
 # supply current over the last ten conversions
 set current_from [expr {$first_input + 2 * $frame}]

@@ -224,11 +224,12 @@ plate, which does not grow with the bit. Every free plate is tied while
 reset_lower is high, and an on cell stays tied. On the extracted core the
 trim moves the lower segment's weight by 0.134 LSB of the 32-code step per
 code at the zero, which lies at code 47.3 at tt_1v80_27 and between 45.6
-and 48.6 over the corners (bench trim, extracted sar_array and sar_trim,
-doc/notes.rst). Each end reaches 4 sigma of the 3.5 mV offset budget plus
-1 LSB at every corner, with the least margin (0.08 LSB) at code 127 at
-ff_1v98_125. The step at the zero is 0.153 LSB at the ss corners against
-a budget of 0.15 LSB, which is listed as unmet. The table below is from the first cut, whose trim
+and 48.6 over the corners (bench trim in the sign-off run of 048b35a,
+extracted sar_array and sar_trim). Each end reaches 4 sigma of the 3.5 mV
+offset budget plus 1 LSB at every corner, with the least margin (0.08 LSB)
+at code 127 at ff_1v98_125. The step at the zero is 0.153 LSB at the ss
+corners against a budget of 0.15 LSB, which is listed as unmet. The table
+below is from the first cut, whose trim
 cell was 1.65 um and whose off free plates floated. Table 4 compares the calibrated run with runs in
 which the trim is held (``make tb-nocal`` and ``make tb-trim``), all at
 tt_1v80_27 on the same design.
@@ -339,7 +340,7 @@ left untrimmed in the result.
 ~~~~~~~~~~
 
 The drawn core is sar_array (101.7 um by 131.5 um) and sar_trim (196.6 um
-by 68.1 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
+by 68.1 um, outlines of the GDS of ``make dac-layout``), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
 devices. The units of both sides share one common-centroid grid of 8 columns
 with a ring of dummies, the bridges and calibration units at its centre. X
 and Y run on metal4 over their own units and meet nowhere but at the

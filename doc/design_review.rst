@@ -179,7 +179,8 @@ numbers of that review.
        ``comparator_kick`` (kick_mv, 1 mV) at every corner, and its printed
        codes. The crossing at ss, 1.98 V, -40 C reads 1.42 mV (pending row
        ``kick-crossing``). Residues smaller than the kick still flip at
-       ss_1v62_m40 (pending row ``odisar:spec:conversion_decisions``).
+       ff_1v98_125 and ss_1v62_m40 on the extracted core (pending row
+       ``odisar:spec:conversion_decisions``).
    * - 14
      - Off trim free plates drifted near vdd and drained bridge weight
        into vref.

@@ -264,7 +264,12 @@ and its fix.
        4 ns of every cycle, calibration included, and the maximum step is
        2 ns. At tt_1v80_27 the run then gave every code exactly with no
        wrong decision, the same trim (5) and kick (0.25 mV) as a run at a
-       0.5 ns maximum step, in 742 s of CPU against 1083 s.
+       0.5 ns maximum step, in 742 s of CPU against 1083 s. Breakpoints
+       carried on at 0.25 ns up to 10 ns into each evaluation, which covers
+       the slowest regeneration at ss_1v62_m40, gave the same trim and
+       decisions there and at tt_1v80_27 (make tb on the redrawn core:
+       trims 46 and 47, no wrong decision) for 1052 s and 1023 s of CPU
+       against 827 s and about 800 s, so the bench keeps the 4 ns window.
    * - At ss_1v62_m40 the repaired bench still took two decisions with
        residues of +0.052 mV and +0.071 mV low (code 252 read 251 in both
        conversions, inner error 1.0 LSB).
@@ -306,6 +311,20 @@ and its fix.
      - Not fixed. The reach, which the offset needs, is kept, and the row
        stands on the pending list (odisar:spec:trim_step_zero). Less
        wiring on Y would narrow the corner spread of the step.
+   * - The layout of the larger bit-0 cell failed metal2 spacing in
+       sar_trim (Magic met2.2, 16 places, and KLayout m2.2, 2 places, near
+       the driver row; signoff run signoff/sar_dac.toml --only drc).
+     - The bank's width was taken from the bit-0 cell, so the metal3
+       buses of the tie drivers moved by 0.085 um and their via pads came
+       beside a driver's metal2.
+     - The width is taken from the common cell again. The bit-0 plate
+       still keeps 1.24 um from the vss bus.
+   * - One bench trim run at ff_1v98_125 read a truncated sar_array.gds
+       and gave no figures.
+     - make tb-mismatch rebuilt the drawing (its prerequisite extracted)
+       while the run extracted the layout.
+     - Runs of signoff sim are started only after the layout build has
+       ended, and the run was repeated.
 
 2 Recorded runs
 ---------------
@@ -425,8 +444,7 @@ of the comparator, the sampling switch, the bottom-plate switch and the
 array. Every figure with a row of the specification or of the design stays
 inside its limit except the sampling switch's overstress, which is the
 listed case ``sample-overstress`` and reads 11.06 mV at ss with res and cap
-low. Bench trim was not run at the crossings, because the trim bank was
-being redrawn.
+low. Bench trim ran at the crossings later, on the redrawn bank (below).
 
 .. list-table::
    :header-rows: 1

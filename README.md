@@ -47,8 +47,10 @@ Decisions on residues smaller than the comparator's state-dependent kick
 wrong way: four at ff_1v98_125 and two at ss_1v62_m40, all on residues under
 0.13 mV (pending row odisar:spec:conversion_decisions). The trim's step at
 the zero is 0.153 LSB at the ss corners against 0.15 LSB (pending row
-odisar:spec:trim_step_zero), and the sampling switch still exceeds vdd
-across a terminal pair by up to 9.45 mV (pending row sample-overstress).
+odisar:spec:trim_step_zero). Outside CI, bench sample on the schematic
+still finds a terminal pair of the sampling switch beyond vdd by up to
+9.45 mV at ss_1v62_m40 and 11.06 mV at the crossing of ss with res and cap
+low (pending row sample-overstress).
 Bench adc took 949 s to 1041 s of CPU a corner in this run, with the four
 corners and the other benches sharing 8 cores, and the CI run took 22.5
 minutes of wall time. doc/datasheet.rst gives the block figures and
