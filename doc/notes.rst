@@ -268,8 +268,9 @@ and its fix.
        carried on at 0.25 ns up to 10 ns into each evaluation, which covers
        the slowest regeneration at ss_1v62_m40, gave the same trim and
        decisions there and at tt_1v80_27 (make tb on the redrawn core:
-       trims 46 and 47, no wrong decision) for 1052 s and 1023 s of CPU
-       against 827 s and about 800 s, so the bench keeps the 4 ns window.
+       trims 46 and 47, no wrong decision) for 1052 s and 1023 s of CPU,
+       against 827 s with the 4 ns window at ss_1v62_m40, so the bench
+       keeps the 4 ns window.
    * - At ss_1v62_m40 the repaired bench still took two decisions with
        residues of +0.052 mV and +0.071 mV low (code 252 read 251 in both
        conversions, inner error 1.0 LSB).
