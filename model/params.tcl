@@ -1,0 +1,552 @@
+# ============================================================================
+# params.tcl  model parameters from transistor runs at the corner
+# ============================================================================
+
+source [file join [file dirname [file normalize [info script]]] .. meas fit.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas logvalues.tcl]
+
+namespace eval params {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cpu 0.0
+    variable units_per_bit {9 8 8 4 7 2 6 1 5 16 4 8 3 4 2 2 1 1 0 1}
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+proc params::run {folder name text} {
+    variable cpu
+    set path [file join $folder $name.sp]
+    set file [open $path w]
+    puts $file $text
+    close $file
+    set status [catch {exec -ignorestderr bash -c "cd '$folder' && TIMEFORMAT='%3U %3S' && { time ngspice -b $name.sp >$name.log 2>&1 ; } 2>$name.cpu"} message]
+    set file [open [file join $folder $name.log]]
+    set log [read $file]
+    close $file
+    set file [open [file join $folder $name.cpu]]
+    set times [string trim [read $file]]
+    close $file
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $times -> user system]} {
+        error "params: no CPU time of ngspice for $path: '$times'"
+    }
+    set cpu [expr {$cpu + $user + $system}]
+    if {$status || [regexp -line {^\s*(Error|ERROR|.*simulation\(s\) aborted|.*Timestep too small).*$} $log line]} {
+        set reason [expr {[info exists line] ? $line : $message}]
+        error "params: ngspice failed in $path: $reason"
+    }
+    return $log
+}
+
+proc params::pwl {events vdd} {
+    set level [lindex $events 1]
+    set points "0 [expr {$level * $vdd}]"
+    foreach {time state} [lrange $events 2 end] {
+        append points " [expr {$time - 0.5e-9}] [expr {$level * $vdd}] [expr {$time + 0.5e-9}] [expr {$state * $vdd}]"
+        set level $state
+    }
+    return "pwl($points)"
+}
+
+# ----------------------------------------------------------------------------
+# Node totals
+# ----------------------------------------------------------------------------
+
+# Two frames of sar_core, trim at code 0 then 127. In each, an MSB step (8
+# units on X) and a lower 16-unit step (on Y) move both nodes, and the four
+# moves give the totals of X and Y and the bridge, MOS gates and junctions
+# included. A lone unit charged by a known current gives the unit.
+proc params::nodes {folder header netlist vdd} {
+    variable root
+    set frame 2e-6
+    set events [dict create]
+    foreach name {sample reset_lower reset_top comp_en} {
+        dict set events $name {0 0}
+    }
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        dict set events dac_hi$bit {0 0}
+        dict set events dac_lo$bit {0 0}
+    }
+    foreach bit {6 5 4 3 2 1 0} {
+        dict set events trim$bit {0 0}
+    }
+    dict set events sample      {0 1}
+    dict set events reset_lower {0 1}
+    foreach index {0 1} {
+        set begin [expr {$index * $frame}]
+        if {$index > 0} {
+            dict lappend events sample $begin 1
+            dict lappend events reset_lower $begin 1
+            dict lappend events dac_hi9 [expr {$begin + 10e-9}] 0
+            dict lappend events dac_hi5 [expr {$begin + 10e-9}] 0
+            foreach bit {6 5 4 3 2 1 0} {
+                dict lappend events trim$bit [expr {$begin + 20e-9}] 1
+            }
+        }
+        dict lappend events reset_lower [expr {$begin + 562.5e-9}] 0
+        dict lappend events sample [expr {$begin + 625e-9}] 0
+        dict lappend events dac_hi9 [expr {$begin + 750e-9}] 1
+        dict lappend events dac_hi5 [expr {$begin + 1250e-9}] 1
+    }
+    set sources {}
+    dict for {name list} $events {
+        lappend sources "v$name ${name}_src 0 [pwl $list $vdd]" "r$name ${name}_src $name 50"
+    }
+    set hi [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_hi $bit}]]
+    set lo [join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat dac_lo $bit}]]
+    set trim [join [lmap bit {6 5 4 3 2 1 0} {string cat trim $bit}]]
+
+    set measures {}
+    foreach index {0 1} {
+        set begin [expr {$index * $frame}]
+        foreach {name node from to} {
+            x0 xp 700 745   y0 yp 700 745   b0 bp_p9 700 745
+            x1 xp 1150 1245 y1 yp 1150 1245 b1 bp_p9 1150 1245 c0 bp_p5 1150 1245
+            x2 xp 1650 1745 y2 yp 1650 1745 c1 bp_p5 1650 1745
+        } {
+            lappend measures "meas tran ${name}_$index avg v(xcore.$node) from=[expr {$begin + $from * 1e-9}] to=[expr {$begin + $to * 1e-9}]"
+        }
+    }
+    set log [run $folder nodes "odisar model, node totals at trim codes 0 and 127
+.include $header
+.include $netlist
+.include $root/spice/sar_core.spice
+vvdd     vdd      0    $vdd
+vvref    vref_src 0    {vref}
+rvref    vref_src vref 1k
+vvcm     vcm_src  0    {vcm}
+rvcm     vcm_src  vcm  1k
+vvinp    vinp_src 0    {vcm}
+rvinp    vinp_src vinp 1k
+vvinn    vinn_src 0    {vcm}
+rvinn    vinn_src vinn 1k
+vclk     clk_src  0    pulse(0 $vdd 0 1n 1n 61.5n 125n)
+rclk     clk_src  clk  50
+[join $sources \n]
+xcore    vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en $hi $lo $trim sar_core
+xunit    unit 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+iunit    0 unit pwl(0 0 100n 0 101n 1u)
+runit    unit 0 1e12
+.control
+set num_threads=1
+set norefvalue
+save v(unit) v(xcore.xp) v(xcore.yp) v(xcore.bp_p9) v(xcore.bp_p5)
+tran 0.2n [expr {2 * $frame}]
+meas tran unit_a find v(unit) at=200n
+meas tran unit_b find v(unit) at=400n
+[join $measures \n]
+.endc
+.end"]
+    set names {unit_a unit_b}
+    foreach index {0 1} {
+        foreach name {x0 y0 b0 x1 y1 b1 c0 x2 y2 c1} {
+            lappend names ${name}_$index
+        }
+    }
+    set values [logvalues::read $log $names]
+    dict with values {}
+    set cu [expr {1e-6 * 200e-9 / ($unit_b - $unit_a) * 1e15}]
+    set result [dict create unit $cu]
+    foreach index {0 1} code {0 127} {
+        set q1 [expr {8 * $cu * ([set b1_$index] - [set b0_$index])}]
+        set q2 [expr {16 * $cu * ([set c1_$index] - [set c0_$index])}]
+        set dx1 [expr {[set x1_$index] - [set x0_$index]}]
+        set dy1 [expr {[set y1_$index] - [set y0_$index]}]
+        set dx2 [expr {[set x2_$index] - [set x1_$index]}]
+        set dy2 [expr {[set y2_$index] - [set y1_$index]}]
+        if {$dx1 <= 0 || $dy1 <= 0 || $dx2 <= 0 || $dy2 <= 0} {
+            error "params: the node steps at trim code $code do not all rise ($dx1 $dy1 $dx2 $dy2)"
+        }
+        set cb [expr {$q1 / ($dx1 * $dy2 / $dx2 - $dy1)}]
+        dict set result cx$code [expr {$cb * $dy2 / $dx2}]
+        dict set result cy$code [expr {$cb * $dx1 / $dy1}]
+        dict set result cb$code $cb
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors of the netlist
+# ----------------------------------------------------------------------------
+
+# Each node's coupling to each bottom plate in sar_array: its MIM units and
+# the wiring capacitors between the two nets. Returns a dict with couple
+# {node plate} -> list of {mim W L count} and {wire fF}, bridge -> list of
+# {W L}, and trim {node bit} -> list of {W L count}.
+proc params::capacitors {netlist} {
+    set file [open $netlist]
+    set text [read $file]
+    close $file
+    set text [string map {"\n+" " "} $text]
+    set cell ""
+    set couple [dict create]
+    set bridge {}
+    set trim [dict create]
+    set nodes {xp yp xn yn}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set cell [lindex $words 1]
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            set cell ""
+            continue
+        }
+        if {$cell ni {sar_array sar_trim} || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name first second model
+        if {[string index $name 0] eq "x" && $model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            set w ""
+            set l ""
+            set count 1
+            foreach word [lrange $words 4 end] {
+                regexp {^w=([0-9.e+-]+)$} $word -> w
+                regexp {^l=([0-9.e+-]+)$} $word -> l
+                regexp {^mf=([0-9]+)$} $word -> count
+            }
+            if {![string is double -strict $w] || ![string is double -strict $l]} {
+                error "params: a MIM of $cell has no w or l: $line"
+            }
+            if {$cell eq "sar_trim"} {
+                if {$first in {yp yn} && [regexp {^free_[pn]([0-6])$} $second -> bit]} {
+                    dict lappend trim "$first $bit" [list $w $l $count]
+                }
+                continue
+            }
+            if {[lsort [list $first $second]] in {{xp yp} {xn yn}}} {
+                lappend bridge [list $w $l]
+                continue
+            }
+            foreach {node plate} [list $first $second $second $first] {
+                if {$node in $nodes && [regexp {^bp_([pn])([0-9])$} $plate -> side bit]} {
+                    set index [expr {($side eq "n" ? 10 : 0) + $bit}]
+                    dict lappend couple "$node $index" [list mim $w $l $count]
+                }
+            }
+        } elseif {[string index $name 0] eq "c" && $cell eq "sar_array"} {
+            if {![string is double -strict $model]} {
+                error "params: cannot read the wiring capacitor: $line"
+            }
+            foreach {node plate} [list $first $second $second $first] {
+                if {$node in $nodes && [regexp {^bp_([pn])([0-9])$} $plate -> side bit]} {
+                    set index [expr {($side eq "n" ? 10 : 0) + $bit}]
+                    dict lappend couple "$node $index" [list wire [expr {$model * 1e15}]]
+                }
+            }
+        }
+    }
+    if {[llength $bridge] != 2} {
+        error "params: [llength $bridge] bridge capacitors in sar_array, expected one a side"
+    }
+    # every bit has its own units on its own node
+    variable units_per_bit
+    foreach {bit units} $units_per_bit {
+        foreach side {p n} offset {0 10} {
+            set node [expr {$bit >= 6 ? "x$side" : "y$side"}]
+            set count 0
+            if {[dict exists $couple "$node [expr {$offset + $bit}]"]} {
+                foreach item [dict get $couple "$node [expr {$offset + $bit}]"] {
+                    if {[lindex $item 0] eq "mim"} {
+                        incr count [lindex $item 3]
+                    }
+                }
+            }
+            if {$count != $units} {
+                error "params: bit $bit of side $side has $count units on $node, expected $units"
+            }
+        }
+    }
+    foreach node {yp yn} {
+        foreach bit {0 1 2 3 4 5 6} {
+            if {![dict exists $trim "$node $bit"]} {
+                error "params: trim bit $bit has no cells on $node"
+            }
+        }
+    }
+    return [dict create couple $couple bridge $bridge trim $trim]
+}
+
+# ----------------------------------------------------------------------------
+# Comparator offset and noise
+# ----------------------------------------------------------------------------
+
+# Twenty instances, each its own mismatch draw of the kit's models, each with
+# its own plates, see one staircase from -20 mV to +20 mV in 0.2 mV steps.
+# An instance's offset is the first step at which it decides high.
+proc params::offset {folder header netlist vdd count} {
+    set file [open $header]
+    set text [read $file]
+    close $file
+    if {![string match "*.param MC_MM_SWITCH=0*" $text]} {
+        error "params: the header has no mismatch switch to turn on"
+    }
+    set mismatch [file join $folder mismatch.spice]
+    set file [open $mismatch w]
+    puts $file [string map {".param MC_MM_SWITCH=0" ".param MC_MM_SWITCH=1"} $text]
+    close $file
+
+    set start -20e-3
+    set step 0.2e-3
+    set steps 201
+    set points "0 $start"
+    for {set index 1} {$index < $steps} {incr index} {
+        set edge [expr {125e-9 * $index + 5e-9}]
+        append points " $edge [expr {$start + $step * ($index - 1)}] [expr {$edge + 1e-9}] [expr {$start + $step * $index}]"
+    }
+    set instances {}
+    set measures {}
+    set outputs [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict set outputs $index 1
+        lappend instances "rp$index source_p p$index 10k" "rn$index source_n n$index 10k" \
+            "xcp$index p$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
+            "xcn$index n$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
+            "xdut$index vdd 0 p$index n$index clk comp_en out$index sar_comp" \
+            "cload$index out$index 0 5f"
+        lappend measures "meas tran flip$index when v(out$index)=\$&half rise=1 td=100n" \
+            "let after$index = flip$index + 20n" \
+            "meas tran low$index min v(out$index) from=\$&after$index to=\$&stop"
+    }
+    set stop [expr {125e-9 * $steps + 100e-9}]
+    set log [run $folder offset "odisar model, comparator offset of $count mismatch draws
+.include $mismatch
+.include $netlist
+vsupply vdd 0 $vdd
+vclock clock_source 0 pulse($vdd 0 62n 1n 1n 61.5n 125n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 5n 0 6n $vdd)
+renable enable_source comp_en 50
+vdrive drive 0 pwl($points)
+bsource_p source_p 0 v = {vcm} + 0.5 * v(drive)
+bsource_n source_n 0 v = {vcm} - 0.5 * v(drive)
+[join $instances \n]
+.control
+set num_threads=1
+set norefvalue
+save [join [lmap index [lsort -integer [dict keys $outputs]] {string cat v(out$index)}]]
+option reltol=1e-6
+tran 0.1n $stop 0 0.05n
+let half = $vdd / 2
+let stop = $stop
+[join $measures \n]
+.endc
+.end"]
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names flip$index low$index
+    }
+    set values [logvalues::read $log $names]
+    set offsets {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {[dict get $values low$index] < $vdd / 2} {
+            error "params: comparator $index falls again after its first high decision"
+        }
+        set high [expr {round(floor(([dict get $values flip$index] - 62.5e-9) / 125e-9))}]
+        if {$high < 1 || $high >= $steps} {
+            error "params: comparator $index has its offset outside the staircase"
+        }
+        lappend offsets [expr {$start + $step * ($high - 0.5)}]
+    }
+    return $offsets
+}
+
+# The comparator noise deck of the project, at this corner
+proc params::noise {folder header netlist} {
+    variable root
+    set file [open [file join $root bench comparator_noise.sp]]
+    set lines [split [read $file] \n]
+    close $file
+    set body [join [lrange $lines 1 end] \n]
+    regsub {\n\.end\s*$} $body "" body
+    set log [run $folder noise "odisar model, comparator noise estimate
+.include $header
+.include $netlist
+$body
+.end"]
+    return [expr {[dict get [logvalues::read $log {noise_uv}] noise_uv] * 1e-6}]
+}
+
+# ----------------------------------------------------------------------------
+# Sampling switch
+# ----------------------------------------------------------------------------
+
+# Twelve holds of a -1 dBFS sine at 240.1 kHz on sar_sample with top-plate
+# loads. Each pin's held error is fitted against its level and slope, and
+# the differential droop over the ten comparisons against the held value.
+proc params::sampling {folder header netlist vdd} {
+    set count 12
+    set measures {}
+    set log [run $folder sampling "odisar model, sampling error and droop
+.include $header
+.include $netlist
+.param frequency = 240.1k
+.param amplitude = 0.485
+vdd   vdd   0 $vdd
+vsigp sigp  0 sin(0.6 {amplitude} {frequency} 0 0 37)
+vsign sign  0 sin(0.6 {-amplitude} {frequency} 0 0 37)
+rinp  sigp  vinp 1k
+rinn  sign  vinn 1k
+vclk  clock 0 pulse(0 $vdd 0 1n 1n 624n 2u)
+rclk  clock sample 50
+xdut   vdd 0 vinp vinn topp topn sample sar_sample
+xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
+xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
+.control
+set num_threads=1
+set norefvalue
+save v(sigp) v(sign) v(topp) v(topn)
+option trtol=1
+tran 0.1n [expr {($count + 1) * 2e-6}]
+linearize
+let step = time\[1\] - time\[0\]
+let k = 1
+while k <= $count
+  let instant = floor((k*2u + 625.5n) / step + 0.5)
+  let settled = instant + floor(10n / step + 0.5)
+  let finish  = instant + floor(1250n / step + 0.5)
+  let near    = floor(1n / step + 0.5)
+  let xp = v(sigp)\[instant\]
+  let xn = v(sign)\[instant\]
+  let sp = (v(sigp)\[instant + near\] - v(sigp)\[instant - near\]) / (2*near*step) * 1u
+  let sn = (v(sign)\[instant + near\] - v(sign)\[instant - near\]) / (2*near*step) * 1u
+  let ep = v(topp)\[settled\] - xp
+  let en = v(topn)\[settled\] - xn
+  let droop = (v(topp)\[finish\] - v(topn)\[finish\]) - (v(topp)\[settled\] - v(topn)\[settled\])
+  echo hold \$&k \$&xp \$&sp \$&ep \$&xn \$&sn \$&en \$&droop
+  let k = k + 1
+end
+.endc
+.end"]
+    set holds {}
+    foreach line [split $log \n] {
+        if {[regexp {^hold\s+(.*)$} $line -> rest]} {
+            set words [regexp -all -inline {\S+} $rest]
+            if {[llength $words] != 8} {
+                error "params: cannot read the hold line '$line'"
+            }
+            foreach word $words {
+                if {![string is double -strict $word]} {
+                    error "params: cannot read the hold line '$line'"
+                }
+            }
+            lappend holds $words
+        }
+    }
+    if {[llength $holds] != $count} {
+        error "params: [llength $holds] holds in the sampling run, expected $count"
+    }
+    return [sampling_fit $holds]
+}
+
+# Pin error e = p0 + p1 x + p2 x^2 - (l0 + l1 x + l2 x^2) s, and droop
+# d = d0 + d1 (xp - xn)
+proc params::sampling_fit {holds} {
+    set rows {}
+    set targets {}
+    set droop_rows {}
+    set droops {}
+    foreach hold $holds {
+        if {[llength $hold] != 8} {
+            error "params: a hold of [llength $hold] values: '$hold'"
+        }
+        foreach value $hold {
+            if {![string is double -strict $value]} {
+                error "params: a value of a hold is not a number: '$hold'"
+            }
+        }
+        lassign $hold index xp sp ep xn sn en droop
+        foreach {x s e} [list $xp $sp $ep $xn $sn $en] {
+            lappend rows [list 1.0 $x [expr {$x * $x}] [expr {-$s}] [expr {-$x * $s}] [expr {-$x * $x * $s}]]
+            lappend targets $e
+        }
+        lappend droop_rows [list 1.0 [expr {$xp - $xn}]]
+        lappend droops $droop
+    }
+    set pin [fit::least_squares $rows $targets]
+    set held [fit::least_squares $droop_rows $droops]
+    return [dict create pedestal [lrange $pin 0 2] lag [lrange $pin 3 5] droop $held \
+        residual [fit::residual $rows $targets $pin]]
+}
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+# The model's file: node totals at code 0 and the trim steps from the two
+# node runs, each plate's coupling from the netlist scaled to the unit of
+# this corner, and the sampling and comparator figures
+proc params::write {path nodes caps sampling offsets noise} {
+    variable units_per_bit
+    set unit [dict get $nodes unit]
+    set scale [expr {$unit / (4.15 * 4.15)}]
+    set lines {}
+    lappend lines "vref 1.2" "vcm 0.6"
+    lappend lines [format "total_x %.6f" [expr {([dict get $nodes cx0] + [dict get $nodes cx127]) / 2}]]
+    lappend lines [format "total_y0 %.6f" [dict get $nodes cy0]]
+    set cb [expr {([dict get $nodes cb0] + [dict get $nodes cb127]) / 2}]
+    lassign [lindex [dict get $caps bridge] 0] w l
+    lappend lines [format "bridge %.6f" $cb]
+    lappend lines [format "bridge_mim %.6f" [expr {($w + 0.15) * ($l + 0.15) * $scale}]]
+    lappend lines [format "bridge_area %.4f" [expr {$w * $l}]]
+
+    # trim steps in proportion to each bit's MIM area, to the measured span
+    set span [expr {[dict get $nodes cy127] - [dict get $nodes cy0]}]
+    set total_area 0.0
+    foreach bit {0 1 2 3 4 5 6} {
+        set area($bit) 0.0
+        foreach item [dict get [dict get $caps trim] "yp $bit"] {
+            lassign $item w l count
+            set area($bit) [expr {$area($bit) + $count * ($w + 0.15) * ($l + 0.15)}]
+        }
+        set total_area [expr {$total_area + $area($bit)}]
+    }
+    foreach bit {0 1 2 3 4 5 6} {
+        lappend lines [format "trim_step$bit %.6f" [expr {$span * $area($bit) / $total_area}]]
+    }
+
+    # plates: MIM units at this corner's unit, then the wiring between the nets
+    foreach node {xp yp xn yn} {
+        for {set plate 0} {$plate < 20} {incr plate} {
+            if {![dict exists $caps couple "$node $plate"]} {
+                continue
+            }
+            set mim 0.0
+            set wire 0.0
+            set units 0
+            set unit_area 16.0
+            foreach item [dict get $caps couple "$node $plate"] {
+                if {[lindex $item 0] eq "wire"} {
+                    set wire [expr {$wire + [lindex $item 1]}]
+                } else {
+                    lassign $item kind w l count
+                    set mim [expr {$mim + $count * ($w + 0.15) * ($l + 0.15) * $scale}]
+                    set unit_area [expr {$w * $l}]
+                    incr units $count
+                }
+            }
+            lappend lines [format "couple %s %d %.6f %.6f %d %.4f" $node $plate \
+                [expr {$mim + $wire}] $mim $units $unit_area]
+        }
+    }
+    foreach index {0 1 2} {
+        lappend lines [format "pedestal$index %.9e" [lindex [dict get $sampling pedestal] $index]]
+        lappend lines [format "lag$index %.9e" [lindex [dict get $sampling lag] $index]]
+    }
+    lappend lines [format "droop0 %.9e" [lindex [dict get $sampling droop] 0]]
+    lappend lines [format "droop1 %.9e" [lindex [dict get $sampling droop] 1]]
+    if {[llength $offsets] > 0} {
+        lassign [fit::mean_sigma $offsets] mean sigma
+    } else {
+        set mean 0.0
+        set sigma 0.0
+    }
+    lappend lines [format "offset_mean %.9e" $mean]
+    lappend lines [format "offset_sigma %.9e" $sigma]
+    lappend lines [format "noise_rms %.9e" $noise]
+    set file [open $path w]
+    puts $file [join $lines \n]
+    close $file
+}
