@@ -10,9 +10,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl tb tb-nocal tb-trim tb-mismatch test test-meas test-netlist \
         test-schematics test-rtl test-decks test-trim test-decisions \
-        test-offset check pending clean
+        test-offset test-model model model-bin check pending clean
 
-all: netlist rtl
+all: netlist rtl model-bin
 
 include Makefile.rtl
 
@@ -33,7 +33,7 @@ schematics:
 # Whole converter on transistors
 # ----------------------------------------------------------------------------
 
-tb: netlist extracted rtl
+tb: netlist extracted rtl model-bin
 	$(TCLSH) bench/adc.tcl -corner $(CORNER)
 
 tb-nocal: netlist extracted rtl
@@ -52,7 +52,8 @@ tb-seed-%: netlist extracted rtl
 # Tests
 # ----------------------------------------------------------------------------
 
-test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset
+test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset \
+      test-model
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -96,6 +97,32 @@ test-decisions:
 
 test-offset:
 	$(TCLSH) tests/run.tcl tests/offset.test
+
+test-model:
+	$(TCLSH) tests/run.tcl tests/model.test
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+
+MODEL_BIN     := build/model/Vtb_model
+MODEL_SOURCES := model/tb_model.sv model/sar_analog.sv $(RTL_CTRL)
+SEED          ?= 3
+
+model-bin: $(MODEL_BIN)
+
+# The bench reads the controller's registers from both edges and carries
+# wide loop counters, which Verilator's -Wall flags
+$(MODEL_BIN): $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing -O3 -Wall -Wno-UNUSEDSIGNAL -Wno-SYNCASYNCNET \
+	  --top-module tb_model -Mdir build/model/obj -o Vtb_model $(MODEL_SOURCES) \
+	  > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vtb_model $@
+
+# One draw at one corner, its parameters from transistor runs at that corner
+model: netlist extracted model-bin
+	$(TCLSH) bench/model.tcl -corner $(CORNER) -seed $(SEED)
 
 # ----------------------------------------------------------------------------
 # Drawn core

@@ -15,6 +15,8 @@ source [file join $root meas levels.tcl]
 source [file join $root meas fullscale.tcl]
 source [file join $root meas decisions.tcl]
 source [file join $root bench corner.tcl]
+source [file join $root model params.tcl]
+source [file join $root model run.tcl]
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -451,5 +453,42 @@ puts "kick_evaluations = [dict get $judged kick_count]"
 puts [format "kick_median_mv = %.4f" [dict get $judged kick_median_mv]]
 puts [format "kick_mv = %.4f" [dict get $judged kick_mv]]
 puts "cosim_reversals = $reversals"
+
+# ----------------------------------------------------------------------------
+# Model on the same inputs
+# ----------------------------------------------------------------------------
+
+# Node totals and sampling error from their own runs at this corner, the
+# capacitors of this netlist, nominal devices, no noise and no comparator
+# offset, as in the transistor run. A run with mismatch has no nominal
+# model to agree with, so it prints no agreement.
+if {$seed == 0} {
+    set model_folder [file join $folder model]
+    file mkdir $model_folder
+    set nodes [params::nodes $model_folder $header $netlist $vdd]
+    set sampling [params::sampling $model_folder $header $netlist $vdd]
+    set parameters [file join $model_folder model.params]
+    params::write $parameters $nodes [params::capacitors $netlist] $sampling {} 0.0
+    set levels [join [lmap {code start} $inputs {fullscale::centre $code $line}] ,]
+    set model [modelrun::run $model_folder levels $parameters \
+        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0]]
+    set model_codes [dict get $model codes]
+    if {[llength $model_codes] != 2 * [llength $codes]} {
+        error "adc: the model gave [llength $model_codes] codes for [llength $codes] inputs"
+    }
+    set model_error 0
+    set index 0
+    foreach code $codes {
+        foreach conversion {0 1} transistor [dict get $measured $code] {
+            set value [lindex $model_codes $index]
+            puts "model_code_${code}_$conversion = $value"
+            set model_error [expr {max($model_error, abs($value - $transistor))}]
+            incr index
+        }
+    }
+    puts "model_trim_code = [lindex [dict get $model calibration] 2]"
+    puts "model_error_lsb = $model_error"
+    set cpu_total [expr {$cpu_total + $params::cpu + $modelrun::cpu}]
+}
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]
 puts [format "cpu_s = %.1f" $cpu_total]

@@ -56,7 +56,11 @@ proc params::pwl {events vdd} {
 # Two frames of sar_core, trim at code 0 then 127. In each, an MSB step (8
 # units on X) and a lower 16-unit step (on Y) move both nodes, and the four
 # moves give the totals of X and Y and the bridge, MOS gates and junctions
-# included. A lone unit charged by a known current gives the unit.
+# included. A lone unit charged by a known current for 350 ns gives the
+# unit; the current stops there because a unit charged over the whole run
+# climbs past 100 V and stops the transient. The clock is held low, which
+# keeps the comparator in reset with comp_en low and saves the run its
+# clock edges.
 proc params::nodes {folder header netlist vdd} {
     variable root
     set frame 2e-6
@@ -121,18 +125,18 @@ vvinp    vinp_src 0    {vcm}
 rvinp    vinp_src vinp 1k
 vvinn    vinn_src 0    {vcm}
 rvinn    vinn_src vinn 1k
-vclk     clk_src  0    pulse(0 $vdd 0 1n 1n 61.5n 125n)
+vclk     clk_src  0    0
 rclk     clk_src  clk  50
 [join $sources \n]
 xcore    vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en $hi $lo $trim sar_core
 xunit    unit 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-iunit    0 unit pwl(0 0 100n 0 101n 1u)
+iunit    0 unit pwl(0 0 100n 0 101n 1u 450n 1u 451n 0)
 runit    unit 0 1e12
 .control
 set num_threads=1
 set norefvalue
 save v(unit) v(xcore.xp) v(xcore.yp) v(xcore.bp_p9) v(xcore.bp_p5)
-tran 0.2n [expr {2 * $frame}]
+tran 1n [expr {2 * $frame}]
 meas tran unit_a find v(unit) at=200n
 meas tran unit_b find v(unit) at=400n
 [join $measures \n]
@@ -273,9 +277,11 @@ proc params::capacitors {netlist} {
 # Comparator offset and noise
 # ----------------------------------------------------------------------------
 
-# Twenty instances, each its own mismatch draw of the kit's models, each with
-# its own plates, see one staircase from -20 mV to +20 mV in 0.2 mV steps.
-# An instance's offset is the first step at which it decides high.
+# Twenty instances, each its own mismatch draw of the kit's models and each
+# with its own plates, see a staircase, and an instance's offset is taken
+# between its last low and first high decision. A coarse run of 1 mV steps
+# from -20 mV finds each instance's step, and a fine run of 0.1 mV steps
+# across that step gives it, each instance on a staircase of its own.
 proc params::offset {folder header netlist vdd count} {
     set file [open $header]
     set text [read $file]
@@ -288,20 +294,32 @@ proc params::offset {folder header netlist vdd count} {
     puts $file [string map {".param MC_MM_SWITCH=0" ".param MC_MM_SWITCH=1"} $text]
     close $file
 
-    set start -20e-3
-    set step 0.2e-3
-    set steps 201
-    set points "0 $start"
-    for {set index 1} {$index < $steps} {incr index} {
-        set edge [expr {125e-9 * $index + 5e-9}]
-        append points " $edge [expr {$start + $step * ($index - 1)}] [expr {$edge + 1e-9}] [expr {$start + $step * $index}]"
-    }
+    set starts [lrepeat $count -20e-3]
+    set highs [staircase $folder offset_coarse $mismatch $netlist $vdd $starts 1e-3 41]
+    set starts [lmap high $highs {expr {-20e-3 + 1e-3 * ($high - 1)}}]
+    set highs [staircase $folder offset_fine $mismatch $netlist $vdd $starts 0.1e-3 11]
+    return [lmap start $starts high $highs {expr {$start + 0.1e-3 * ($high - 0.5)}}]
+}
+
+# Step at which each instance first decides high, on staircases that start
+# at each instance's own level. Step k lands 5 ns after rising edge k and is
+# evaluated at the falling edge that follows.
+proc params::staircase {folder name mismatch netlist vdd starts step steps} {
+    set count [llength $starts]
     set instances {}
     set measures {}
-    set outputs [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        dict set outputs $index 1
-        lappend instances "rp$index source_p p$index 10k" "rn$index source_n n$index 10k" \
+    set saves {}
+    set index 0
+    foreach start $starts {
+        set points "0 $start"
+        for {set k 1} {$k < $steps} {incr k} {
+            set edge [expr {125e-9 * $k + 5e-9}]
+            append points " $edge [expr {$start + $step * ($k - 1)}] [expr {$edge + 1e-9}] [expr {$start + $step * $k}]"
+        }
+        lappend instances "vdrive$index drive$index 0 pwl($points)" \
+            "bp$index sp$index 0 v = {vcm} + 0.5 * v(drive$index)" \
+            "bn$index sn$index 0 v = {vcm} - 0.5 * v(drive$index)" \
+            "rp$index sp$index p$index 10k" "rn$index sn$index n$index 10k" \
             "xcp$index p$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
             "xcn$index n$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
             "xdut$index vdd 0 p$index n$index clk comp_en out$index sar_comp" \
@@ -309,9 +327,22 @@ proc params::offset {folder header netlist vdd count} {
         lappend measures "meas tran flip$index when v(out$index)=\$&half rise=1 td=100n" \
             "let after$index = flip$index + 20n" \
             "meas tran low$index min v(out$index) from=\$&after$index to=\$&stop"
+        lappend saves v(out$index)
+        incr index
     }
+    # Steps of 0.1 ns are forced only over the first 10 ns of each
+    # evaluation, where the latch regenerates, by a source that repeats its
+    # breakpoints every clock period
+    set marks "0 0"
+    set level 0
+    for {set point 0} {$point <= 100} {incr point} {
+        set level [expr {1 - $level}]
+        append marks [format " %.3fn %d" [expr {62.5 + $point * 0.1}] $level]
+    }
+    append marks " 125n $level"
+
     set stop [expr {125e-9 * $steps + 100e-9}]
-    set log [run $folder offset "odisar model, comparator offset of $count mismatch draws
+    set log [run $folder $name "odisar model, comparator offset of $count mismatch draws
 .include $mismatch
 .include $netlist
 vsupply vdd 0 $vdd
@@ -319,16 +350,15 @@ vclock clock_source 0 pulse($vdd 0 62n 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 5n 0 6n $vdd)
 renable enable_source comp_en 50
-vdrive drive 0 pwl($points)
-bsource_p source_p 0 v = {vcm} + 0.5 * v(drive)
-bsource_n source_n 0 v = {vcm} - 0.5 * v(drive)
+vmarks marks 0 pwl($marks) r=0
+rmarks marks 0 1k
 [join $instances \n]
 .control
 set num_threads=1
 set norefvalue
-save [join [lmap index [lsort -integer [dict keys $outputs]] {string cat v(out$index)}]]
+save [join $saves]
 option reltol=1e-6
-tran 0.1n $stop 0 0.05n
+tran 1n $stop 0 2n
 let half = $vdd / 2
 let stop = $stop
 [join $measures \n]
@@ -339,18 +369,18 @@ let stop = $stop
         lappend names flip$index low$index
     }
     set values [logvalues::read $log $names]
-    set offsets {}
+    set highs {}
     for {set index 0} {$index < $count} {incr index} {
         if {[dict get $values low$index] < $vdd / 2} {
-            error "params: comparator $index falls again after its first high decision"
+            error "params: comparator $index falls again after its first high decision in run $name"
         }
         set high [expr {round(floor(([dict get $values flip$index] - 62.5e-9) / 125e-9))}]
         if {$high < 1 || $high >= $steps} {
-            error "params: comparator $index has its offset outside the staircase"
+            error "params: comparator $index has its offset outside the staircase of run $name"
         }
-        lappend offsets [expr {$start + $step * ($high - 0.5)}]
+        lappend highs $high
     }
-    return $offsets
+    return $highs
 }
 
 # The comparator noise deck of the project, at this corner
@@ -376,20 +406,25 @@ $body
 # Twelve holds of a -1 dBFS sine at 240.1 kHz on sar_sample with top-plate
 # loads. Each pin's held error is fitted against its level and slope, and
 # the differential droop over the ten comparisons against the held value.
+# The holds are 7/12 of a sine period apart, 2.43 us, so that the twelve
+# fall on twelve evenly spread phases; at the converter's 2 us they would
+# crowd near two phases.
 proc params::sampling {folder header netlist vdd} {
     set count 12
+    set frequency 240.1e3
+    set period [expr {7.0 / 12.0 / $frequency}]
     set measures {}
     set log [run $folder sampling "odisar model, sampling error and droop
 .include $header
 .include $netlist
-.param frequency = 240.1k
+.param frequency = $frequency
 .param amplitude = 0.485
 vdd   vdd   0 $vdd
 vsigp sigp  0 sin(0.6 {amplitude} {frequency} 0 0 37)
 vsign sign  0 sin(0.6 {-amplitude} {frequency} 0 0 37)
 rinp  sigp  vinp 1k
 rinn  sign  vinn 1k
-vclk  clock 0 pulse(0 $vdd 0 1n 1n 624n 2u)
+vclk  clock 0 pulse(0 $vdd 0 1n 1n 624n $period)
 rclk  clock sample 50
 xdut   vdd 0 vinp vinn topp topn sample sar_sample
 xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
@@ -399,12 +434,12 @@ set num_threads=1
 set norefvalue
 save v(sigp) v(sign) v(topp) v(topn)
 option trtol=1
-tran 0.1n [expr {($count + 1) * 2e-6}]
+tran 0.5n [expr {($count + 1) * $period}]
 linearize
 let step = time\[1\] - time\[0\]
 let k = 1
 while k <= $count
-  let instant = floor((k*2u + 625.5n) / step + 0.5)
+  let instant = floor((k*$period + 625.5n) / step + 0.5)
   let settled = instant + floor(10n / step + 0.5)
   let finish  = instant + floor(1250n / step + 0.5)
   let near    = floor(1n / step + 0.5)

@@ -9,7 +9,8 @@ namespace eval modelrun {
 }
 
 # Record of a run: calibration {t1 t2 trim clip}, offset, bridge_error,
-# msb_step, codes and inputs (held differential input of each code)
+# msb_step, trials {search code difference}, codes and inputs (held
+# differential input of each code)
 proc modelrun::read {path} {
     if {![file readable $path]} {
         error "modelrun: no record $path"
@@ -17,7 +18,7 @@ proc modelrun::read {path} {
     set file [open $path]
     set text [::read $file]
     close $file
-    set result [dict create codes {} inputs {}]
+    set result [dict create codes {} inputs {} trials {}]
     set ended ""
     foreach line [split [string trim $text] \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -50,6 +51,14 @@ proc modelrun::read {path} {
                 }
                 dict lappend result codes [lindex $words 1]
                 dict lappend result inputs [lindex $words 2]
+            }
+            trial {
+                if {[llength $words] != 4 || ![string is integer -strict [lindex $words 1]]
+                    || ![string is integer -strict [lindex $words 2]]
+                    || ![string is double -strict [lindex $words 3]]} {
+                    error "modelrun: bad trial line in $path: '$line'"
+                }
+                dict lappend result trials [lrange $words 1 3]
             }
             end {
                 set ended [lindex $words 1]

@@ -96,6 +96,14 @@ module tb_model;
   real    coefficient, forced, fullscale, margin;
   bit     force_on;
 
+  // Each calibration trial: search, trim code and the model's differential
+  // top plate after the move, offset not included. Y is released while X is
+  // still held, which is a trial and never a conversion.
+  always @(negedge reset_lower)
+    if (reset_top && out != 0)
+      $fdisplay(out, "trial %0d %0d %.6e", controller.second_search, trim,
+                analog.trial_difference(int'(trim), controller.second_search));
+
   task automatic record_calibration();
     $fdisplay(out, "calibration %0d %0d %0d %0d %0d", controller.first_result,
               controller.code, trim, cal_clip, cal_done);

@@ -258,12 +258,17 @@ proc write_record {name text} {
     return $path
 }
 
-set good "calibration 44 52 48 0 1\noffset -1.0e-03\nbridge_error -0.152\nmsb_step 0.52\ncode 12 -1.0\ncode 13 -0.99\nend 2\n"
+set good "trial 0 64 -1.5e-03\ntrial 1 32 2.0e-03\ncalibration 44 52 48 0 1\noffset -1.0e-03\nbridge_error -0.152\nmsb_step 0.52\ncode 12 -1.0\ncode 13 -0.99\nend 2\n"
 
 test record-good {a whole record is read} -body {
     set result [modelrun::read [write_record good.txt $good]]
-    list [dict get $result calibration] [dict get $result codes] [dict get $result bridge_error]
-} -result {{44 52 48 0} {12 13} -0.152}
+    list [dict get $result calibration] [dict get $result codes] [dict get $result bridge_error] \
+        [dict get $result trials]
+} -result {{44 52 48 0} {12 13} -0.152 {{0 64 -1.5e-03} {1 32 2.0e-03}}}
+
+test record-bad-trial {a garbled trial line fails} -body {
+    modelrun::read [write_record trial.txt [string map {"trial 1 32" "trial 1 x32"} $good]]
+} -returnCodes error -match glob -result {*bad trial line*}
 
 test record-short {a record cut short fails} -body {
     modelrun::read [write_record short.txt [string map {"end 2" "end 3"} $good]]
