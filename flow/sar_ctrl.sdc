@@ -52,18 +52,17 @@ set_false_path -hold -from [get_ports rst_n]
 # 5 fF of wire.
 set_load 0.010 [all_outputs]
 
+# Hold at every output is taken against the rising edge, because comp_en
+# and the capacitor state must change only while the comparator is in reset.
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
 # The array must switch and settle (40 ns budget) before the comparator
 # evaluates at the falling edge.
-set_output_delay -clock clk -clock_fall -max 40.0 [get_ports {dac_hi[*] dac_lo[*]}]
-set_output_delay -clock clk -clock_fall -min  0.0 [get_ports {dac_hi[*] dac_lo[*]}]
+set_output_delay -clock clk -clock_fall -max 40.0 -add_delay [get_ports {dac_hi[*] dac_lo[*]}]
 
-# The comparator gates its clock with comp_en, which must be steady by the
-# falling edge.
-set_output_delay -clock clk -clock_fall -max 5.0 [get_ports comp_en]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports comp_en]
+# comp_en gates the comparator's clock and must be steady by the falling edge.
+set_output_delay -clock clk -clock_fall -max 5.0 -add_delay [get_ports comp_en]
 
 # The remaining controls and results are taken at the next rising edge
 # with 20 % of the period left to the receiver.
-set late_outputs [get_ports {sample reset_lower reset_top trim[*] dout[*] valid cal_done cal_clip}]
-set_output_delay -clock clk -max 25.0 $late_outputs
-set_output_delay -clock clk -min  0.0 $late_outputs
+set_output_delay -clock clk -max 25.0 [get_ports {sample reset_lower reset_top trim[*] dout[*] valid cal_done cal_clip}]
