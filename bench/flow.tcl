@@ -128,12 +128,14 @@ foreach {corner view rc} $corners {
     puts $file [string map [list @PATH@ $prefix.annotation] $annotation]
     puts $file "report_checks -path_delay max -group_path_count 5 -digits 4 > $prefix.setup"
     puts $file "report_checks -path_delay min -group_path_count 5 -digits 4 > $prefix.hold"
+    puts $file "report_check_types -max_slew -max_capacitance -max_fanout -violators > $prefix.limits"
     puts $file "puts \"cells = \[llength \[get_cells *\]\]\""
     close $file
     set log $prefix.log
     set cpu [expr {$cpu + [run [list sta -no_init -no_splash -exit $script] $log]}]
 
-    flow::check_setup [flow::slurp $prefix.check]
+    flow::empty_report [flow::slurp $prefix.check] check_setup
+    flow::empty_report [flow::slurp $prefix.limits] "slew, capacitance and fanout"
     flow::check_annotation [flow::slurp $prefix.annotation]
     dict lappend slacks setup_$corner [flow::worst_slack [flow::slurp $prefix.setup]]
     dict lappend slacks hold_$corner [flow::worst_slack [flow::slurp $prefix.hold]]

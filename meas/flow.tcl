@@ -93,9 +93,9 @@ proc flow::worst {slacks} {
     return [tcl::mathfunc::min {*}$slacks]
 }
 
-# check_setup prints nothing when every endpoint is constrained and every
-# register clocked.
-proc flow::check_setup {text} {
+# check_setup, and report_check_types with -violators, print nothing when
+# every endpoint is constrained, every register clocked and no limit broken.
+proc flow::empty_report {text what} {
     set lines {}
     foreach line [split $text \n] {
         if {[string trim $line] ne ""} {
@@ -103,7 +103,7 @@ proc flow::check_setup {text} {
         }
     }
     if {[llength $lines] > 0} {
-        error "flow: check_setup reports: [join $lines {; }]"
+        error "flow: $what reports: [join $lines {; }]"
     }
 }
 

@@ -78,12 +78,16 @@ test flow-worst-garbled {a slack that is not a number fails} -body {
 # ----------------------------------------------------------------------------
 
 test flow-check-clean {check_setup with nothing to report passes} -body {
-    flow::check_setup "\n"
+    flow::empty_report "\n" check_setup
 } -result {}
 
 test flow-check-warning {a port without input delay fails} -body {
-    flow::check_setup [case check_input_delay.txt]
-} -returnCodes error -match glob -result {*missing set_input_delay*rst_n*}
+    flow::empty_report [case check_input_delay.txt] check_setup
+} -returnCodes error -match glob -result {*check_setup reports*missing set_input_delay*rst_n*}
+
+test flow-check-limits {a broken slew limit fails} -body {
+    flow::empty_report [case limits_slew.txt] limits
+} -returnCodes error -match glob -result {*limits reports*VIOLATED*}
 
 test flow-annotation-dangling {drivers of nets with no load may lack parasitics} -body {
     flow::check_annotation [case annotation_dangling.txt]
