@@ -22,6 +22,17 @@ if {[info exists env(SIGNOFF_DIR)]} {
     set work [file normalize $env(SIGNOFF_DIR)]
 }
 
+foreach name {PDK_ROOT FLOW_HOME} {
+    if {![info exists env($name)]} {
+        error "flow: $name is not set"
+    }
+}
+foreach tool {make openroad sta yosys} {
+    if {[auto_execok $tool] eq ""} {
+        error "flow: $tool is not on PATH"
+    }
+}
+
 set library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
 set rules   [file join $env(PDK_ROOT) sky130A libs.tech openlane]
 set sdc     [file join $root flow sar_ctrl.sdc]
