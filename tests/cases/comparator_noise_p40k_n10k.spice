@@ -1,0 +1,8 @@
+* ============================================================================
+* comparator_noise_p40k_n10k.spice  gm 0.2 mS into 40k on p and 10k on n, tint 1n
+* ============================================================================
+
+.subckt sar_comp vdd vss inp inn clk comp_en comp_out
+xmodel   vdd vss inp inn clk comp_en comp_out side_p side_n out_p out_n reset
++        comparator_noise_model gm=0.2m rside_p=40k rside_n=10k tint=1n
+.ends sar_comp
