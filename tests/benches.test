@@ -432,7 +432,7 @@ test comparator-noise-2 {twice the integration time gives 1/sqrt(2) of the noise
 
 # The n node carries no signal, so its resistor is referred through the p
 # node's gain: 10 kohm on p and 40 kohm on n give 322.1 uV, the reverse
-# 40.3 uV.
+# 80.5 uV.
 foreach {name rp rn} {p10k_n40k 10e3 40e3 p40k_n10k 40e3 10e3} {
     test comparator-noise-$name "unequal resistors, $name" -body {
         set run [simulate comparator_noise_$name comparator_noise.sp [list comparator_noise_model.spice comparator_noise_$name.spice]]
