@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl tb tb-nocal tb-trim tb-mismatch test test-meas test-netlist \
         test-schematics test-rtl test-decks test-trim test-decisions \
-        test-offset test-model model model-bin check pending clean
+        test-offset test-model test-benches model model-bin plots check pending clean
 
 all: netlist rtl model-bin
 
@@ -53,7 +53,7 @@ tb-seed-%: netlist extracted rtl
 # ----------------------------------------------------------------------------
 
 test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset \
-      test-model
+      test-model test-flow test-benches
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -101,6 +101,9 @@ test-offset:
 test-model:
 	$(TCLSH) tests/run.tcl tests/model.test
 
+test-benches:
+	$(TCLSH) tests/run.tcl tests/benches.test
+
 # ----------------------------------------------------------------------------
 # Real-number model
 # ----------------------------------------------------------------------------
@@ -123,6 +126,25 @@ $(MODEL_BIN): $(MODEL_SOURCES)
 # One draw at one corner, its parameters from transistor runs at that corner
 model: netlist extracted model-bin
 	$(TCLSH) bench/model.tcl -corner $(CORNER) -seed $(SEED)
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# matplotlib comes from PyPI into a virtual environment under build, and the
+# plots are drawn from the records of make model and a settling run
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib numpy
+
+plots: $(PLOT_PYTHON) model
+	mkdir -p build/plots
+	signoff sim signoff/odisar.toml settling --corner ss_1v62_125 --out build/plots/settling \
+	  > build/plots/settling.log 2>&1 || { cat build/plots/settling.log; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py --model build/model/$(CORNER) --seed $(SEED) --label $(CORNER) \
+	  --settle build/plots/settling/spec/settling/ss_1v62_125/settle.dat --out doc
 
 # ----------------------------------------------------------------------------
 # Drawn core

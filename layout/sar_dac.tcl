@@ -239,7 +239,7 @@ set upper_rows {
     {n9 p9 n7 p7 .  .  p9 n9}
     {n9 p9 n8 p8 p8 n8 p9 n9}
     {n9 p9 n8 p8 p8 n8 p9 n9}
-    {n9 p9 n6 p6 p7 n7 p9 n9}
+    {n6 p6 n9 p9 p7 n7 p9 n9}
 }
 set lower_rows {
     {n1 .  nb pb .  n0 p2 n2}

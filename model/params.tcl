@@ -277,11 +277,14 @@ proc params::capacitors {netlist} {
 # Comparator offset and noise
 # ----------------------------------------------------------------------------
 
-# Twenty instances, each its own mismatch draw of the kit's models and each
-# with its own plates, see a staircase, and an instance's offset is taken
-# between its last low and first high decision. A coarse run of 1 mV steps
-# from -20 mV finds each instance's step, and a fine run of 0.1 mV steps
-# across that step gives it, each instance on a staircase of its own.
+# Twenty mismatch draws of the kit's models, one deck each with seeds 1 to
+# 20, since twenty instances in one deck cost several times more. Each deck
+# runs a staircase of 4 mV steps from -20 mV, then one of 0.5 mV steps from
+# the last low step, and the offset lies between the last low and the first
+# high decision of the second. Step k lands 5 ns after rising edge k and is
+# evaluated at the falling edge that follows. Steps of 0.1 ns are forced
+# over the first 10 ns of each evaluation, where the latch regenerates, by
+# a source that repeats its breakpoints every clock period.
 proc params::offset {folder header netlist vdd count} {
     set file [open $header]
     set text [read $file]
@@ -289,50 +292,11 @@ proc params::offset {folder header netlist vdd count} {
     if {![string match "*.param MC_MM_SWITCH=0*" $text]} {
         error "params: the header has no mismatch switch to turn on"
     }
-    set mismatch [file join $folder mismatch.spice]
-    set file [open $mismatch w]
-    puts $file [string map {".param MC_MM_SWITCH=0" ".param MC_MM_SWITCH=1"} $text]
-    close $file
-
-    set starts [lrepeat $count -20e-3]
-    set highs [staircase $folder offset_coarse $mismatch $netlist $vdd $starts 1e-3 41]
-    set starts [lmap high $highs {expr {-20e-3 + 1e-3 * ($high - 1)}}]
-    set highs [staircase $folder offset_fine $mismatch $netlist $vdd $starts 0.1e-3 11]
-    return [lmap start $starts high $highs {expr {$start + 0.1e-3 * ($high - 0.5)}}]
-}
-
-# Step at which each instance first decides high, on staircases that start
-# at each instance's own level. Step k lands 5 ns after rising edge k and is
-# evaluated at the falling edge that follows.
-proc params::staircase {folder name mismatch netlist vdd starts step steps} {
-    set count [llength $starts]
-    set instances {}
-    set measures {}
-    set saves {}
-    set index 0
-    foreach start $starts {
-        set points "0 $start"
-        for {set k 1} {$k < $steps} {incr k} {
-            set edge [expr {125e-9 * $k + 5e-9}]
-            append points " $edge [expr {$start + $step * ($k - 1)}] [expr {$edge + 1e-9}] [expr {$start + $step * $k}]"
-        }
-        lappend instances "vdrive$index drive$index 0 pwl($points)" \
-            "bp$index sp$index 0 v = {vcm} + 0.5 * v(drive$index)" \
-            "bn$index sn$index 0 v = {vcm} - 0.5 * v(drive$index)" \
-            "rp$index sp$index p$index 10k" "rn$index sn$index n$index 10k" \
-            "xcp$index p$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
-            "xcn$index n$index 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1" \
-            "xdut$index vdd 0 p$index n$index clk comp_en out$index sar_comp" \
-            "cload$index out$index 0 5f"
-        lappend measures "meas tran flip$index when v(out$index)=\$&half rise=1 td=100n" \
-            "let after$index = flip$index + 20n" \
-            "meas tran low$index min v(out$index) from=\$&after$index to=\$&stop"
-        lappend saves v(out$index)
-        incr index
+    if {[regsub -all -line {^\.option seed=\d+\s*$} $text "" text] != 1} {
+        error "params: the header does not hold exactly one seed"
     }
-    # Steps of 0.1 ns are forced only over the first 10 ns of each
-    # evaluation, where the latch regenerates, by a source that repeats its
-    # breakpoints every clock period
+    set text [string map {".param MC_MM_SWITCH=0" ".param MC_MM_SWITCH=1"} $text]
+
     set marks "0 0"
     set level 0
     for {set point 0} {$point <= 100} {incr point} {
@@ -341,46 +305,92 @@ proc params::staircase {folder name mismatch netlist vdd starts step steps} {
     }
     append marks " 125n $level"
 
-    set stop [expr {125e-9 * $steps + 100e-9}]
-    set log [run $folder $name "odisar model, comparator offset of $count mismatch draws
+    set offsets {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set mismatch [file join $folder mismatch$index.spice]
+        set file [open $mismatch w]
+        puts $file "$text\n.option seed=$index"
+        close $file
+        set log [run $folder offset$index "odisar model, comparator offset of mismatch draw $index
 .include $mismatch
 .include $netlist
 vsupply vdd 0 $vdd
+xdut vdd 0 pin_p pin_n clk comp_en comp_out sar_comp
+cload comp_out 0 5f
 vclock clock_source 0 pulse($vdd 0 62n 1n 1n 61.5n 125n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 5n 0 6n $vdd)
 renable enable_source comp_en 50
+vdrive drive 0 pwl(0 0 1n 0)
+bsource_p source_p 0 v = {vcm} + 0.5 * v(drive)
+bsource_n source_n 0 v = {vcm} - 0.5 * v(drive)
+rplate_p source_p pin_p 10k
+rplate_n source_n pin_n 10k
+xarray_p pin_p 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1
+xarray_n pin_n 0 sky130_fd_pr__cap_mim_m3_1 w=17.35 l=17.35 mult=1
 vmarks marks 0 pwl($marks) r=0
 rmarks marks 0 1k
-[join $instances \n]
 .control
 set num_threads=1
 set norefvalue
-save [join $saves]
-option reltol=1e-6
-tran 1n $stop 0 2n
-let half = $vdd / 2
-let stop = $stop
-[join $measures \n]
+save comp_out
+option reltol=1e-4
+set setup_plot = \"\$curplot\"
+let start = -20e-3
+let step = 4e-3
+let count = 11
+let pass = 0
+let valid = 1
+while pass lt 2
+  let value = start
+  set points = \"0 \$&value\"
+  let index = 1
+  while index lt count
+    let edge = 125n * index + 5n
+    let settled = edge + 1n
+    let previous = start + step * (index - 1)
+    let value = start + step * index
+    set points = \"\$points \$&edge \$&previous \$&settled \$&value\"
+    let index = index + 1
+  end
+  alter vdrive pwl = \[ \$points \]
+  let stop = 125n * count + 100n
+  tran 1n \$&stop 0 2n
+  set run_plot = \"\$curplot\"
+  let half = [expr {$vdd / 2.0}]
+  meas tran flip when v(comp_out)=\$&half rise=1 td=100n
+  let after = flip + 20n
+  meas tran lowest min v(comp_out) from=\$&after to=\$&stop
+  meas tran first_level find v(comp_out) at=120n
+  setplot \$setup_plot
+  let run_half = {\$run_plot}.half
+  let run_lowest = {\$run_plot}.lowest
+  let run_first = {\$run_plot}.first_level
+  let run_flip = {\$run_plot}.flip
+  if run_lowest lt run_half
+    let valid = 0
+  end
+  if run_first gt run_half
+    let valid = 0
+  end
+  let high = floor((run_flip - 62.5n) / 125n)
+  let crossing = start + step * (high - 0.5)
+  if pass eq 0
+    let start = start + step * (high - 1)
+    let step = 0.5e-3
+    let count = 9
+  end
+  let pass = pass + 1
+end
+let offset_v = crossing
+if valid gt 0
+  print offset_v
+end
 .endc
 .end"]
-    set names {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend names flip$index low$index
+        lappend offsets [dict get [logvalues::read $log {offset_v}] offset_v]
     }
-    set values [logvalues::read $log $names]
-    set highs {}
-    for {set index 0} {$index < $count} {incr index} {
-        if {[dict get $values low$index] < $vdd / 2} {
-            error "params: comparator $index falls again after its first high decision in run $name"
-        }
-        set high [expr {round(floor(([dict get $values flip$index] - 62.5e-9) / 125e-9))}]
-        if {$high < 1 || $high >= $steps} {
-            error "params: comparator $index has its offset outside the staircase of run $name"
-        }
-        lappend highs $high
-    }
-    return $highs
+    return $offsets
 }
 
 # The comparator noise deck of the project, at this corner

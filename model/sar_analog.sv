@@ -116,7 +116,8 @@ module sar_analog (
       if (name == "couple") begin
         count = $fscanf(file, "%s %d %f %f %d %f", node_name, plate, value, mim, units, area);
         node  = node_index(node_name);
-        if (count != 6 || node < 0 || plate < 0 || plate > 19)
+        if (count != 6 || node < 0 || plate < 0 || plate > 19 || units < 0
+            || area <= 0.0 || mim < 0.0 || mim > value + 1.0)
           $fatal(1, "sar_analog: bad couple line in %s", path);
         couple[node][plate]       = value;
         couple_mim[node][plate]   = mim;

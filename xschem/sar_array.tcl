@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] schgen.tcl]
 # 0.08 LSB beyond 4 sigma of offset. It is larger than the unit, so it sets
 # the array pitch. 0.1 um of side moves the zero by about 8 to 10 codes.
 set unit      4.0
-set bridge    4.97
+set bridge    5.00
 set dummies   36
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout xp} {inout xn} {inout yp} {inout yn}}
