@@ -13,62 +13,49 @@ module reset_sar_ctrl;
 
   logic clk, rst_n, comp_out;
 
-  // One controller calibrates, the other skips calibration
-  logic [WIDTH-1:0] outputs [2];
-
-  logic       sample_calibrating, reset_lower_calibrating, reset_top_calibrating, comp_en_calibrating, valid_calibrating;
-  logic       cal_done_calibrating, cal_clip_calibrating;
-  logic [9:0] dac_hi_calibrating, dac_lo_calibrating, dout_calibrating;
-  logic [6:0] trim_calibrating;
+  // One controller calibrates, the other skips calibration. Every output
+  // bit has its own place in one vector of each.
+  wire [WIDTH-1:0] calibrating, skipping;
 
   sar_ctrl calibrating_controller (
     .clk         (clk),
     .rst_n       (rst_n),
     .comp_out    (comp_out),
     .cal_en      (1'b1),
-    .sample      (sample_calibrating),
-    .reset_lower (reset_lower_calibrating),
-    .reset_top   (reset_top_calibrating),
-    .dac_hi      (dac_hi_calibrating),
-    .dac_lo      (dac_lo_calibrating),
-    .trim        (trim_calibrating),
-    .comp_en     (comp_en_calibrating),
-    .dout        (dout_calibrating),
-    .valid       (valid_calibrating),
-    .cal_done    (cal_done_calibrating),
-    .cal_clip    (cal_clip_calibrating)
+    .sample      (calibrating[43]),
+    .reset_lower (calibrating[42]),
+    .reset_top   (calibrating[41]),
+    .dac_hi      (calibrating[40:31]),
+    .dac_lo      (calibrating[30:21]),
+    .trim        (calibrating[20:14]),
+    .comp_en     (calibrating[13]),
+    .dout        (calibrating[12:3]),
+    .valid       (calibrating[2]),
+    .cal_done    (calibrating[1]),
+    .cal_clip    (calibrating[0])
   );
-
-  assign outputs[0] = {sample_calibrating, reset_lower_calibrating, reset_top_calibrating, dac_hi_calibrating, dac_lo_calibrating,
-                        trim_calibrating, comp_en_calibrating, dout_calibrating, valid_calibrating, cal_done_calibrating, cal_clip_calibrating};
-
-  logic       sample_skipping, reset_lower_skipping, reset_top_skipping, comp_en_skipping, valid_skipping;
-  logic       cal_done_skipping, cal_clip_skipping;
-  logic [9:0] dac_hi_skipping, dac_lo_skipping, dout_skipping;
-  logic [6:0] trim_skipping;
 
   sar_ctrl skipping_controller (
     .clk         (clk),
     .rst_n       (rst_n),
     .comp_out    (comp_out),
     .cal_en      (1'b0),
-    .sample      (sample_skipping),
-    .reset_lower (reset_lower_skipping),
-    .reset_top   (reset_top_skipping),
-    .dac_hi      (dac_hi_skipping),
-    .dac_lo      (dac_lo_skipping),
-    .trim        (trim_skipping),
-    .comp_en     (comp_en_skipping),
-    .dout        (dout_skipping),
-    .valid       (valid_skipping),
-    .cal_done    (cal_done_skipping),
-    .cal_clip    (cal_clip_skipping)
+    .sample      (skipping[43]),
+    .reset_lower (skipping[42]),
+    .reset_top   (skipping[41]),
+    .dac_hi      (skipping[40:31]),
+    .dac_lo      (skipping[30:21]),
+    .trim        (skipping[20:14]),
+    .comp_en     (skipping[13]),
+    .dout        (skipping[12:3]),
+    .valid       (skipping[2]),
+    .cal_done    (skipping[1]),
+    .cal_clip    (skipping[0])
   );
 
-  assign outputs[1] = {sample_skipping, reset_lower_skipping, reset_top_skipping, dac_hi_skipping, dac_lo_skipping,
-                        trim_skipping, comp_en_skipping, dout_skipping, valid_skipping, cal_done_skipping, cal_clip_skipping};
-
-  initial clk = 1'b0;
+  // The clock starts high, so that the first falling edge comes after every
+  // initial block has run.
+  initial clk = 1'b1;
   always #(PERIOD / 2.0) clk = ~clk;
 
   // Comparator decisions from a 16-bit LFSR, new at every falling edge
@@ -99,13 +86,13 @@ module reset_sar_ctrl;
   // are printed.
   task automatic count_point(input string where);
     int count;
-    count = unknown_bits(outputs[0]) + unknown_bits(outputs[1]);
+    count = unknown_bits(calibrating) + unknown_bits(skipping);
     samples++;
     unknowns += count;
     if (count > 0) begin
       if (shown < 20)
         $display("unknown  %-24s %0d bits, calibrating %b, skipping %b", where, count,
-                 outputs[0], outputs[1]);
+                 calibrating, skipping);
       shown++;
     end
   endtask
@@ -125,9 +112,9 @@ module reset_sar_ctrl;
 
     // Power-on state, before any edge
     #20;
-    power_on = unknown_bits(outputs[0]) + unknown_bits(outputs[1]);
+    power_on = unknown_bits(calibrating) + unknown_bits(skipping);
 
-    // Reset asserted in the high phase, away from every edge
+    // Reset asserted in a low phase, away from every edge
     #60 rst_n = 1'b0;
     #1  count_point("at reset");
     repeat (3) begin
