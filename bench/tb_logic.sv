@@ -527,10 +527,11 @@ module tb_logic;
   typedef enum {NONE, IN_CALIBRATION, IN_CONVERSION} interrupt_t;
   typedef enum {FULL, SPARSE, NO_CODES} codes_t;
   typedef enum {ANY, FIRST_ABOVE, FIRST_BELOW, CLIP_HIGH, CLIP_LOW, FIRST_CLIPPED,
-                SECOND_CLIPPED} order_t;
+                SECOND_CLIPPED, TARGETS} order_t;
 
-  localparam int CASES = 22;
-  localparam int NOISY = 14;
+  localparam int PAIRS = 14;
+  localparam int NOISY = 22;
+  localparam int CASES = 30;
 
   string      names      [CASES];
   bit         calibrates [CASES];
@@ -540,6 +541,17 @@ module tb_logic;
   interrupt_t interrupts [CASES];
   codes_t     code_sets  [CASES];
   order_t     orders     [CASES];
+  int         targets    [CASES][2];
+
+  // Offset that ends a search at a code: half way from its trial to the
+  // trial a code above, or half a step beyond the top code
+  function automatic real beyond(input int code, input bit second);
+    real here, above;
+    here = analog.trial_difference(code, second);
+    if (code < 127) above = analog.trial_difference(code + 1, second);
+    else            above = 2.0 * here - analog.trial_difference(code - 1, second);
+    return (here + above) / 2.0;
+  endfunction
 
   task automatic define(input int index, input string name, input bit calibrate,
                         input bit noise, input real forced, input real second,
@@ -613,6 +625,21 @@ module tb_logic;
     define(13, "second search at 0 alone",   1'b1, 1'b0,  0.0,  0.1, NONE, NO_CODES,
            SECOND_CLIPPED);
 
+    // Search results set by the offset of each search, which sits half a
+    // trim step beyond the trial at the target code, in pairs that give the
+    // harmonic mean its roundings and ends
+    targets[PAIRS]     = '{29, 106};
+    targets[PAIRS + 1] = '{106, 29};
+    targets[PAIRS + 2] = '{14, 50};
+    targets[PAIRS + 3] = '{50, 14};
+    targets[PAIRS + 4] = '{1, 126};
+    targets[PAIRS + 5] = '{126, 1};
+    targets[PAIRS + 6] = '{0, 0};
+    targets[PAIRS + 7] = '{127, 127};
+    for (int n = PAIRS; n < NOISY; n++)
+      define(n, $sformatf("searches at %0d and %0d", targets[n][0], targets[n][1]), 1'b1,
+             1'b0, 0.0, 0.0, NONE, NO_CODES, TARGETS);
+
     // Majority of five with comparator noise: the offset sits on the
     // threshold of the first trial of a search, so that its votes split.
     for (int n = NOISY; n < CASES; n++)
@@ -630,6 +657,10 @@ module tb_logic;
       analog.draw(seed, 0.0, noisy[index]);
       offset        = offsets[index];
       second_offset = seconds[index];
+      if (orders[index] == TARGETS) begin
+        offset        = beyond(targets[index][0], 1'b0);
+        second_offset = beyond(targets[index][1], 1'b1);
+      end
       if (noisy[index]) begin
         offset        = analog.trial_difference(64, seed % 2 == 0);
         second_offset = offset;
@@ -676,6 +707,8 @@ module tb_logic;
         CLIP_LOW:       order_ok = t1_seen == 0 && t2_seen == 127;
         FIRST_CLIPPED:  order_ok = is_clip(t1_seen) && !is_clip(t2_seen);
         SECOND_CLIPPED: order_ok = !is_clip(t1_seen) && is_clip(t2_seen);
+        TARGETS:        order_ok = t1_seen == targets[index][0]
+                                && t2_seen == targets[index][1];
         default:        order_ok = 1'b1;
       endcase
       if (orders[index] != ANY)
