@@ -53,7 +53,7 @@ tb-seed-%: netlist extracted rtl
 # ----------------------------------------------------------------------------
 
 test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset \
-      test-model test-flow test-benches
+      test-model test-flow test-benches test-logic
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
