@@ -465,10 +465,11 @@ puts "cosim_reversals = $reversals"
 if {$seed == 0} {
     set model_folder [file join $folder model]
     file mkdir $model_folder
-    set nodes [params::nodes $model_folder $header $netlist $vdd]
+    set caps [params::capacitors $netlist]
+    set nodes [params::nodes $model_folder $header $netlist $vdd $caps]
     set sampling [params::sampling $model_folder $header $netlist $vdd]
     set parameters [file join $model_folder model.params]
-    params::write $parameters $nodes [params::capacitors $netlist] $sampling {} 0.0
+    params::write $parameters $nodes $caps $sampling {} 0.0
     set levels [join [lmap {code start} $inputs {fullscale::centre $code $line}] ,]
     set model [modelrun::run $model_folder levels $parameters \
         [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0]]

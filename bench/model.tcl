@@ -71,8 +71,8 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 # Parameters from transistor runs at this corner
 # ----------------------------------------------------------------------------
 
-set nodes    [params::nodes $folder $header $netlist $vdd]
 set caps     [params::capacitors $netlist]
+set nodes    [params::nodes $folder $header $netlist $vdd $caps]
 set sampling [params::sampling $folder $header $netlist $vdd]
 set offsets  [params::offset $folder $header $netlist $vdd $offset_runs]
 set noise    [params::noise $folder $header $netlist]

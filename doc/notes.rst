@@ -326,6 +326,58 @@ and its fix.
        while the run extracted the layout.
      - Runs of signoff sim are started only after the layout build has
        ended, and the run was repeated.
+   * - The model's node run stopped with "tran simulation(s) aborted"
+       near its end, although every measure had been taken (run of the
+       model bench at tt_1v80_27 by hand).
+     - Its lone unit, charged by 1 uA over the whole 4 us run to find the
+       unit's value, climbed past 100 V.
+     - The current stops at 450 ns, and the clock is held low so that the
+       comparator stays in reset without edges (the run fell from 110 s to
+       24 s of CPU).
+   * - The comparator offset run of the model, twenty instances on one
+       staircase in one deck, took over four minutes for its first 41
+       steps (by hand, tt_1v80_27), far above the five-minute budget of
+       the whole model bench.
+     - Twenty instances in one deck cost several times more than twenty
+       decks of one, and the 0.05 ns step limit held over the whole run.
+     - One deck a draw with seeds 1 to 20, a 4 mV then a 0.5 mV staircase,
+       and 0.1 ns steps forced only over the first 10 ns of each
+       evaluation by a repeating breakpoint source: 3.7 s a draw. The
+       twenty offsets are those of bench comparator_offset (sigma 2.28 mV
+       here against 2.22 mV there, worst 5.75 mV in both).
+   * - The sampling fit of the model saw all its holds near two phases of
+       the sine.
+     - At the converter's 2 us, a 240.1 kHz sine advances 0.48 of a period
+       a hold, so twelve holds crowd near two phases.
+     - The holds are 7/12 of a sine period (2.43 us) apart, which spreads
+       twelve holds over twelve phases.
+   * - The model put codes 96 and 928 at 118 and 906 against the
+       transistors' 96 and 928 (model_error_lsb 22, make tb at tt_1v80_27
+       on the layout of 96da08a).
+     - The node totals took the charge of each step from the MIM units
+       alone, as bench nodes does, while the extracted netlist adds about
+       2 fF of wiring between each unit's bottom plate and its top node.
+       The totals came out 5 % low against the plate couplings that the
+       model takes from the same netlist.
+     - The model's node run takes each step's charge from every coupling
+       of the netlist, wiring included, and solves the four charge
+       balances for the two totals and the bridge by least squares. The
+       same run then gave codes 96, 252, 389, 636, 772 and 928 (1 LSB).
+       Bench nodes keeps its simpler form, so its cx_ff and cy_ff (stretch
+       rows) read about 5 % low on the extracted core.
+   * - The calibrated DNL of the model read 0.906 LSB at tt_1v80_27, worst
+       of 20 draws, against 0.9 (signoff sim of bench model, extracted
+       array of 96da08a), with missing width at codes 511 and 512 and at
+       every code 128 boundary.
+     - The bit-6 units stood above the bridges, where their bottom plates
+       coupled 0.3 to 0.4 fF more to X than any other unit. Bit 6 is the
+       unit that the calibration matches the lower segment to, so the
+       excess counted twice at each major transition against the bit-9
+       units, which also couple 0.7 to 1.1 fF to the other side's X.
+     - The bit-6 units were moved to the array's edge columns and a bit-9
+       pair took their slots (layout/sar_dac.tcl). The move lightened bit
+       6 by 0.41 fF, which moves the bridge error's zero up by about three
+       codes, so the bridge was widened from 4.97 um to 5.00 um.
 
 2 Recorded runs
 ---------------

@@ -61,7 +61,7 @@ proc params::pwl {events vdd} {
 # climbs past 100 V and stops the transient. The clock is held low, which
 # keeps the comparator in reset with comp_en low and saves the run its
 # clock edges.
-proc params::nodes {folder header netlist vdd} {
+proc params::nodes {folder header netlist vdd caps} {
     variable root
     set frame 2e-6
     set events [dict create]
@@ -151,10 +151,16 @@ meas tran unit_b find v(unit) at=400n
     set values [logvalues::read $log $names]
     dict with values {}
     set cu [expr {1e-6 * 200e-9 / ($unit_b - $unit_a) * 1e15}]
+    # Each step moves the p plate by the measured amount and the n plate by
+    # as much the other way. Its charge into X and Y comes from every
+    # coupling of the netlist between those plates and the node, wiring
+    # included, at this corner's unit, and the four balances of X and Y
+    # give the two totals and the bridge by least squares.
+    set couplings [couplings $caps $cu]
     set result [dict create unit $cu]
     foreach index {0 1} code {0 127} {
-        set q1 [expr {8 * $cu * ([set b1_$index] - [set b0_$index])}]
-        set q2 [expr {16 * $cu * ([set c1_$index] - [set c0_$index])}]
+        set db [expr {[set b1_$index] - [set b0_$index]}]
+        set dc [expr {[set c1_$index] - [set c0_$index]}]
         set dx1 [expr {[set x1_$index] - [set x0_$index]}]
         set dy1 [expr {[set y1_$index] - [set y0_$index]}]
         set dx2 [expr {[set x2_$index] - [set x1_$index]}]
@@ -162,9 +168,16 @@ meas tran unit_b find v(unit) at=400n
         if {$dx1 <= 0 || $dy1 <= 0 || $dx2 <= 0 || $dy2 <= 0} {
             error "params: the node steps at trim code $code do not all rise ($dx1 $dy1 $dx2 $dy2)"
         }
-        set cb [expr {$q1 / ($dx1 * $dy2 / $dx2 - $dy1)}]
-        dict set result cx$code [expr {$cb * $dy2 / $dx2}]
-        dict set result cy$code [expr {$cb * $dx1 / $dy1}]
+        foreach node {xp yp} {
+            set q1($node) [expr {$db * ([coupling $couplings $node 9] - [coupling $couplings $node 19])}]
+            set q2($node) [expr {$dc * ([coupling $couplings $node 5] - [coupling $couplings $node 15])}]
+        }
+        lassign [fit::least_squares [list \
+            [list $dx1 0.0 [expr {-$dy1}]] [list 0.0 $dy1 [expr {-$dx1}]] \
+            [list $dx2 0.0 [expr {-$dy2}]] [list 0.0 $dy2 [expr {-$dx2}]]] \
+            [list $q1(xp) $q1(yp) $q2(xp) $q2(yp)]] cx cy cb
+        dict set result cx$code $cx
+        dict set result cy$code $cy
         dict set result cb$code $cb
     }
     return $result
@@ -516,6 +529,38 @@ proc params::sampling_fit {holds} {
         residual [fit::residual $rows $targets $pin]]
 }
 
+# Each node's coupling to each bottom plate at a unit of the corner: dict
+# {node plate} -> {total mim units unit_area}, in fF and um2
+proc params::couplings {caps unit} {
+    set scale [expr {$unit / (4.15 * 4.15)}]
+    set result [dict create]
+    dict for {key items} [dict get $caps couple] {
+        set mim 0.0
+        set wire 0.0
+        set units 0
+        set unit_area 16.0
+        foreach item $items {
+            if {[lindex $item 0] eq "wire"} {
+                set wire [expr {$wire + [lindex $item 1]}]
+            } else {
+                lassign $item kind w l count
+                set mim [expr {$mim + $count * ($w + 0.15) * ($l + 0.15) * $scale}]
+                set unit_area [expr {$w * $l}]
+                incr units $count
+            }
+        }
+        dict set result $key [list [expr {$mim + $wire}] $mim $units $unit_area]
+    }
+    return $result
+}
+
+proc params::coupling {couplings node plate} {
+    if {![dict exists $couplings "$node $plate"]} {
+        return 0.0
+    }
+    return [lindex [dict get $couplings "$node $plate"] 0]
+}
+
 # ----------------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------------
@@ -553,27 +598,14 @@ proc params::write {path nodes caps sampling offsets noise} {
     }
 
     # plates: MIM units at this corner's unit, then the wiring between the nets
+    set couplings [couplings $caps $unit]
     foreach node {xp yp xn yn} {
         for {set plate 0} {$plate < 20} {incr plate} {
-            if {![dict exists $caps couple "$node $plate"]} {
-                continue
+            if {[dict exists $couplings "$node $plate"]} {
+                lassign [dict get $couplings "$node $plate"] total mim units unit_area
+                lappend lines [format "couple %s %d %.6f %.6f %d %.4f" $node $plate \
+                    $total $mim $units $unit_area]
             }
-            set mim 0.0
-            set wire 0.0
-            set units 0
-            set unit_area 16.0
-            foreach item [dict get $caps couple "$node $plate"] {
-                if {[lindex $item 0] eq "wire"} {
-                    set wire [expr {$wire + [lindex $item 1]}]
-                } else {
-                    lassign $item kind w l count
-                    set mim [expr {$mim + $count * ($w + 0.15) * ($l + 0.15) * $scale}]
-                    set unit_area [expr {$w * $l}]
-                    incr units $count
-                }
-            }
-            lappend lines [format "couple %s %d %.6f %.6f %d %.4f" $node $plate \
-                [expr {$mim + $wire}] $mim $units $unit_area]
         }
     }
     foreach index {0 1 2} {
