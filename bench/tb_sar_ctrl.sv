@@ -12,15 +12,15 @@ module tb_sar_ctrl;
   localparam int  TRIM_INIT = 50;
 
   // Bridge model of bench trim at tt_1v80_27 on the extracted core, D = 0
-  // at code 47.3
-  localparam real BRIDGE_ZERO = 47.3;
+  // at code 45.5
+  localparam real BRIDGE_ZERO = 45.5;
 
   // The same at the corners that hold the zero highest and lowest, with K
   // from D(0) and the zero (K = -32 zero / D(0))
   localparam real BRIDGE_K_FAST    = 186.0;
-  localparam real BRIDGE_ZERO_FAST = 48.6;
+  localparam real BRIDGE_ZERO_FAST = 47.1;
   localparam real BRIDGE_K_SLOW    = 163.0;
-  localparam real BRIDGE_ZERO_SLOW = 45.6;
+  localparam real BRIDGE_ZERO_SLOW = 43.8;
 
   // Calibration budget on D
   localparam real RESIDUE   = 0.15;

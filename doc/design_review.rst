@@ -27,8 +27,11 @@ that stands for it.
      - serious
      - The model measures the total capacitance of X and Y in a transistor
        run of sar_core at its corner.
-     - Transistor half: bench ``nodes`` (``cx_ff``, ``cy_ff``, ``cb_ff``) at
-       tt_1v80_27. Model half: pending row ``model``.
+     - Bench ``model`` measures C_X and C_Y at codes 0 and 127 and C_B in
+       its own transistor run of sar_core at every corner, with the charges
+       taken from the netlist's couplings (doc/notes.rst), and
+       ``adc.model_error_lsb`` compares the model with the transistors at
+       tt_1v80_27 (row ``model_agreement``).
    * - 2
      - The plain mean of the two trim searches leaves about Vos^2/32 LSB,
        0.36 LSB at 3.5 LSB of offset.
@@ -39,15 +42,19 @@ that stands for it.
        unequal pairs in both orders and on clipped searches, and the
        residue of a behavioural bridge at offsets of -6 to +6 LSB. The
        controller takes the midpoints t1 + 1/2 and t2 + 1/2 (doc/notes.rst).
-       The forced offset runs stand on pending row ``model``.
+       Bench ``model`` prints t1, t2, t and the residue of the forced
+       offsets of plus and minus 4 sigma at every corner, and bench
+       ``logic`` checks the mean in every calibration of its 30 cases.
    * - 3
      - An offset sigma of 2.5 mV needs 60 fF of comparator input, and at
        3 sigma a search ran to code 127 with no flag.
      - serious
      - Offset budget 3.5 mV at 40 fF, trim LSB of 6.5 fF, ``cal_clip``.
-     - ``cin_ff`` of bench ``comparator``; the clipped-search case of
-       ``make test-rtl``. The 20-sample offset run and the model at 4 sigma
-       stand on pending row ``model``.
+     - ``cin_ff`` of bench ``comparator``; the clipped-search cases of
+       ``make test-rtl`` and of bench ``logic`` (both searches clipped at
+       plus and minus 100 mV, each search clipped alone); the 20-sample
+       offset run of bench ``comparator_offset`` and of bench ``model``,
+       and the model's calibration at plus and minus 4 sigma.
    * - 4
      - Inner codes with c mod 64 of 28 or 36 barely move under a bridge
        error, so a broken calibration passes both inner-code rows.
@@ -55,15 +62,20 @@ that stands for it.
      - Outer inputs at c mod 64 = 32, inner inputs near 60 and 4, placed from
        the full scale measured at the corner.
      - Bench ``adc`` (codes 96, 252, 388, 636, 772, 928) and the known-answer
-       test of meas/endpoint.tcl with a 5 % lower-weight error. The planted
-       calibration fault stands on pending row ``fault-calibration``.
+       test of meas/endpoint.tcl with a 5 % lower-weight error. With the
+       trim held at code 20 (``make tb-trim``) the inner codes moved by
+       3.71 LSB on the schematic (doc/notes.rst). The planted faults of the
+       specification act on the comparator, the sampling switch, the
+       layout and the logic; none acts on the calibration.
    * - 5
      - One trim step is below the comparator noise, so single comparisons
        scatter the trim by about 1.2 codes.
      - moderate
      - Five comparisons a trial, by majority.
-     - rtl/sar_ctrl.sv and ``make test-rtl``. The noise runs over 20 seeds
-       stand on pending row ``model``.
+     - rtl/sar_ctrl.sv and ``make test-rtl``; bench ``model`` calibrates
+       with noise in each of its 20 draws at every corner and prints each
+       draw's residue, and bench ``logic`` runs eight noise-on seeds whose
+       votes split.
    * - 6
      - With no Vref source resistance set, the MSB step dips Vref and above
        about 3 kohm the settling budget fails.
@@ -90,7 +102,8 @@ that stands for it.
        never acted on the calibration.
      - moderate
      - Each model draw takes an offset from the sigma of a mismatch run.
-     - Pending row ``model``.
+     - Bench ``model`` prints the offset of each draw and the worst
+       residue.
    * - 9
      - Full scale is about plus and minus 1.09 V, not 1.08 V, and a fixed
        input lands elsewhere at another corner.
@@ -145,11 +158,12 @@ It was checked with the shortest transistor run that shows it.
        ss_1v62_m40, 377 ohm at tt_1v80_27, 615 ohm at ss_1v62_125 and
        382 ohm at ff_1v98_125, and the differential sampling error left
        after a straight-line fit was 0.03 to 0.06 mV (under 0.03 LSB). The
-       model, which must take this error against input and slope and the
-       hold droop from the same bench, is not built yet.
+       model takes each pin's error against level and slope and the droop
+       from its own run of the switch at the corner.
      - Bench ``sample`` (240.1 kHz at -1 dBFS, ``residual_diff_mv``,
        ``ron_ohm``, ``hold_droop_mv``) run by ``signoff sim`` at the four
-       corners, schematic. The model half stands on pending row ``model``.
+       corners, schematic; bench ``model`` and its planted fault on the
+       bootstrap (``sample_gate_at_vdd``, 35.3 dB at tt_1v80_27).
 
 3 Review of the first cut and of the changed plan
 -------------------------------------------------
@@ -215,7 +229,9 @@ numbers of that review.
        of the model.
      - moderate
      - The model's fault acts on the sampling switch.
-     - Pending row ``fault-model``.
+     - Planted fault ``sample_gate_at_vdd`` (the bootstrap capacitor's
+       bottom plate on ground, so the gate sits near vdd) fails row
+       ``sndr`` through bench ``model``.
    * - 18
      - K of 184 leaves 0.07 to 0.10 LSB at 4 sigma with the first cut's
        capacitances.
@@ -232,4 +248,4 @@ numbers of that review.
      - The kit holds MIM mismatch coefficients of 0.47 and 2.8 %·um.
      - note
      - The model reports both.
-     - Pending row ``model``.
+     - Bench ``model`` prints ``dnl_cal_lsb`` and ``dnl_cal_older_lsb``.

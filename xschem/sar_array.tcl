@@ -6,11 +6,12 @@ source [file join [file dirname [info script]] schgen.tcl]
 
 # Unit 4 um MIM, 34.4 fF at typical. The bridge is set from the bridge
 # error that bench trim measures on the extracted core, which puts D = 0 at
-# code 47.3 at tt_1v80_27 and 48.6 at ff_1v98_125, where code 127 keeps
-# 0.08 LSB beyond 4 sigma of offset. It is larger than the unit, so it sets
-# the array pitch. 0.1 um of side moves the zero by about 8 to 10 codes.
+# code 45.5 at tt_1v80_27 and 47.1 at ff_1v98_125, where codes 0 and 127
+# keep 0.13 and 0.15 LSB beyond 4 sigma of offset. It is larger than the
+# unit, so it sets the array pitch. 0.1 um of side moves the zero by about
+# 8 to 10 codes.
 set unit      4.0
-set bridge    5.00
+set bridge    4.92
 set dummies   36
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout xp} {inout xn} {inout yp} {inout yn}}
