@@ -121,64 +121,78 @@ puts [format "forced_residue_lsb = %.4f" $residue_worst]
 # Draws
 # ----------------------------------------------------------------------------
 
-set dnl_cal   0.0
-set dnl_uncal 0.0
-set dnl_older 0.0
-set inl_cal   0.0
-set sndr      ""
-set residue   0.0
+# A ramp that never reaches an end code leaves no DNL, so that draw prints
+# none and the worst is not printed either. Its sine then takes the full
+# scale of the model's own MSB step. Any other failure stops the bench.
+proc ramp_figures {record} {
+    if {[catch {
+        set ramp [linearity::ramp [dict get $record codes]]
+        set ends [linearity::endpoints [dict get $record inputs] [dict get $record codes] 1.2]
+    } message]} {
+        if {[string match "*does not reach both end codes*" $message]
+            || [string match "*does not cross both end transitions*" $message]} {
+            return {}
+        }
+        error $message
+    }
+    return [list $ramp $ends]
+}
+
+set worst [dict create dnl_cal 0.0 inl_cal 0.0 dnl_uncal 0.0 dnl_older 0.0]
+set incomplete [dict create dnl_cal 0 dnl_uncal 0 dnl_older 0]
+set sndr    ""
+set residue 0.0
 foreach seed $draws {
     set common [list +seed=$seed +coefficient=$coefficient]
-
-    # calibrated ramp, and the full scale that the sine is taken from
-    set cal [modelrun::run $folder cal_$seed $parameters [concat +run=ramp $common]]
-    set ramp [linearity::ramp [dict get $cal codes]]
-    set ends [linearity::endpoints [dict get $cal inputs] [dict get $cal codes] 1.2]
-    lassign [dict get $cal calibration] t1 t2 trim clip
-
-    # trim held at its power-up code
-    set uncal [modelrun::run $folder uncal_$seed $parameters [concat +run=ramp +calibrate=0 $common]]
-    set ramp_uncal [linearity::ramp [dict get $uncal codes]]
-    set ends_uncal [linearity::endpoints [dict get $uncal inputs] [dict get $uncal codes] 1.2]
-
-    # -1 dBFS sine, coherent, 1967 cycles in 4096 samples
-    set amplitude [expr {[dict get $ends fullscale_v] * pow(10, -1 / 20.0)}]
-    set sine [modelrun::run $folder sine_$seed $parameters [concat +run=sine +amplitude=$amplitude $common]]
-    set spectrum [sinefit::fit [dict get $sine codes] 1967]
-
-    # the older MIM coefficient, as a sensitivity
-    set older_run [modelrun::run $folder older_$seed $parameters \
-        [list +run=ramp +seed=$seed +coefficient=$older]]
-    set ramp_older [linearity::ramp [dict get $older_run codes]]
-
     set prefix draw$seed
     if {[llength $draws] == 1} {
         set prefix draw
     }
+
+    # calibrated ramp, trim held at its power-up code, older coefficient
+    set cal [modelrun::run $folder cal_$seed $parameters [concat +run=ramp $common]]
+    set uncal [modelrun::run $folder uncal_$seed $parameters [concat +run=ramp +calibrate=0 $common]]
+    set older_run [modelrun::run $folder older_$seed $parameters \
+        [list +run=ramp +seed=$seed +coefficient=$older]]
+    lassign [dict get $cal calibration] t1 t2 trim clip
     puts [format "${prefix}_offset_mv = %.3f" [expr {[dict get $cal offset] * 1e3}]]
     puts "${prefix}_t1 = $t1"
     puts "${prefix}_t2 = $t2"
     puts "${prefix}_trim = $trim"
     puts "${prefix}_clip = $clip"
     puts [format "${prefix}_residue_lsb = %.4f" [dict get $cal bridge_error]]
-    puts [format "${prefix}_dnl_cal_lsb = %.4f" [dict get $ramp dnl_lsb]]
-    puts [format "${prefix}_inl_cal_lsb = %.4f" [dict get $ramp inl_lsb]]
-    puts [format "${prefix}_dnl_uncal_lsb = %.4f" [dict get $ramp_uncal dnl_lsb]]
-    puts [format "${prefix}_inl_uncal_lsb = %.4f" [dict get $ramp_uncal inl_lsb]]
-    puts [format "${prefix}_missing_codes = %d" [dict get $ramp missing]]
-    puts [format "${prefix}_sndr_db = %.3f" [dict get $spectrum sndr_db]]
-    puts [format "${prefix}_gain_error_uncal_pct = %.3f" [dict get $ends_uncal gain_error_pct]]
-    puts [format "${prefix}_gain_error_cal_pct = %.3f" [dict get $ends gain_error_pct]]
-    puts [format "${prefix}_offset_uncal_lsb = %.3f" [dict get $ends_uncal offset_lsb]]
-    puts [format "${prefix}_offset_cal_lsb = %.3f" [dict get $ends offset_lsb]]
-    puts [format "${prefix}_fullscale_v = %.5f" [dict get $ends fullscale_v]]
-    puts [format "${prefix}_dnl_cal_older_lsb = %.4f" [dict get $ramp_older dnl_lsb]]
+    set residue [expr {max($residue, abs([dict get $cal bridge_error]))}]
 
-    set dnl_cal   [expr {max($dnl_cal, [dict get $ramp dnl_lsb])}]
-    set inl_cal   [expr {max($inl_cal, [dict get $ramp inl_lsb])}]
-    set dnl_uncal [expr {max($dnl_uncal, [dict get $ramp_uncal dnl_lsb])}]
-    set dnl_older [expr {max($dnl_older, [dict get $ramp_older dnl_lsb])}]
-    set residue   [expr {max($residue, abs([dict get $cal bridge_error]))}]
+    set fullscale [expr {2.0 * [dict get $cal msb_step]}]
+    foreach {name record suffix} [list dnl_cal $cal cal dnl_uncal $uncal uncal dnl_older $older_run older] {
+        set figures [ramp_figures $record]
+        if {[llength $figures] == 0} {
+            puts "${prefix}_${suffix}_ramp_complete = 0"
+            dict incr incomplete $name
+            continue
+        }
+        lassign $figures ramp ends
+        dict set worst $name [expr {max([dict get $worst $name], [dict get $ramp dnl_lsb])}]
+        puts [format "${prefix}_${name}_lsb = %.4f" [dict get $ramp dnl_lsb]]
+        if {$name eq "dnl_older"} {
+            continue
+        }
+        puts [format "${prefix}_inl_${suffix}_lsb = %.4f" [dict get $ramp inl_lsb]]
+        puts [format "${prefix}_gain_error_${suffix}_pct = %.3f" [dict get $ends gain_error_pct]]
+        puts [format "${prefix}_offset_${suffix}_lsb = %.3f" [dict get $ends offset_lsb]]
+        if {$name eq "dnl_cal"} {
+            dict set worst inl_cal [expr {max([dict get $worst inl_cal], [dict get $ramp inl_lsb])}]
+            puts [format "${prefix}_missing_codes = %d" [dict get $ramp missing]]
+            set fullscale [dict get $ends fullscale_v]
+        }
+    }
+    puts [format "${prefix}_fullscale_v = %.5f" $fullscale]
+
+    # -1 dBFS sine, coherent, 1967 cycles in 4096 samples
+    set amplitude [expr {$fullscale * pow(10, -1 / 20.0)}]
+    set sine [modelrun::run $folder sine_$seed $parameters [concat +run=sine +amplitude=$amplitude $common]]
+    set spectrum [sinefit::fit [dict get $sine codes] 1967]
+    puts [format "${prefix}_sndr_db = %.3f" [dict get $spectrum sndr_db]]
     if {$sndr eq "" || [dict get $spectrum sndr_db] < $sndr} {
         set sndr [dict get $spectrum sndr_db]
     }
@@ -189,12 +203,18 @@ foreach seed $draws {
 # ----------------------------------------------------------------------------
 
 puts "draws = [llength $draws]"
-puts [format "dnl_cal_lsb = %.4f" $dnl_cal]
-puts [format "inl_cal_lsb = %.4f" $inl_cal]
-puts [format "dnl_uncal_lsb = %.4f" $dnl_uncal]
+foreach {name figure} {dnl_cal dnl_cal_lsb dnl_uncal dnl_uncal_lsb dnl_older dnl_cal_older_lsb} {
+    if {[dict get $incomplete $name] == 0} {
+        puts [format "$figure = %.4f" [dict get $worst $name]]
+    } else {
+        puts "${name}_incomplete_ramps = [dict get $incomplete $name]"
+    }
+}
+if {[dict get $incomplete dnl_cal] == 0} {
+    puts [format "inl_cal_lsb = %.4f" [dict get $worst inl_cal]]
+}
 puts [format "sndr_db = %.3f" $sndr]
 puts [format "residue_lsb = %.4f" $residue]
-puts [format "dnl_cal_older_lsb = %.4f" $dnl_older]
 puts [format "model_cpu_s = %.1f" $modelrun::cpu]
 puts [format "spice_cpu_s = %.1f" $params::cpu]
 puts [format "cpu_s = %.1f" [expr {$modelrun::cpu + $params::cpu}]]

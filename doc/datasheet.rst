@@ -125,24 +125,108 @@ code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 173.
 5 Performance
 -------------
 
-Every figure in this section is from the schematic: the leaf cells as
-transistors, the array with the estimated wire loads of
-spice/wires_estimated.spice, and no extraction. The converter figures come
-from bench ``adc`` in ``signoff run signoff/odisar.toml`` on a clean clone of
-revision dc7c0ec, unless a row says otherwise.
+Every figure in this section names its run and its source. Unless a row says
+otherwise it comes from ``.ci/run`` on a clean clone of revision 739f158, in
+which ``signoff run signoff/odisar.toml`` simulated sar_array and sar_trim
+as extracted from their layouts (capacitance only) and sar_sample,
+sar_switch and sar_comp as schematics. The signoff tool labels these rows
+"on the schematic" because three of the five cells are still schematics.
+Model figures come from the real-number model of section 6, whose
+parameters that run measured at the same corner on the same netlists.
 
-5.1 Whole converter
+5.1 Specification
+~~~~~~~~~~~~~~~~~
+
+Table 3 gives every row of the specification with its figure.
+
+.. list-table:: Table 3. Rows of the specification
+   :header-rows: 1
+   :widths: 34 10 12 14 30
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst corner
+     - Source
+   * - Inner codes within 2 LSB of ideal after calibration and endpoint
+       correction, every corner
+     - 2 LSB
+     - 0 LSB
+     - all four
+     - bench adc, transistors, extracted array and trim bank
+   * - The same at typical
+     - 1 LSB
+     - 0 LSB
+     - tt_1v80_27
+     - bench adc, as above
+   * - Calibrated DNL, worst of 20 mismatch draws
+     - 0.9 LSB
+     - 0.78 LSB
+     - ff_1v98_125
+     - bench model, model
+   * - SNDR after calibration, -1 dBFS at 240.1 kHz, worst draw
+     - 55 dB
+     - 57.5 dB
+     - ff_1v98_125
+     - bench model, model
+   * - MSB settling to 0.25 LSB
+     - 80 ns
+     - 21.9 ns
+     - ss_1v62_125
+     - bench settling, extracted array, other cells schematic
+   * - Comparator decision at 1 mV overdrive
+     - 20 ns
+     - 8.37 ns
+     - ss_1v62_m40
+     - bench comparator, schematic
+   * - Analog plus reference current at 500 kS/s
+     - 16 uA
+     - 2.97 uA
+     - tt_1v80_27
+     - bench adc, transistors
+   * - Model against transistors on the six codes
+     - 1 LSB
+     - 1 LSB
+     - tt_1v80_27
+     - bench adc, model and transistors
+   * - Stretch: SNDR
+     - 58 dB
+     - 57.5 dB (missed at ff_1v98_125, 58.5 to 58.8 dB at the other corners)
+     - ff_1v98_125
+     - bench model, model
+   * - Stretch: uncalibrated DNL, trim at its power-up code 50
+     - 0.9 LSB
+     - 1.54 LSB (missed)
+     - ss_1v62_125
+     - bench model, model
+   * - Controller bench failures, reset unknowns
+     - 0, 0
+     - 0, 0
+     - none bears
+     - bench logic, model and RTL
+   * - Routing violations, setup and hold slack at slow and fast, 5 % derate
+     - 0, 0 ns
+     - 0, setup 4.63 and 4.92 ns, hold 0.484
+       and 0.106 ns
+     - slow, fast
+     - bench flow, routed layout
+
+The uncalibrated DNL misses its stretch row because the power-up code 50
+lies 3 to 6 codes above the zero of the bridge error (43.8 to 47.1 over the
+corners), about 0.5 to 0.8 LSB of bridge error at every 32-code step. The
+design's own rows that are still unmet are listed in section 9.
+
+5.2 Whole converter
 ~~~~~~~~~~~~~~~~~~~
 
-Table 3 gives the six DC inputs of bench ``adc`` after the power-up
-calibration. The inputs sit at the centres of codes 96, 252, 388, 636, 772
-and 928 on the transfer line that the bench measures at the corner, and each
-is converted twice (both conversions gave the same code at every corner).
+Table 4 gives bench ``adc`` at the four corners: start-up calibration, then
+six DC inputs at the centres of codes 96, 252, 388, 636, 772 and 928 on the
+transfer line that the bench measures at the corner, each converted twice.
 The inner error is taken after an endpoint gain and offset correction from
-codes 96 and 928. Gain error is against the line that the bench measures,
-and the full scale is plus and minus the value given.
+codes 96 and 928. The model columns are the real-number model on the same
+inputs with nominal devices and no noise.
 
-.. list-table:: Table 3. Whole converter, bench adc
+.. list-table:: Table 4. Whole converter on transistors, bench adc
    :header-rows: 1
 
    * - Figure
@@ -151,259 +235,606 @@ and the full scale is plus and minus the value given.
      - ss_1v62_125
      - ff_1v98_125
    * - Codes for 96, 252, 388
-     - 97, 253, 388
      - 96, 252, 388
-     - 97, 252, 388
-     - 98, 253, 388
+     - 96, 252, 388
+     - 96, 252, 388
+     - 96, 252, 388
    * - Codes for 636, 772, 928
-     - 636, 771, 927
      - 636, 772, 928
-     - 636, 772, 927
-     - 636, 771, 926
+     - 636, 772, 928
+     - 636, 772, 928
+     - 636, 772, 928
    * - Trim code, cal_clip
-     - 52, 0
-     - 49, 0
-     - 48, 0
-     - 57, 0
-   * - Full scale (V, differential)
-     - 1.105
-     - 1.113
-     - 1.114
-     - 1.096
-   * - Inner error (LSB)
-     - 0.38
+     - 45, 0
+     - 44, 0
+     - 44, 0
+     - 47, 0
+   * - Inner error after endpoint correction (LSB)
      - 0.00
-     - 0.63
-     - 0.60
-   * - Gain error, uncorrected (%)
-     - -0.24
      - 0.00
-     - -0.24
-     - -0.48
+     - 0.00
+     - 0.00
+   * - Full scale, differential (V)
+     - +/- 1.049
+     - +/- 1.061
+     - +/- 1.062
+     - +/- 1.036
    * - Gain against a full scale of Vref (%)
-     - +8.3
-     - +7.9
-     - +7.4
-     - +8.9
-   * - Offset, uncorrected (LSB)
-     - 0.00
-     - 0.00
-     - 0.00
-     - 0.00
-   * - Current from vdd, vref, vcm (uA)
-     - 1.80, 0.50, 0.00
-     - 1.39, 0.48, 0.07
-     - 1.87, 0.49, 0.04
-     - 6.69, 0.46, -0.02
-   * - supply_ua (uA)
-     - 2.31
-     - 1.95
-     - 2.39
-     - 7.17
-   * - CPU time of the run (s)
-     - 900
-     - 862
-     - 878
-     - 906
+     - +14.4
+     - +13.1
+     - +13.0
+     - +15.8
+   * - Wrong decisions of 120
+     - 0
+     - 0
+     - 0
+     - 0
+   * - State-dependent kick (mV)
+     - 0.21
+     - 0.43
+     - 0.42
+     - 0.92
+   * - Model codes on the same inputs
+     - 97 253 388 636 771 928
+     - 96 253 388 636 771 928
+     - 96 253 388 636 771 928
+     - 97 253 388 636 771 927
+   * - Model trim, largest model difference (LSB)
+     - 46, 1
+     - 45, 1
+     - 43, 1
+     - 46, 1
 
-The CPU times above were taken with the four corners and the other benches
-running at once on 8 cores. Alone, the tt_1v80_27 run took 750 s of CPU
-(``make tb``, same design). The gain of about 8 % against Vref comes from the
-top-plate parasitic capacitance, which shrinks the DAC steps against the
-sampled input. The current at ff_1v98_125 is mostly leakage and is not a row.
-The comparator offset is left in the result, and the nominal devices of
-these runs give it no offset.
+Both conversions of every input gave the same code. A wrong decision is one
+that went against the sign of the residue on the top plates before the
+evaluation, and the kick is the largest state-dependent disturbance of the
+top plates while a decision forms (design review finding 13).
 
-5.2 Calibration
+5.3 Gain, offset and current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converter is not trimmed for gain or offset, and both are reported
+uncorrected. Against an ideal full scale of plus and minus Vref, the gain is
+14.4 % high at tt_1v80_27 (bench adc, transistors). Its source is the
+top-plate parasitic capacitance: the full scale is 2.4 V x C_9 / C_X with
+C_9 the MSB's coupling to X (291 fF at tt_1v80_27, MIM and wiring) and C_X
+the whole top plate (668 fF in bench model's transistor run), so the 86 fF
+of comparator input, switch junctions, wiring and bridge load on X shrink
+every DAC step against the sampled input by 14.7 %. The Vref source
+adds little: its 1 kohm carries 0.70 uA on average, a 0.7 mV drop
+(0.06 %), and the MSB step's dip in the 4.06 pF decoupling recovers well
+before the decision (section 5.8). The model's ramps give gain and offset
+before and after the trim in Table 7: the trim moves the gain by under
+0.1 % because it changes only the lower segment's weight. Offset is the
+comparator's, a few LSB in each draw, and the nominal transistor runs give
+none.
+
+Table 5 splits the current of bench adc by source, averaged
+over the last ten conversions.
+
+.. list-table:: Table 5. Current at 500 kS/s, bench adc, transistors
+   :header-rows: 1
+
+   * - Source
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - vdd (uA)
+     - 2.26
+     - 1.81
+     - 2.33
+     - 7.70
+   * - vref (uA)
+     - 0.70
+     - 0.72
+     - 0.73
+     - 0.66
+   * - vcm, net (uA)
+     - -0.01
+     - 0.03
+     - 0.00
+     - -0.03
+   * - supply_ua, vdd + vref + abs(vcm) (uA)
+     - 2.97
+     - 2.55
+     - 3.06
+     - 8.39
+
+At ff_1v98_125 most of the vdd current is leakage.
+
+5.4 Calibration
 ~~~~~~~~~~~~~~~
 
 Each trim bit of each side is one MIM array of 2^k cells with one NMOS tie
 to vcm. The cells are 1.83 um (7.8 fF), and those of bits 3 to 0 are drawn
-slightly larger (1.84 to 1.96 um) to make up for the wiring of each free
-plate, which does not grow with the bit. Every free plate is tied while
-reset_lower is high, and an on cell stays tied. On the extracted core the
-trim moves the lower segment's weight by 0.134 LSB of the 32-code step per
-code at the zero, which lies at code 47.3 at tt_1v80_27 and between 45.6
-and 48.6 over the corners (bench trim in the sign-off run of 048b35a,
-extracted sar_array and sar_trim). Each end reaches 4 sigma of the 3.5 mV
-offset budget plus 1 LSB at every corner, with the least margin (0.08 LSB)
-at code 127 at ff_1v98_125. The step at the zero is 0.153 LSB at the ss
-corners against a budget of 0.15 LSB, which is listed as unmet. The table
-below is from the first cut, whose trim
-cell was 1.65 um and whose off free plates floated. Table 4 compares the calibrated run with runs in
-which the trim is held (``make tb-nocal`` and ``make tb-trim``), all at
-tt_1v80_27 on the same design.
+at 1.84 to 1.96 um to make up for each free plate's fixed wiring. On the
+extracted core the bridge error D follows the hyperbola
+D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
+``trim`` at the four corners.
 
-.. list-table:: Table 4. Calibration at tt_1v80_27, bench adc
+.. list-table:: Table 6. Trim bank on the extracted core, bench trim
    :header-rows: 1
 
-   * - Run
-     - Trim code
-     - Codes for 252, 388, 636, 772
-     - Inner error (LSB)
-   * - Calibrated (sign-off run)
-     - 52
-     - 253, 388, 636, 771
-     - 0.38
-   * - Held at the power-up code 50 (``make tb-nocal``)
-     - 50
-     - 253, 388, 636, 771
-     - 0.38
-   * - Held at code 20 (``make tb-trim TRIM_INIT=20``)
-     - 20
-     - 250, 390 and 392, 632, 774 and 775
-     - 3.71
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Zero of the bridge error (code)
+     - 45.5
+     - 43.9
+     - 43.8
+     - 47.1
+   * - D at codes 0 and 127 (LSB)
+     - -8.41, +8.65
+     - -8.64, +9.16
+     - -8.61, +9.16
+     - -8.11, +8.14
+   * - Reach margins at codes 0 and 127 (LSB)
+     - 0.53, 0.77
+     - 0.84, 1.36
+     - 0.82, 1.37
+     - 0.13, 0.15
+   * - Step at the zero (LSB, limit 0.15)
+     - 0.146
+     - 0.142
+     - 0.141
+     - 0.133
+   * - Largest step departure, codes 40 to 72 (steps)
+     - 0.09
+     - 0.13
+     - 0.13
+     - 0.17
+   * - Free plates, lowest and highest (V)
+     - 0.082, 1.060
+     - 0.079, 1.085
+     - 0.080, 1.069
+     - 0.083, 1.038
 
-The bridge was sized from the measured lower-node capacitance so that the
-bridge error is near zero at code 50, so at typical the power-up code and
-the calibrated code 52 give the same six codes. Held at code 20 (a bridge
-error of about -4 LSB, which corners and mismatch can bring), the inner codes
-move by up to 3.7 LSB, and the calibration returns them to 0.38 LSB. The
-outer codes 96 and 928 do not move, as the c mod 64 = 32 placement intends.
+Reach margins are the bridge error at codes 0 and 127 beyond 4 sigma of the
+3.5 mV offset budget plus 1 LSB. The calibration search is shown below for
+draw 3 at tt_1v80_27 (``make model SEED=3``, model). The first search walks
+down to the last code whose bridge error lies below minus the offset, the
+second to the last code above it, and the harmonic mean of their
+mid-points lands on the zero.
 
-5.3 Blocks
+.. image:: calibration.png
+   :width: 600
+
+With the offset forced to the mean of the mismatch run plus and minus
+4 sigma, the model's searches stay inside the codes and the harmonic mean
+with the controller's fixed K leaves a residue against the true hyperbola
+of at most 0.047 LSB (Table 7, nominal capacitors, noise on).
+
+5.5 Linearity and SNDR
+~~~~~~~~~~~~~~~~~~~~~~
+
+Table 7 gives bench ``model`` at the four corners. Each figure is the worst
+of the 20 draws, each with its own capacitor mismatch and comparator offset.
+
+.. list-table:: Table 7. Model over 20 mismatch draws, bench model
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Calibrated DNL (LSB, limit 0.9)
+     - 0.69
+     - 0.63
+     - 0.63
+     - 0.78
+   * - Calibrated INL (LSB)
+     - 0.95
+     - 0.84
+     - 0.86
+     - 1.24
+   * - SNDR, worst draw (dB, limit 55)
+     - 58.5
+     - 58.8
+     - 58.6
+     - 57.5
+   * - SNDR, best draw (dB)
+     - 60.0
+     - 60.2
+     - 60.0
+     - 59.4
+   * - Uncalibrated DNL, trim at 50 (LSB)
+     - 1.16
+     - 1.38
+     - 1.54
+     - 1.28
+   * - Calibration residue, worst draw with noise (LSB)
+     - 0.128
+     - 0.153
+     - 0.179
+     - 0.190
+   * - Trim codes of the 20 draws
+     - 45 to 47
+     - 43 to 45
+     - 42 to 44
+     - 44 to 47
+   * - Offset plus 4 sigma: offset (mV), t1, t2, trim
+     - 9.619, 84, 17, 46
+     - 9.314, 78, 18, 44
+     - 9.252, 76, 17, 43
+     - 9.540, 86, 15, 45
+   * - Offset minus 4 sigma: offset (mV), t1, t2, trim
+     - -8.619, 20, 79, 46
+     - -8.214, 21, 73, 44
+     - -8.452, 19, 73, 43
+     - -8.840, 17, 82, 45
+   * - Residue of the forced runs against the hyperbola (LSB)
+     - 0.018
+     - 0.035
+     - 0.010
+     - 0.047
+   * - Gain error against Vref before and after the trim (%)
+     - 14.74 to 14.78, 14.60 to 14.67
+     - 13.51 to 13.53, 13.30 to 13.37
+     - 13.36 to 13.40, 13.10 to 13.18
+     - 16.35 to 16.39, 16.18 to 16.29
+   * - Offset before and after the trim (LSB)
+     - -2.3 to 2.6, -2.3 to 2.6
+     - -2.2 to 2.5, -2.1 to 2.5
+     - -2.3 to 2.4, -2.2 to 2.4
+     - -2.5 to 2.5, -2.4 to 2.6
+   * - Calibrated DNL at 2.8 %·um (LSB, sensitivity)
+     - 1.41
+     - 1.35
+     - 1.45
+     - 1.38
+   * - Comparator offset, mean and sigma of 20 draws (mV)
+     - 0.50, 2.28
+     - 0.55, 2.19
+     - 0.40, 2.21
+     - 0.35, 2.30
+   * - Comparator noise, .noise estimate (uV rms)
+     - 164
+     - 125
+     - 210
+     - 226
+   * - C_X, C_Y at code 0, C_B (fF)
+     - 668, 1370, 54.0
+     - 765, 1566, 62.1
+     - 763, 1568, 61.5
+     - 581, 1194, 46.0
+
+DNL at the older 2.8 %·um coefficient is a sensitivity and gates nothing.
+The worst calibration residue with noise, 0.19 LSB at ff_1v98_125, lies
+above the design's own calibration budget of 0.15 LSB (not a row of the
+specification): the trim step there is 0.13 LSB, and comparator noise of
+226 uV flips the majority of a trial whose margin is under about a third of
+a step. The forced-offset runs, which hold the same noise with nominal
+capacitors, stay within 0.05 LSB.
+The systematic DNL comes from the extracted wiring between each unit's
+bottom plate and its top node, about 2 fF a unit, which differs by some
+tenths of a femtofarad from bit to bit and between the two sides
+(doc/notes.rst). The plots below are draw 3 at tt_1v80_27 (``make model
+SEED=3``, model).
+
+.. image:: dnl_inl.png
+   :width: 600
+
+.. image:: spectrum.png
+   :width: 600
+
+5.6 Comparator
+~~~~~~~~~~~~~~
+
+The comparator resolves 1 mV in 8.37 ns at ss_1v62_m40 with 27.3
+fF of input or less (bench comparator, schematic). Its offset is left in
+the result untrimmed: over 20 fixed-seed mismatch samples at tt_1v80_27 the
+sigma is 2.22 mV and the worst sample 5.74 mV (bench
+comparator_offset, schematic); the model's own run of the same 20 draws at
+each corner gives sigma 2.19 to 2.30 mV. The noise is an estimate from
+.noise, since ngspice has no periodic noise analysis and its devices are
+silent in transient: 164 uV rms at tt_1v80_27 (bench comparator_noise),
+and 125 (ss_1v62_m40) to 226 (ff_1v98_125) uV at the other corners (bench model, the same deck). The
+memory left by an evaluation after a 0.9 V input is 0.00025 mV or less.
+
+5.7 Blocks
 ~~~~~~~~~~
 
-Table 5 gives the block figures of the sign-off run and of ``signoff sim``
-runs of the block benches, all from the schematic.
+Table 8 gives the block figures of the same run.
 
-.. list-table:: Table 5. Block figures
+.. list-table:: Table 8. Block figures
    :header-rows: 1
 
    * - Figure
      - Value
      - Corner
-     - Run
-   * - MSB settling to 0.25 LSB, vref through 1 kohm
-     - 19.7 ns
+     - Source
+   * - MSB settling to 0.25 LSB, vref through 1 kohm, both senses
+     - 21.9 ns (vref dips 42 mV)
      - ss_1v62_125
-     - bench settling, sign-off run
+     - bench settling, extracted array
    * - Comparator decision, 1 mV
-     - 6.14 ns (1.33 ns at tt)
+     - 8.37 ns (2.08 ns at tt_1v80_27)
      - ss_1v62_m40
-     - bench comparator, sign-off run
+     - bench comparator, schematic
    * - Comparator input capacitance in reset
-     - 18.8 to 20.5 fF
+     - 23.1 to 27.3 fF
      - all four
-     - bench comparator, sign-off run
-   * - Comparator noise, estimate from .noise
-     - 179 uV rms
-     - tt_1v80_27
-     - bench comparator_noise, sign-off run
+     - bench comparator, schematic
    * - Comparator memory after a 0.9 V decision
-     - under 0.001 mV
+     - 0.00025 mV or less
      - all four
-     - bench comparator_memory, signoff sim
-   * - Top-plate total capacitance (cx_ff)
-     - 602 fF
+     - bench comparator_memory, schematic
+   * - Top-plate and lower-node totals, trim at code 50
+     - 633 fF and 1670 fF
      - tt_1v80_27
-     - bench nodes, sign-off run
-   * - Lower-node total capacitance with the bridge (cy_ff)
-     - 1510 fF
-     - tt_1v80_27
-     - bench nodes, sign-off run
+     - bench nodes, extracted array (about 5 % low, see below)
    * - Sampling switch at a 1.1 V pin
      - 377 to 615 ohm
      - all four
-     - bench sample, signoff sim
-   * - Sampling error left after a linear fit, 240 kHz, -1 dBFS
-     - 0.03 to 0.06 mV differential
-     - all four
-     - bench sample, signoff sim
+     - bench sample, schematic, first-cut runs
    * - Hold droop over ten comparisons
      - 0.034 mV
      - ff_1v98_125
-     - bench sample, signoff sim
-   * - Bridge error zero crossing, largest step between codes
-     - code 52.5, 0.14 LSB
-     - tt_1v80_27
-     - bench trim, outside CI
+     - bench sample, schematic, first-cut runs
    * - Bottom-plate break before make
-     - 0.125 ns least
-     - ff_1v98_125
-     - bench switch, signoff sim
-   * - MSB bottom plate settled to 0.1 %
-     - 24.8 ns worst
-     - ss_1v62_m40
-     - bench switch, signoff sim
+     - 0.125 ns to 0.245 ns
+     - all four
+     - bench switch, schematic, signoff sim after the kick repair
 
-The rows of Table 5 come from the first cut. After the kick repair the
-comparator resolves 1 mV in 8.37 ns at ss_1v62_m40 with 25.0 fF to 27.3 fF
-of input, its .noise estimate is 164 uV rms at tt_1v80_27, and the
-bottom-plate break before make is 0.125 ns to 0.245 ns at the four corners
-(signoff sim of the block benches, schematic). The comparator offset over 20
-fixed-seed mismatch samples at tt_1v80_27 has a sigma of 2.22 mV and lies
-between -2.96 mV and +5.74 mV (bench comparator_offset, schematic). It is
-left untrimmed in the result.
+5.8 MSB settling
+~~~~~~~~~~~~~~~~
 
-5.4 Layout
+The differential top plate after an MSB step in both senses settles to
+0.25 LSB in 21.9 ns at ss_1v62_125 (bench settling, extracted array with
+the other cells as schematics, ``signoff sim`` run on revision c6a30da's
+layout for the plot).
+
+.. image:: settling.png
+   :width: 600
+
+5.9 Layout
 ~~~~~~~~~~
 
-The drawn core is sar_array (101.7 um by 131.5 um) and sar_trim (196.6 um
-by 68.1 um, outlines of the GDS of ``make dac-layout``), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
-devices. The units of both sides share one common-centroid grid of 8 columns
-with a ring of dummies, the bridges and calibration units at its centre. X
-and Y run on metal4 over their own units and meet nowhere but at the
-bridges, where metal4 vss walls and dummies keep them apart. The bottom
-plates run on metal2. Each trim bit of each side is one kit MIM array with
-its tie under its own columns, and both banks hold their bits in the same
-order.
-``make dac-layout`` draws both cells, matches them against the schematics
-with netgen, extracts their capacitance and draws doc/layout.png.
+The drawn core is sar_array (101.2 um by 131.2 um) and sar_trim (196.6 um
+by 68.1 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
+devices. The units of both sides share one common-centroid grid of 8
+columns with a ring of dummies, the bridges and calibration units at its
+centre. The bit-6 units stand at the edge columns, away from the bridges,
+whose X connection would add 0.3 to 0.4 fF to a unit's weight. X and Y run
+on metal4 over their own units and meet nowhere but at the bridges, where
+metal4 vss walls and dummies keep them apart. The bottom plates run on
+metal2. Each trim bit of each side is one kit MIM array with its tie under
+its own columns. ``make dac-layout`` draws both cells, matches them against
+the schematics with netgen, extracts their capacitance and draws the plot
+below. DRC, LVS and extraction pass in ``signoff run signoff/sar_dac.toml``.
 
 .. image:: layout.png
    :width: 600
 
-The first extraction gave 60 fF and 62 fF of wiring on xp and xn, and 2.48 fF
-of X-to-Y coupling a side at the bridge, of which 2.36 fF is the bridge's own
-plate fringe (doc/notes.rst).
+6 Real-number model
+-------------------
 
-6 Verification status
+The model (model/sar_analog.sv) is a real-number SystemVerilog description of
+the sampling switch pair, the split array and the comparator around the same
+rtl/sar_ctrl.sv, built with Verilator (``make model-bin``). Each side has a
+top plate X and a lower node Y joined by the bridge C_B. While a node floats,
+its charge is held:
+
+.. code-block:: text
+
+   Q_X = C_X X - C_B Y - sum_j c_Xj V_j
+   Q_Y = C_Y(t) Y - C_B X - sum_j c_Yj V_j
+
+where V_j is the bottom plate of bit j (vref, vcm or ground from dac_hi and
+dac_lo), c_Xj and c_Yj are the couplings of that plate to the node, and C_Y(t)
+grows with each trim bit that is on. A node is frozen at its release (Y when
+reset_lower falls, X when sample or reset_top falls), and the two balances
+give X and Y after every move of a bottom plate. At the release of the
+sampling switch each pin holds
+
+.. code-block:: text
+
+   x_held = x + p0 + p1 x + p2 x^2 - (l0 + l1 x + l2 x^2) s
+
+for a pin at x volts moving at s volts per microsecond, and the held
+difference drifts by d0 + d1 (x_p - x_n) over the ten comparisons. The
+comparator decides the sign of X_p - X_n - V_os + n at each falling clock
+edge with comp_en high, where n is Gaussian with the noise of the .noise
+estimate.
+
+Every parameter is taken at the corner of the run, by bench ``model``
+itself (benches share no results):
+
+.. list-table:: Table 9. Sources of the model's parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - c_Xj, c_Yj, bridge MIM, trim bit ratios
+     - the netlist that signoff hands the bench (the extraction of sar_array
+       and sar_trim): every MIM unit, scaled to the unit capacitance measured
+       at the corner, plus the wiring capacitors between the plate and the
+       node
+   * - C_X, C_Y at codes 0 and 127, C_B
+     - a transistor run of sar_core at the corner with the comparator in
+       reset: an MSB step and a 16-unit lower step at each code, whose
+       charges come from the couplings above, solved for the two totals and
+       the bridge by least squares
+   * - V_os
+     - 20 mismatch draws of sar_comp (seeds 1 to 20), each a staircase of
+       4 mV steps then 0.5 mV steps; each model draw takes the mean plus a
+       Gaussian draw with their sigma
+   * - noise
+     - the deck of bench comparator_noise at the corner (.noise estimate)
+   * - p0 to p2, l0 to l2, d0, d1
+     - twelve holds of a -1 dBFS, 240.1 kHz sine on sar_sample with its
+       top-plate loads, 7/12 of a sine period apart, fitted by least
+       squares
+   * - capacitor mismatch
+     - the kit's 0.47 %·um / sqrt(area) for each MIM unit, one draw a unit,
+       and the older model file's 2.8 %·um as a sensitivity
+
+Each of the 20 draws (seeds 1 to 20) calibrates, then converts a ramp of
+32 hits a code from -1.03 to +1.03 of the model's full scale, a ramp with the
+trim held at its power-up code (cal_en low), and a coherent record of 4096
+conversions of a 240.1 kHz (1967/4096 of 500 kS/s) sine at -1 dBFS of the full
+scale that the calibrated ramp measures. DNL and INL come from the code
+density of the ramps (meas/linearity.tcl), SNDR from a three-parameter sine
+fit (meas/sinefit.tcl). Two further calibrations with nominal capacitors run
+with the offset forced to the mean plus and minus 4 sigma. ``make model
+SEED=3`` runs one draw at CORNER by hand.
+
+7 Controller
+------------
+
+7.1 Logic bench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``logic`` checks sar_ctrl against the real-number model with the
+nominal parameters of tests/cases/logic_nominal.params. Every conversion,
+decision, trial, search result, trim, cal_done and cal_clip is compared with
+the model's own successive approximation and trial voltages, and every frame
+with its timing (sample, reset_lower on both edges, comp_en, valid, one
+capacitor per decision, no overlap of dac_hi and dac_lo, trim changed only
+while reset_lower is high). Its 30 cases cover DC inputs over the full scale
+and beyond it, inputs a quarter LSB either side of every 32-code boundary,
+offsets that give unequal search results in both orders, both searches
+clipped and each search clipped alone, eight set pairs of search results,
+cal_en low, reset during a calibration trial and during a conversion, and
+eight noise-on seeds whose votes split two to three. An Icarus test of
+sar_ctrl alone starts from unknown outputs and counts every output bit
+that is unknown after reset. Both benches are compiled afresh in each run.
+
+.. list-table:: Table 10. Controller benches (model and RTL)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Checks of the logic bench, failures
+     - 864, 0
+   * - Output bits unknown at power-on, of 88
+     - 86
+   * - Points checked after reset, unknown output bits
+     - 1208, 0
+   * - CPU time of both benches
+     - 29 s (almost all of it the Verilator build)
+   * - Failures with the planted majority of two votes of five
+     - 35
+
+These figures are from ``make logic`` on revision c4c1641 and from
+``signoff sim`` of bench logic on the branch that brought it (3c3ef27).
+
+7.2 Stock flow
+~~~~~~~~~~~~~~
+
+``make flow`` synthesises sar_ctrl from rtl/sar_ctrl.sv through the slang
+front end of the stock OpenROAD flow on sky130_fd_sc_hd and routes it. The
+clock is the real 8 MHz clock with 0.1 ns uncertainty and a 5 % derate.
+comp_out arrives at most 20 ns after the falling edge, dac_hi and dac_lo must
+settle 40 ns before the falling edge, comp_en 5 ns before it, and the other
+outputs 25 ns before the next rising edge. Bench ``flow`` extracts the
+routed layout with the kit's maximum and minimum RC rules and times each
+library alone in OpenSTA: ss at 1.60 V at 100 C and -40 C with maximum RC for
+the slow corner, ff at 1.95 V at -40 C and 100 C with minimum RC for the fast
+corner (the kit has no 125 C view, so these are its nearest views).
+
+.. list-table:: Table 11. Stock flow of sar_ctrl (routed layout)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, area, utilisation
+     - 1068, 11123 um2, 47 %
+   * - Violations after detailed routing
+     - 0
+   * - Setup slack, slow and fast
+     - 4.63 ns and 4.92 ns, both on the 5 ns bound of the reset input
+       (19.6 ns on the worst clocked path, dac_lo to its settling budget)
+   * - Hold slack, slow and fast
+     - 0.484 ns and 0.106 ns
+   * - Wall and CPU time on 2 cores
+     - 219 s and 338 s
+
+These figures are from ``signoff sim`` of bench flow on the branch that
+brought it (22bca72); five runs gave the same slack and violations.
+
+8 CPU time and run time
+-----------------------
+
+Table 12 gives the CPU time of the longest benches in the CI run of 739f158,
+with the corners and the other benches sharing 8 cores.
+
+.. list-table:: Table 12. CPU time a corner
+   :header-rows: 1
+
+   * - Bench
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - adc
+     - 1426 s
+     - 1378 s
+     - 1255 s
+     - 1213 s
+   * - model
+     - 162 s
+     - 178 s
+     - 169 s
+     - 161 s
+
+Bench adc's time includes the model's agreement run (about 40 s). Alone,
+``make tb`` at tt_1v80_27 took 986 s of CPU. The whole CI run took
+38.5 minutes of wall time on 8 cores.
+
+9 Verification status
 ---------------------
 
-Table 6 lists what has been run and what has not. The list in
+Table 13 lists what has been run and what has not. The list in
 ``signoff/pending``, which CI prints, holds every open item.
 
-.. list-table:: Table 6. Verification status
+.. list-table:: Table 13. Verification status
    :header-rows: 1
 
    * - Item
      - Status
    * - Whole converter at the four corners, extracted array and trim bank
-     - run in CI (bench adc). In the run of 048b35a every corner gave
-       codes 96 and 928 exactly and an inner error of 1 LSB or less, in
-       949 s to 1041 s of CPU a corner with the machine shared. Four
-       decisions at ff_1v98_125 and two at ss_1v62_m40, all on residues
-       under 0.13 mV, went against the residue (pending:
-       odisar:spec:conversion_decisions)
+     - run in CI (bench adc): codes 96 and 928 exact at every corner, inner
+       error 0 LSB, no wrong decision of 120 at any corner, kick 0.21 to
+       0.92 mV
    * - Drawn core
-     - drawn, DRC clean and matched in CI (signoff/sar_dac.toml); settling
-       21.9 ns at ss_1v62_125 on the extracted array with the other cells
-       as schematics (pending: sar_dac:spec:settling)
-   * - Trim reach and uniformity on the extracted core
-     - met at every corner in CI (least margin 0.08 LSB at code 127 at
-       ff_1v98_125, step deviation 0.17 or less). The step at the zero is
-       0.153 LSB at the ss corners against 0.15 (pending:
-       odisar:spec:trim_step_zero)
+     - drawn, DRC clean and matched in CI (signoff/sar_dac.toml). Settling
+       is judged on the extracted array with sar_sample, sar_switch and
+       sar_comp as schematics, because they have no layout (pending:
+       sar_dac:spec:settling)
    * - Real-number model, DNL, SNDR, agreement with transistors
-     - not built (pending: model)
+     - run in CI at every corner (bench model, bench adc); every binding row
+       met. The stretch SNDR is missed at ff_1v98_125 (57.5 dB) and the
+       stretch uncalibrated DNL at every corner
    * - Controller logic bench, reset test, stock flow
-     - not built (pending rows of logic and flow). The controller has its
-       own Icarus test (``make test-rtl``)
+     - run in CI (benches logic and flow); every row met
    * - Planted faults
-     - comparator pair at L = 1 um (fails the comparator row) and an open
-       bridge tab in the layout (fails LVS) are built. The model fault and
-       the logic fault are not (pending: fault-model, fault-logic)
+     - four in CI: comparator pair at L = 1 um (comparator row), bootstrap
+       bottom plate on ground (sndr row through the model), open bridge tab
+       in the layout (LVS), majority of two votes (logic bench)
+   * - Known-answer tests of the measurements
+     - ``make test`` in CI, for every bench's own measurement and the
+       model's DNL, INL, sine fit and records
    * - Sampling switch within vdd on every terminal pair
      - not met by up to 9.45 mV after four attempts (pending:
-       sample-overstress)
+       sample-overstress); benches sample and switch are not run by the
+       sign-off, since no row uses them
    * - Comparator kick at the crossing ss, 1.98 V, -40 C
-     - 1.42 mV against 1 mV (pending: kick-crossing)
+     - 1.42 mV against 1 mV on the first-cut array (pending: kick-crossing)
    * - Block crossings outside the corners, mismatch runs of the whole
        converter
-     - run outside CI and recorded in doc/notes.rst (``make crossings``,
-       ``make -j3 tb-mismatch``). The crossings meet every row except the
-       sampling switch's overstress (11.06 mV at ss with res and cap low)
-       and the trim's step at the zero at ff, 1.98 V with res and cap high
-       (0.154 LSB). The three mismatch seeds calibrated to trim 47, 47 and
-       48 with inner errors of 0.65 to 1.00 LSB
+     - run outside CI on the layout before the bit-6 move and the 4.92 um
+       bridge, recorded in doc/notes.rst (``make crossings``, ``make -j3
+       tb-mismatch``). Not repeated on the present layout
+   * - Bench nodes
+     - its cx_ff and cy_ff take each step's charge from the MIM units
+       alone, so on the extracted core they read about 5 % low (stretch
+       rows, 633 fF and 1670 fF). The model's own node run counts the
+       wiring couplings
+   * - Comparator noise
+     - an estimate from .noise only; no transient noise run exists in
+       ngspice

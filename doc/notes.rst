@@ -393,6 +393,15 @@ and its fix.
        step at the zero 0.146 LSB or less (0.142 at the ss corners, where
        the zero now sits lower). K stays 173 (173.2 from the zero and D(0)
        at tt_1v80_27).
+   * - The planted bootstrap fault was not caught in the CI run of
+       739f158: bench model stopped at ss_1v62_m40 and ss_1v62_125 with
+       "the ramp does not reach both end codes", and a crash is no catch.
+     - With the bootstrap's gate near vdd, the switch barely turns on for
+       the high pin at ss, so the held input never reaches full scale.
+     - A ramp that reaches no end code leaves that draw without DNL, prints
+       it as incomplete and leaves the worst DNL unprinted, while the sine
+       takes the full scale of the model's own MSB step. The patched copy
+       then read 45.0 dB at ss_1v62_m40 (one draw by hand).
 
 2 Recorded runs
 ---------------
@@ -878,4 +887,11 @@ calibrated to trim 45 and gave codes 96, 252, 388, 636, 772 and 928, no
 wrong decision, a kick of 0.23 mV and 2.97 uA, in 986 s of CPU; the model
 on the same inputs gave 96, 253, 388, 636, 771 and 928 with trim 46
 (model_error_lsb 1).
+
+``.ci/run`` on a clean clone of 739f158 took 38.5 minutes of wall time and
+ended in SIGNOFF FAIL for two causes: the pending row
+odisar:spec:conversion_decisions, under which nothing failed any more (no
+wrong decision at any corner), and the bootstrap fault's crash above. Every
+binding row was met in that run, and its figures are those of the datasheet.
+The next revision removed the row and the crash.
 

@@ -23,52 +23,71 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision 048b35a
-(`signoff run` of both configurations), with every analog block as
-transistors and sar_array and sar_trim extracted from their layouts
-(capacitance only). sar_sample, sar_switch and sar_comp are still
-schematics. The model, the logic bench and the stock flow are not built yet,
-and every open item stands in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of revision 739f158
+(`signoff run` of both configurations). sar_array and sar_trim are extracted
+from their layouts (capacitance only); sar_sample, sar_switch and sar_comp
+are schematics. Model figures come from the real-number model with its
+parameters measured by transistor runs at the same corner. doc/datasheet.rst
+gives every figure with its corner and run.
 
 | Row | Limit | Result | Corner | Source |
 |---|---|---|---|---|
-| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 1 LSB (0 at tt_1v80_27 and ss_1v62_125) | ss_1v62_m40 | bench adc, extracted array |
-| The same at typical | 1 LSB | 0 LSB | tt_1v80_27 | bench adc, extracted array |
-| Analog plus reference current at 500 kS/s | 16 uA | 2.94 uA | tt_1v80_27 | bench adc, extracted array |
+| Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0 LSB | all four | bench adc, transistors |
+| The same at typical | 1 LSB | 0 LSB | tt_1v80_27 | bench adc, transistors |
+| Calibrated DNL, worst of 20 mismatch draws | 0.9 LSB | 0.78 LSB | ff_1v98_125 | bench model, model |
+| SNDR, -1 dBFS at 240.1 kHz, after calibration, worst draw | 55 dB | 57.5 dB | ff_1v98_125 | bench model, model |
 | Settling to 0.25 LSB after an MSB step | 80 ns | 21.9 ns | ss_1v62_125 | bench settling, extracted array |
 | Comparator decision at 1 mV | 20 ns | 8.37 ns | ss_1v62_m40 | bench comparator, schematic |
-| Comparator offset sigma, 20 samples, untrimmed | 3.5 mV | 2.22 mV (worst 5.74 mV) | tt_1v80_27 | bench comparator_offset, schematic |
-| Trim reach beyond 4 sigma of offset plus 1 LSB, code 0 and 127 | 0 LSB | 0.45 and 0.08 LSB | ff_1v98_125 | bench trim, extracted array |
-| Model against transistors, DNL, SNDR, controller bench, flow | | not built | | pending |
+| Analog plus reference current at 500 kS/s | 16 uA | 2.97 uA | tt_1v80_27 | bench adc, transistors |
+| Model against transistors, six codes | 1 LSB | 1 LSB | tt_1v80_27 | bench adc |
+| Stretch: SNDR | 58 dB | 57.5 dB | ff_1v98_125 | bench model, model |
+| Stretch: uncalibrated DNL | 0.9 LSB | 1.54 LSB, missed | ss_1v62_125 | bench model, model |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | bench logic, model and RTL |
+| Routing violations; setup and hold slack, slow and fast, 5 % derate | 0; 0 ns | 0; 4.63, 0.484, 4.92, 0.106 ns | | bench flow, routed layout |
 
-Every conversion of bench adc gave codes 96 and 928 exactly at every corner.
-Decisions on residues smaller than the comparator's state-dependent kick
-(0.21 mV to 0.88 mV over the corners, inside its 1 mV budget) still went the
-wrong way: four at ff_1v98_125 and two at ss_1v62_m40, all on residues under
-0.13 mV (pending row odisar:spec:conversion_decisions). The trim's step at
-the zero is 0.153 LSB at the ss corners against 0.15 LSB (pending row
-odisar:spec:trim_step_zero). Outside CI, bench sample on the schematic
-still finds a terminal pair of the sampling switch beyond vdd by up to
-9.45 mV at ss_1v62_m40 and 11.06 mV at the crossing of ss with res and cap
-low (pending row sample-overstress).
-Bench adc took 949 s to 1041 s of CPU a corner in this run, with the four
-corners and the other benches sharing 8 cores, and the CI run took 22.5
-minutes of wall time. doc/datasheet.rst gives the block figures and
-doc/notes.rst every run.
+Every binding row of the specification is met. Bench adc gave codes 96 and
+928 exactly and an inner error of 0 LSB at every corner, with no decision
+against its residue, and the model agreed with the transistors within 1 LSB
+on every code at every corner. The stretch SNDR is met at three corners and
+missed at ff_1v98_125 (57.5 dB); the stretch uncalibrated DNL is missed at
+every corner (1.16 to 1.54 LSB), because the power-up code 50 lies 3 to 6
+codes above the bridge error's zero. Three items stay on `signoff/pending`:
+the settling of the drawn core is judged with the sampling switch, the
+switches and the comparator still as schematics; the sampling switch's
+bootstrap exceeds vdd by up to 9.45 mV on one terminal pair (four recorded
+attempts); and the comparator kick reads 1.42 mV at the crossing of ss,
+1.98 V and -40 C on the first-cut array. All four planted faults (comparator
+pair, bootstrap bottom plate, bridge tab in the layout, majority threshold)
+are caught. The CI run took 38.5 minutes of wall time on 8 cores,
+above the 30 minutes aimed at; bench adc took 1213 s to 1426 s of CPU a
+corner and bench model 161 s to 178 s.
 
 ## Set-up
 
 The tools are those of the machine image: xschem, ngspice 45 with d_cosim and
-Icarus Verilog, Verilator, Yosys, the SKY130 kit under `$PDK_ROOT`, and
-`signoff`. `.ci/run` installs the Debian packages that it needs (Tcl with
-tcltest, make, patch, rsync) where they are missing and fails with a clear message when a tool of the
-image is missing.
+Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with the stock
+flow under `$FLOW_HOME`, Magic, Netgen, KLayout, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`. Two commands set up, run and test the project
+from a clean clone:
 
 ```
-make tb CORNER=tt_1v80_27     # whole converter on transistors: calibration, then six DC inputs
-make dac-layout               # draws sar_array and sar_trim, matches and extracts them
-make -j3 tb-mismatch          # the same at tt_1v80_27 with three fixed mismatch seeds, outside CI
-make test                     # known-answer tests of the measurement scripts, netlist and controller tests
+.ci/run          # installs missing Debian packages, builds from source, runs every test and signs off both configurations
+make all test    # builds the netlists, controller and model, and runs the tests alone
+```
+
+`.ci/run` installs the Debian packages that it needs (Tcl with tcltest,
+make, patch, rsync) where they are missing and fails with a clear message
+when a tool of the image is missing. The designer's commands are:
+
+```
+make tb CORNER=ss_1v62_m40    # whole converter on transistors: calibration, then six DC inputs, and the model on the same inputs
+make dac-layout               # draws sar_array and sar_trim, matches and extracts them, and draws doc/layout.png
+make model SEED=3             # one draw of the real-number model at CORNER: ramp DNL and INL, sine-fit SNDR, calibration residue, gain and offset
+make flow                     # sar_ctrl through the stock OpenROAD flow on sky130_fd_sc_hd, with slack at slow and fast (about 4 minutes on 2 cores)
+make logic                    # the controller's bench around the model and its Icarus reset test
+make plots                    # the datasheet's plots, with matplotlib from PyPI in build/venv
+make -j3 tb-mismatch          # make tb at tt_1v80_27 with three fixed mismatch seeds, outside CI
+make crossings                # each block's bench at the corner crossings, outside CI
 ```
 
 `make check` runs `signoff run signoff/odisar.toml`, the project's sign-off.
