@@ -223,7 +223,7 @@ Table 4 gives bench ``adc`` at the four corners: start-up calibration, then
 six DC inputs at the centres of codes 96, 252, 388, 636, 772 and 928 on the
 transfer line that the bench measures at the corner, each converted twice.
 The inner error is taken after an endpoint gain and offset correction from
-codes 96 and 928. The model columns are the real-number model on the same
+codes 96 and 928. The model rows are the real-number model on the same
 inputs with nominal devices and no noise.
 
 .. list-table:: Table 4. Whole converter on transistors, bench adc

@@ -192,9 +192,9 @@ numbers of that review.
      - Bench ``adc`` rows ``conversion_decisions`` (wrong_decisions) and
        ``comparator_kick`` (kick_mv, 1 mV) at every corner, and its printed
        codes. The crossing at ss, 1.98 V, -40 C reads 1.42 mV (pending row
-       ``kick-crossing``). Residues smaller than the kick still flip at
-       ff_1v98_125 and ss_1v62_m40 on the extracted core (pending row
-       ``odisar:spec:conversion_decisions``).
+       ``kick-crossing``). In the CI run of 739f158 no decision of the 120 at
+       any corner went against its residue, with kicks of 0.21 to
+       0.92 mV on the extracted core; the earlier run of 048b35a had six.
    * - 14
      - Off trim free plates drifted near vdd and drained bridge weight
        into vref.
@@ -219,7 +219,7 @@ numbers of that review.
        bridge sized from extracted C_Y by 0.5 to 1 LSB.
      - serious
      - X and Y kept apart at the bridge by vss walls and dummies; the
-       bridge (4.97 um) is sized from D measured by bench trim on the
+       bridge (4.92 um) is sized from D measured by bench trim on the
        extracted core.
      - Extraction in doc/notes.rst (2.48 fF a side, 2.36 fF of it the
        bridge's own fringe); bench ``trim`` runs on the extracted core in
@@ -242,7 +242,8 @@ numbers of that review.
    * - 19
      - A bridge drawn at 1.33 C_u moves the zero by about 9 codes.
      - minor
-     - The bridge is 4.97 um on the extracted core.
+     - The bridge is 4.92 um on the extracted core, after the bit-6 units
+       moved to the edge columns (doc/notes.rst).
      - Bench ``trim`` (zero code printed).
    * - 20
      - The kit holds MIM mismatch coefficients of 0.47 and 2.8 %·um.

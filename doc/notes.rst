@@ -309,9 +309,12 @@ and its fix.
        at ff; 1.83 um cell with the zero at 48.2, step at ss 0.152 LSB
        and code 127 short by 0.03 LSB at ff; 1.83 um cell with larger low
        bits and the zero at 47.3, step at ss 0.153 LSB with both ends met.
-     - Not fixed. The reach, which the offset needs, is kept, and the row
-       stands on the pending list (odisar:spec:trim_step_zero). Less
-       wiring on Y would narrow the corner spread of the step.
+     - Not fixed by the cell. After the bit-6 units moved and the bridge
+       became 4.92 um, the zero sits 1.5 codes lower at every corner, and
+       the step there reads 0.142 LSB at both ss corners (0.146 at
+       tt_1v80_27) with both ends met, in the CI run of 739f158, so the
+       row left the pending list. Less wiring on Y would narrow the corner
+       spread of the step.
    * - The layout of the larger bit-0 cell failed metal2 spacing in
        sar_trim (Magic met2.2, 16 places, and KLayout m2.2, 2 places, near
        the driver row; signoff run signoff/sar_dac.toml --only drc).
