@@ -126,7 +126,7 @@ code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 173.
 -------------
 
 Every figure in this section names its run and its source. Unless a row says
-otherwise it comes from ``.ci/run`` on a clean clone of revision 739f158, in
+otherwise it comes from ``.ci/run`` on a clean clone of revision 82c365e, in
 which ``signoff run signoff/odisar.toml`` simulated sar_array and sar_trim
 as extracted from their layouts (capacitance only) and sar_sample,
 sar_switch and sar_comp as schematics. The signoff tool labels these rows
@@ -760,7 +760,7 @@ brought it (22bca72); five runs gave the same slack and violations.
 8 CPU time and run time
 -----------------------
 
-Table 12 gives the CPU time of the longest benches in the CI run of 739f158,
+Table 12 gives the CPU time of the longest benches in the CI run of 82c365e,
 with the corners and the other benches sharing 8 cores.
 
 .. list-table:: Table 12. CPU time a corner
@@ -772,19 +772,24 @@ with the corners and the other benches sharing 8 cores.
      - ss_1v62_125
      - ff_1v98_125
    * - adc
-     - 1426 s
-     - 1378 s
-     - 1255 s
-     - 1213 s
+     - 1186 s
+     - 1288 s
+     - 1193 s
+     - 1199 s
    * - model
+     - 168 s
+     - 176 s
+     - 184 s
      - 162 s
-     - 178 s
-     - 169 s
-     - 161 s
 
 Bench adc's time includes the model's agreement run (about 40 s). Alone,
 ``make tb`` at tt_1v80_27 took 986 s of CPU. The whole CI run took
-38.5 minutes of wall time on 8 cores.
+36.6 minutes of wall time on 8 cores, above the 30 minutes aimed at: the
+tests take about 10 minutes before the sign-off starts (the known-answer
+runs of the block benches alone about 8), and each corner of bench adc
+about 20 minutes of wall time on the shared cores. Its figures equal those
+of the run of 739f158, the revision before, whose layout and benches were
+the same.
 
 9 Verification status
 ---------------------

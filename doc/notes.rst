@@ -898,3 +898,9 @@ wrong decision at any corner), and the bootstrap fault's crash above. Every
 binding row was met in that run, and its figures are those of the datasheet.
 The next revision removed the row and the crash.
 
+``.ci/run`` on a clean clone of 82c365e took 36.6 minutes of wall time and
+exited 0: SIGNOFF PASS for signoff/odisar.toml (29 of 29 rows, all three of
+its faults caught, the bootstrap fault at 35.3 dB at tt_1v80_27) and SIGNOFF
+OPEN for signoff/sar_dac.toml, whose settling row stands on the pending
+list. Every figure equalled the run of 739f158; bench adc took 1186 s to
+1288 s of CPU a corner and bench model 162 s to 184 s.

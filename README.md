@@ -23,7 +23,7 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision 739f158
+The figures below come from `.ci/run` on a clean clone of revision 82c365e
 (`signoff run` of both configurations). sar_array and sar_trim are extracted
 from their layouts (capacitance only); sar_sample, sar_switch and sar_comp
 are schematics. Model figures come from the real-number model with its
@@ -58,9 +58,11 @@ bootstrap exceeds vdd by up to 9.45 mV on one terminal pair (four recorded
 attempts); and the comparator kick reads 1.42 mV at the crossing of ss,
 1.98 V and -40 C on the first-cut array. All four planted faults (comparator
 pair, bootstrap bottom plate, bridge tab in the layout, majority threshold)
-are caught. The CI run took 38.5 minutes of wall time on 8 cores,
-above the 30 minutes aimed at; bench adc took 1213 s to 1426 s of CPU a
-corner and bench model 161 s to 178 s.
+are caught by `signoff run`. The CI run ended in SIGNOFF PASS for
+signoff/odisar.toml and SIGNOFF OPEN for signoff/sar_dac.toml (the settling
+row of the drawn core), and took 36.6 minutes of wall time on 8 cores,
+above the 30 minutes aimed at; bench adc took 1186 s to 1288 s of CPU a
+corner and bench model 162 s to 184 s.
 
 ## Set-up
 
