@@ -832,9 +832,13 @@ Table 13 lists what has been run and what has not. The list in
      - 1.42 mV against 1 mV on the first-cut array (pending: kick-crossing)
    * - Block crossings outside the corners, mismatch runs of the whole
        converter
-     - run outside CI on the layout before the bit-6 move and the 4.92 um
-       bridge, recorded in doc/notes.rst (``make crossings``, ``make -j3
-       tb-mismatch``). Not repeated on the present layout
+     - run outside CI and recorded in doc/notes.rst (``make crossings``,
+       ``make -j3 tb-mismatch``). On the present layout bench trim and
+       bench settling were run again at the three crossings: code 0 is
+       0.071 LSB short of its reach at ss, 1.62 V, -40 C with res and cap
+       low, and the step at the zero reads 0.159 LSB at ff, 1.98 V, 125 C
+       with res and cap high (pending: trim-crossing). The mismatch runs
+       of the whole converter were not repeated on the present layout
    * - Bench nodes
      - its cx_ff and cy_ff take each step's charge from the MIM units
        alone, so on the extracted core they read about 5 % low (stretch

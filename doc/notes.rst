@@ -904,3 +904,43 @@ its faults caught, the bootstrap fault at 35.3 dB at tt_1v80_27) and SIGNOFF
 OPEN for signoff/sar_dac.toml, whose settling row stands on the pending
 list. Every figure equalled the run of 739f158; bench adc took 1186 s to
 1288 s of CPU a corner and bench model 162 s to 184 s.
+
+Bench trim and bench settling were run again at the three crossings on the
+layout with the moved bit-6 units and the 4.92 um bridge (``signoff sim
+bench/crossings.toml``, extracted core, other cells schematic, revision
+cf834fa):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Zero (code)
+     - Reach margins at 0 and 127 (LSB)
+     - Step at the zero (LSB)
+     - Free plates (V)
+     - MSB settling (ns)
+   * - ff, 1.62 V, 125 C
+     - 47.1
+     - 0.111, 0.141
+     - 0.133
+     - 0.089 to 1.034
+     - 17.7
+   * - ss, 1.62 V, -40 C, res and cap low
+     - 46.6
+     - -0.071, 0.132
+     - 0.133
+     - 0.100 to 1.043
+     - 18.5
+   * - ff, 1.98 V, 125 C, res and cap high
+     - 44.2
+     - 1.003, 1.380
+     - 0.159
+     - 0.065 to 1.077
+     - 20.7
+
+Code 0 falls 0.071 LSB short of its reach at ss with res and cap low, and
+the step at the zero is 0.159 LSB at ff, 1.98 V with res and cap high. Both
+are listed (pending row trim-crossing). The sampling switch, comparator and
+switch benches were not run again at the crossings, since those cells did
+not change.
+

@@ -51,12 +51,15 @@ against its residue, and the model agreed with the transistors within 1 LSB
 on every code at every corner. The stretch SNDR is met at three corners and
 missed at ff_1v98_125 (57.5 dB); the stretch uncalibrated DNL is missed at
 every corner (1.16 to 1.54 LSB), because the power-up code 50 lies 3 to 6
-codes above the bridge error's zero. Three items stay on `signoff/pending`:
+codes above the bridge error's zero. Four items stay on `signoff/pending`:
 the settling of the drawn core is judged with the sampling switch, the
 switches and the comparator still as schematics; the sampling switch's
 bootstrap exceeds vdd by up to 9.45 mV on one terminal pair (four recorded
 attempts); and the comparator kick reads 1.42 mV at the crossing of ss,
-1.98 V and -40 C on the first-cut array. All four planted faults (comparator
+1.98 V and -40 C on the first-cut array; and, at the corner crossings
+outside CI, the trim's reach at code 0 is 0.071 LSB short at ss with res
+and cap low and its step at the zero 0.159 LSB at ff, 1.98 V with res and
+cap high. All four planted faults (comparator
 pair, bootstrap bottom plate, bridge tab in the layout, majority threshold)
 are caught by `signoff run`. The CI run ended in SIGNOFF PASS for
 signoff/odisar.toml and SIGNOFF OPEN for signoff/sar_dac.toml (the settling
