@@ -944,3 +944,12 @@ are listed (pending row trim-crossing). The sampling switch, comparator and
 switch benches were not run again at the crossings, since those cells did
 not change.
 
+In the clean clone of 82c365e after its CI run, ``make tb
+CORNER=ss_1v62_m40`` calibrated to trim 44 and gave codes 96, 252, 388,
+636, 772 and 928, no wrong decision, a kick of 0.47 mV and 2.55 uA, with the
+model on the same inputs within 1 LSB (model trim 45), in 930 s of CPU and
+15.7 minutes of wall time. ``make model SEED=3 CORNER=ss_1v62_m40`` there
+gave a calibrated DNL of 0.41 LSB, an INL of 0.55 LSB, an SNDR of 59.4 dB, a
+residue of 0.043 LSB and a gain error of 13.6 % before and 13.4 % after the
+trim, in 123 s of CPU.
+
