@@ -67,28 +67,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
     }
     set folder [file join $root build tb $run]
     file mkdir $folder
-    set values [corner::read [file join $root signoff odisar.limits.toml] $corner_name]
-    set vdd [dict get $values vdd]
-    set header [file join $folder header.spice]
-    set file [open $header w]
-    puts $file [corner::header $values $seed]
-    close $file
-    set netlist [file join $folder cells.spice]
-    set file [open $netlist w]
-    foreach cell $cells {
-        if {$cell in {sar_array sar_trim}} {
-            set path [file join $root build extracted $cell.spice]
-        } else {
-            set path [file join $root build xschem $cell.spice]
-        }
-        if {![file readable $path]} {
-            error "adc: $path is missing; run make netlist and make extracted"
-        }
-        set source [open $path]
-        puts $file [read $source]
-        close $source
-    }
-    close $file
+    lassign [corner::files $root $folder $corner_name $cells $seed] vdd header netlist
 }
 
 # ngspice lowers the case of sim_args, so the controller is linked in here

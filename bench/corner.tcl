@@ -70,6 +70,35 @@ proc corner::section {path name} {
     return $cards
 }
 
+# Header and cells of a run outside sign-off, written into folder: sar_array
+# and sar_trim from their extraction, the other cells from their schematics.
+# Returns the supply, the header's path and the cells' path.
+proc corner::files {root folder name cells {seed 0}} {
+    set values [read [file join $root signoff odisar.limits.toml] $name]
+    set header [file join $folder header.spice]
+    set file [open $header w]
+    puts $file [header $values $seed]
+    close $file
+    set netlist [file join $folder cells.spice]
+    set file [open $netlist w]
+    foreach cell $cells {
+        if {$cell in {sar_array sar_trim}} {
+            set path [file join $root build extracted $cell.spice]
+        } else {
+            set path [file join $root build xschem $cell.spice]
+        }
+        if {![file readable $path]} {
+            close $file
+            error "corner: $path is missing; run make netlist and make extracted"
+        }
+        set source [open $path]
+        puts $file [::read $source]
+        close $source
+    }
+    close $file
+    return [list [dict get $values vdd] $header $netlist]
+}
+
 # A seed above 0 turns on the kit's mismatch with that seed
 proc corner::header {values {seed 0}} {
     global env
