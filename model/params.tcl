@@ -529,10 +529,15 @@ proc params::sampling_fit {holds} {
         residual [fit::residual $rows $targets $pin]]
 }
 
+# The kit's MIM, C = 2 fF/um2 (w + 0.15)(l + 0.15) at typical, scaled to
+# the 4 um unit measured at the corner
+proc params::mim {w l unit} {
+    return [expr {($w + 0.15) * ($l + 0.15) * $unit / (4.15 * 4.15)}]
+}
+
 # Each node's coupling to each bottom plate at a unit of the corner: dict
 # {node plate} -> {total mim units unit_area}, in fF and um2
 proc params::couplings {caps unit} {
-    set scale [expr {$unit / (4.15 * 4.15)}]
     set result [dict create]
     dict for {key items} [dict get $caps couple] {
         set mim 0.0
@@ -544,7 +549,7 @@ proc params::couplings {caps unit} {
                 set wire [expr {$wire + [lindex $item 1]}]
             } else {
                 lassign $item kind w l count
-                set mim [expr {$mim + $count * ($w + 0.15) * ($l + 0.15) * $scale}]
+                set mim [expr {$mim + $count * [mim $w $l $unit]}]
                 set unit_area [expr {$w * $l}]
                 incr units $count
             }
@@ -569,9 +574,7 @@ proc params::coupling {couplings node plate} {
 # node runs, each plate's coupling from the netlist scaled to the unit of
 # this corner, and the sampling and comparator figures
 proc params::write {path nodes caps sampling offsets noise} {
-    variable units_per_bit
     set unit [dict get $nodes unit]
-    set scale [expr {$unit / (4.15 * 4.15)}]
     set lines {}
     lappend lines "vref 1.2" "vcm 0.6"
     lappend lines [format "total_x %.6f" [expr {([dict get $nodes cx0] + [dict get $nodes cx127]) / 2}]]
@@ -579,7 +582,7 @@ proc params::write {path nodes caps sampling offsets noise} {
     set cb [expr {([dict get $nodes cb0] + [dict get $nodes cb127]) / 2}]
     lassign [lindex [dict get $caps bridge] 0] w l
     lappend lines [format "bridge %.6f" $cb]
-    lappend lines [format "bridge_mim %.6f" [expr {($w + 0.15) * ($l + 0.15) * $scale}]]
+    lappend lines [format "bridge_mim %.6f" [mim $w $l $unit]]
     lappend lines [format "bridge_area %.4f" [expr {$w * $l}]]
 
     # trim steps in proportion to each bit's MIM area, to the measured span
@@ -589,7 +592,7 @@ proc params::write {path nodes caps sampling offsets noise} {
         set area($bit) 0.0
         foreach item [dict get [dict get $caps trim] "yp $bit"] {
             lassign $item w l count
-            set area($bit) [expr {$area($bit) + $count * ($w + 0.15) * ($l + 0.15)}]
+            set area($bit) [expr {$area($bit) + $count * [mim $w $l $unit]}]
         }
         set total_area [expr {$total_area + $area($bit)}]
     }

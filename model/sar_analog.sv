@@ -234,8 +234,7 @@ module sar_analog (
   // Q_Y = C_Y Y - C_B X - sum c V
   real volt [0:3];
   real charge [0:3];
-  bit  held_x [0:1];
-  bit  held_y [0:1];
+  bit  x_held, y_held;
   real hold_time, held_difference;
   bit  sampled;
 
@@ -252,13 +251,13 @@ module sar_analog (
       cb = node_bridge[s];
       sx = charge[2 * s] + plate_charge(2 * s);
       sy = charge[2 * s + 1] + plate_charge(2 * s + 1);
-      if (!held_x[s] && !held_y[s]) begin
+      if (!x_held && !y_held) begin
         det = cx * cy - cb * cb;
         volt[2 * s]     = (cy * sx + cb * sy) / det;
         volt[2 * s + 1] = (cb * sx + cx * sy) / det;
-      end else if (!held_x[s]) begin
+      end else if (!x_held) begin
         volt[2 * s]     = (sx + cb * volt[2 * s + 1]) / cx;
-      end else if (!held_y[s]) begin
+      end else if (!y_held) begin
         volt[2 * s + 1] = (sy + cb * volt[2 * s]) / cy;
       end
     end
@@ -299,10 +298,8 @@ module sar_analog (
       freeze(YN);
     end
 
-    for (int s = 0; s < 2; s++) begin
-      held_x[s] = x_driven;
-      held_y[s] = y_driven;
-    end
+    x_held = x_driven;
+    y_held = y_driven;
     if (sample) begin
       volt[XP] = vin_p;
       volt[XN] = vin_n;
