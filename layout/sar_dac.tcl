@@ -234,7 +234,11 @@ load sar_array
 # bridges sit in the middle of the row where the two bands meet, with the
 # calibration units beside them. Dummies flank each bridge: a bridge's bottom
 # plate is X, and a lower unit's plate beside it would couple its bit
-# straight onto X (about 0.2 fF, 0.2 LSB).
+# straight onto X (about 0.2 fF, 0.2 LSB). The bit-6 units stand at the edge
+# columns and a bit-9 pair above the bridges: there a unit's bottom plate
+# couples 0.3 to 0.4 fF more to X, and bit 6 is the unit that the
+# calibration matches the lower segment to, so the excess would count twice
+# at every major transition (0.9 LSB of DNL in the model).
 set upper_rows {
     {n9 p9 n7 p7 .  .  p9 n9}
     {n9 p9 n8 p8 p8 n8 p9 n9}
