@@ -720,8 +720,10 @@ that is unknown after reset. Both benches are compiled afresh in each run.
    * - Failures with the planted majority of two votes of five
      - 35
 
-These figures are from ``make logic`` on revision c4c1641 and from
-``signoff sim`` of bench logic on the branch that brought it (3c3ef27).
+The checks, failures and unknowns are from bench logic in the CI run of
+82c365e (model and RTL), which took 30 s of CPU; the fault's count is from
+``signoff run`` of that fault on the branch that brought the bench
+(3c3ef27) and was caught again in the CI run.
 
 7.2 Stock flow
 ~~~~~~~~~~~~~~
@@ -754,8 +756,10 @@ corner (the kit has no 125 C view, so these are its nearest views).
    * - Wall and CPU time on 2 cores
      - 219 s and 338 s
 
-These figures are from ``signoff sim`` of bench flow on the branch that
-brought it (22bca72); five runs gave the same slack and violations.
+The slack, violations and cell count are from bench flow in the CI run of
+82c365e (routed layout); the area and times from ``signoff sim`` of bench
+flow on the branch that brought it (22bca72). Six runs gave the same slack
+and violations.
 
 8 CPU time and run time
 -----------------------

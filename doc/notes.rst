@@ -405,6 +405,54 @@ and its fix.
        it as incomplete and leaves the worst DNL unprinted, while the sine
        takes the full scale of the model's own MSB step. The patched copy
        then read 45.0 dB at ss_1v62_m40 (one draw by hand).
+   * - The model's parameter file could not be read by Icarus (operand
+       width errors at its string case), so the controller's bench around
+       the model could not run in Icarus.
+     - Icarus compares a string case item as a vector.
+     - The bench around the model is built with Verilator, as the model
+       is; only the reset test, which needs unknown values, runs in Icarus
+       on sar_ctrl alone.
+   * - A hand test fed the model a couple line with its fields shifted by
+       one, and the run went on with the misread numbers.
+     - A plate index read as an integer from "0.0017" leaves the rest of
+       the number to the next field, so the field count still matched.
+     - The reader also checks the plate, units, area and the MIM part
+       against the total of each couple line, and stops on a bad one.
+   * - The first timing of the routed controller reported rst_n without an
+       input delay, and 56 driver pins without parasitics (bench flow, by
+       hand).
+     - rst_n had only a maximum-delay bound; the 56 pins were unused
+       half-adder outputs, a clock-load cell and a tie output, with no
+       load.
+     - rst_n gets an input delay of 0 under its 5 ns bound. A driver
+       without parasitics is accepted only when its net has no other pin
+       and no port.
+   * - The first builds of the logic bench stopped on Verilator warnings
+       (width and latch), on a format it does not take (%+.4f), and took
+       68.6 s of CPU for 15 MB of C++; its cal_en low case failed 11
+       checks, and dropping one term of cal_clip was not caught.
+     - Verilator inlines every task call (twelve calibration call sites),
+       the bench took a high level for a rising edge, and the clip cases
+       clipped both searches at once.
+     - Explicit widths and casts, one call site for each task driven from
+       a case table (2.5 MB, 27 to 31 s), waits on rising edges of comp_en
+       and sample, and single-clip cases that change the model's offset
+       between the two searches.
+   * - The reset test's comparator pattern raced its own start, and Icarus
+       refused genvar-indexed connections.
+     - With the clock starting low, the x-to-0 change at time zero acted
+       as a falling edge.
+     - The clock starts high, and two controller instances take part
+       selects of one output vector each.
+   * - Stand-in cells of the block benches' known-answer tests gave wrong
+       figures (a delay line loaded by the next one, nets nested too deep,
+       a singular operating point, a 0.2 ns injection pulse the time
+       points could not resolve, switch runs that aborted).
+     - Faults of the stand-ins, not of the benches.
+     - Each delay line has its own driver, the probed nets are ports of
+       the stand-in, held plates have 1e13 ohm to ground, injection is
+       coupled through a capacitor, and the switch stand-ins use RC
+       delays and tanh thresholds.
 
 2 Recorded runs
 ---------------
