@@ -833,7 +833,10 @@ Table 13 lists what has been run and what has not. The list in
        sample-overstress); benches sample and switch are not run by the
        sign-off, since no row uses them
    * - Comparator kick at the crossing ss, 1.98 V, -40 C
-     - 1.42 mV against 1 mV on the first-cut array (pending: kick-crossing)
+     - 1.58 mV against 1 mV, and one decision of 120 (residue +0.432 mV)
+       against its residue, so code 96 read 95 once; inner error 0.41 LSB
+       (signoff sim of bench adc on revision ecb447f, extracted array and
+       trim; pending: kick-crossing)
    * - Block crossings outside the corners, mismatch runs of the whole
        converter
      - run outside CI and recorded in doc/notes.rst (``make crossings``,

@@ -191,7 +191,8 @@ numbers of that review.
        vref PMOS on bits 9 to 6 (doc/notes.rst).
      - Bench ``adc`` rows ``conversion_decisions`` (wrong_decisions) and
        ``comparator_kick`` (kick_mv, 1 mV) at every corner, and its printed
-       codes. The crossing at ss, 1.98 V, -40 C reads 1.42 mV (pending row
+       codes. The crossing at ss, 1.98 V, -40 C reads 1.58 mV on the
+       present array, with one wrong decision (pending row
        ``kick-crossing``). In the CI run of 739f158 no decision of the 120 at
        any corner went against its residue, with kicks of 0.21 to
        0.92 mV on the extracted core; the earlier run of 048b35a had six.

@@ -1001,3 +1001,12 @@ gave a calibrated DNL of 0.41 LSB, an INL of 0.55 LSB, an SNDR of 59.4 dB, a
 residue of 0.043 LSB and a gain error of 13.6 % before and 13.4 % after the
 trim, in 123 s of CPU.
 
+Bench adc was run again at the crossing of ss, 1.98 V and -40 C on the
+present layout (``signoff sim signoff/odisar.toml adc --corner ss_1v62_m40
+--at vdd=1.98``, revision ecb447f, extracted array and trim, other cells
+schematic). It calibrated to trim 44 and read codes 96 and 95, 252, 388,
+636, 772 and 928, an inner error of 0.41 LSB and model agreement of 1 LSB,
+with a kick of 1.58 mV (1.42 mV on the first-cut array) and one wrong
+decision, a residue of +0.432 mV decided low. Pending row kick-crossing
+holds it. The run took 1187 s of CPU.
+

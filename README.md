@@ -55,8 +55,8 @@ codes above the bridge error's zero. Four items stay on `signoff/pending`:
 the settling of the drawn core is judged with the sampling switch, the
 switches and the comparator still as schematics; the sampling switch's
 bootstrap exceeds vdd by up to 9.45 mV on one terminal pair (four recorded
-attempts); and the comparator kick reads 1.42 mV at the crossing of ss,
-1.98 V and -40 C on the first-cut array; and, at the corner crossings
+attempts); the comparator kick reads 1.58 mV at the crossing of ss,
+1.98 V and -40 C, where one decision of 120 went against its residue; and, at the corner crossings
 outside CI, the trim's reach at code 0 is 0.071 LSB short at ss with res
 and cap low and its step at the zero 0.159 LSB at ff, 1.98 V with res and
 cap high. All four planted faults (comparator
