@@ -1010,3 +1010,12 @@ with a kick of 1.58 mV (1.42 mV on the first-cut array) and one wrong
 decision, a residue of +0.432 mV decided low. Pending row kick-crossing
 holds it. The run took 1187 s of CPU.
 
+``.ci/run`` on a clean clone of 57f92fd, after the refactors of the review
+(one writer of the by-hand header and cells, one MIM formula in the model's
+parameters, two drive bits in the model) and the kick crossing above, took
+36.2 minutes of wall time and exited 0: SIGNOFF PASS for
+signoff/odisar.toml (29 of 29 rows, three faults caught) and SIGNOFF OPEN
+for signoff/sar_dac.toml (its settling row). Every figure of benches adc,
+model and trim equalled the run of 82c365e; bench adc took 1261 s to 1287 s
+of CPU a corner and bench model 170 s to 190 s.
+
