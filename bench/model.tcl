@@ -11,6 +11,7 @@ source [file join $root model params.tcl]
 source [file join $root model run.tcl]
 source [file join $root meas linearity.tcl]
 source [file join $root meas sinefit.tcl]
+source [file join $root meas weights.tcl]
 source [file join $root bench corner.tcl]
 
 # ----------------------------------------------------------------------------
@@ -73,6 +74,22 @@ puts [format "sample_pedestal_mv = %.4f" [expr {1e3 * [lindex [dict get $samplin
 puts [format "sample_lag_ns = %.4f" [expr {1e3 * [lindex [dict get $sampling lag] 0]}]]
 puts [format "sample_fit_residual_mv = %.4f" [expr {1e3 * [dict get $sampling residual]}]]
 puts [format "droop_mv = %.4f" [expr {1e3 * [lindex [dict get $sampling droop] 0]}]]
+
+# ----------------------------------------------------------------------------
+# Upper weights, X and Y floating
+# ----------------------------------------------------------------------------
+
+# Each bit against bit 6 at the calibrated lower node, and the systematic
+# width error of the code below each multiple of 64 that they give
+set errors [weights::errors [weights::read $parameters]]
+foreach bit {9 8 7} {
+    puts [format "weight_error_bit${bit}_lsb = %.4f" [dict get $errors $bit]]
+}
+set transitions [weights::transitions $errors]
+dict for {code value} $transitions {
+    puts [format "transition_${code}_lsb = %.4f" $value]
+}
+puts [format "transition_lsb = %.4f" [expr {abs([weights::worst $transitions])}]]
 
 # ----------------------------------------------------------------------------
 # Calibration at plus and minus 4 sigma of offset

@@ -227,41 +227,44 @@ proc draw_tracks {block} {
 
 load sar_array
 
-# Placement, top row first. Each slot is side and bit, b for the bridge,
-# . for a dummy. Upper units (top plate X) stand above the lower units (top
-# plate Y), each bit of a side is point-symmetric about its band's centre
-# where the slots allow, and both sides share the column centroid. The
-# bridges sit in the middle of the row where the two bands meet, with the
-# calibration units beside them. Dummies flank each bridge: a bridge's bottom
-# plate is X, and a lower unit's plate beside it would couple its bit
-# straight onto X (about 0.2 fF, 0.2 LSB). The bit-6 units stand at the edge
-# columns and a bit-9 pair above the bridges: there a unit's bottom plate
-# couples 0.3 to 0.4 fF more to X, and bit 6 is the unit that the
-# calibration matches the lower segment to, so the excess would count twice
-# at every major transition (0.9 LSB of DNL in the model).
+# Placement, top row first. Each slot is side and bit, b for a bridge, .
+# for a dummy. Every column carries one node: the p side in columns 0, 1, 6
+# and 7, the n side in 2 to 5, so that both sides share the column centroid
+# and a p strap stands beside an n strap in two places only. The upper units
+# (top plate X) stand above three middle rows, the lower units (top plate Y)
+# below them. The bridges and calibration units sit in the middle row
+# between dummies, with a row of dummies above and below, because a bridge's
+# bottom plate is X and a plate beside it would couple its bit straight
+# onto X.
 set upper_rows {
-    {n9 p9 n7 p7 .  .  p9 n9}
-    {n9 p9 n8 p8 p8 n8 p9 n9}
-    {n9 p9 n8 p8 p8 n8 p9 n9}
-    {n6 p6 n9 p9 p7 n7 p9 n9}
+    {p9 p9 n9 n9 .  n9 .  p9}
+    {p8 p6 n8 n6 n9 n8 p9 p8}
+    {p8 p7 n8 n7 n7 n8 p7 p8}
+    {p9 p9 n9 n9 n9 n9 p9 p9}
+}
+set middle_rows {
+    {.  .  .  .  .  .  .  . }
+    {p0 .  n0 .  nb .  pb . }
+    {.  .  .  .  .  .  .  . }
 }
 set lower_rows {
-    {n1 .  nb pb .  n0 p2 n2}
-    {n5 p5 .  .  p0 n4 p5 n5}
-    {n5 p5 n4 p4 p4 n4 p5 n5}
-    {n5 p5 n3 p3 p4 n4 p5 n5}
-    {n5 p5 n3 p3 p3 n3 p5 n5}
-    {n5 p5 n4 p4 p3 n3 p5 n5}
-    {n5 p5 n4 p4 p4 n4 p5 n5}
-    {n5 p5 n4 p1 p4 .  p5 n5}
-    {n2 p2 n5 p4 p5 .  p5 n5}
+    {p5 p5 n5 n5 n5 n5 p5 p5}
+    {p4 p4 n4 n4 n4 n4 p4 p4}
+    {p3 p2 n3 n2 n1 n3 p1 p3}
+    {p5 p5 n5 n5 n5 n5 p5 p5}
+    {p5 p5 n5 n5 n5 n5 p5 p5}
+    {p3 p5 n3 n5 n2 n3 p2 p3}
+    {p4 p4 n4 n4 n4 n4 p4 p4}
+    {p5 .  n5 .  n5 n5 p5 p5}
 }
 
 # Units of each bit, as in the schematic
 set units_per_bit {9 8 8 4 7 2 6 1 5 16 4 8 3 4 2 2 1 1 0 1}
 
-# Bottom-plate buses: left of the array, or right
-set left_bits {9 8 7 6 1}
+# Bottom-plate buses: left of the array, or right. The calibration units
+# run left, because a track to the right would pass under the bridges,
+# whose bottom plates are X.
+set left_plates {p9 p8 p7 p6 p1 p0 n9 n8 n7 n6 n1 n0}
 
 # ----------------------------------------------------------------------------
 # Grid
@@ -273,52 +276,42 @@ set big      [expr {max($unit, $bridge)}]
 set pitch_x  [grid [expr {$big + 3.2}]]
 set pitch_y  [grid [expr {($big + $unit) / 2.0 + 1.85}]]
 set columns  [llength [lindex $upper_rows 0]]
-set strap    1.2
-
-# Band gap: bridge capm top (edge) to the capm of the upper unit above it.
-# It holds a vss shield on metal4 and, above it, the bridge's X connection.
-set edge     [expr {$big / 2.0}]
-set upper_y0 [expr {$edge + 3.2 + $unit / 2.0}]
+set rows     [concat $upper_rows $middle_rows $lower_rows]
+set row_count [llength $rows]
+set upper_count [llength $upper_rows]
+set bridge_row  [expr {$upper_count + 1}]
+set lower_first [expr {$upper_count + [llength $middle_rows]}]
 
 proc column_x {column} {
     global pitch_x
     return [expr {$column * $pitch_x}]
 }
-proc upper_y {row} {
-    global upper_y0 pitch_y
-    return [expr {$upper_y0 + $row * $pitch_y}]
-}
-proc lower_y {row} {
+proc row_y {row} {
     global pitch_y
     return [expr {-$row * $pitch_y}]
 }
 
-# slots(band,row,column) = {side what}, rows counted away from the gap
 array set slots {}
-set count [llength $upper_rows]
-for {set row 0} {$row < $count} {incr row} {
-    set tokens [lindex $upper_rows [expr {$count - 1 - $row}]]
+for {set row 0} {$row < $row_count} {incr row} {
+    set tokens [lindex $rows $row]
+    if {[llength $tokens] != $columns} {error "row $row holds [llength $tokens] slots"}
     for {set column 0} {$column < $columns} {incr column} {
-        set slots(upper,$row,$column) [lindex $tokens $column]
+        set slots($row,$column) [lindex $tokens $column]
     }
 }
-set count [llength $lower_rows]
-for {set row 0} {$row < $count} {incr row} {
-    set tokens [lindex $lower_rows $row]
-    for {set column 0} {$column < $columns} {incr column} {
-        set slots(lower,$row,$column) [lindex $tokens $column]
-    }
-}
-set upper_count [llength $upper_rows]
-set lower_count [llength $lower_rows]
 
-# Check the table against the schematic
+# Check the table against the schematic, and one node a column
 array set placed {}
-foreach key [array names slots] {
-    set token $slots($key)
-    if {$token ne "." && [string index $token 1] ne "b"} {
-        incr placed($token)
+for {set column 0} {$column < $columns} {incr column} {
+    set sides {}
+    for {set row 0} {$row < $row_count} {incr row} {
+        set token $slots($row,$column)
+        if {$token eq "."} {continue}
+        if {[string index $token 0] ni $sides} {lappend sides [string index $token 0]}
+        if {[string index $token 1] ne "b"} {incr placed($token)}
     }
+    if {[llength $sides] != 1} {error "column $column holds the sides $sides"}
+    set column_side($column) $sides
 }
 foreach side {p n} {
     foreach {bit units} $units_per_bit {
@@ -332,116 +325,140 @@ foreach side {p n} {
 # Capacitors
 # ----------------------------------------------------------------------------
 
-foreach key [array names slots] {
-    lassign [split $key ,] band row column
-    set token $slots($key)
-    set x [column_x $column]
-    set y [${band}_y $row]
-    if {$token eq "."} {
-        mim_dummy $unit $x $y
-    } elseif {[string index $token 1] eq "b"} {
-        mim $bridge $x $y
-    } else {
-        mim $unit $x $y
-    }
-}
-
-# Ring of dummies
+# A ring of dummies closes the grid on every side
 set ring_left   -1
 set ring_right  $columns
-set ring_top    [upper_y $upper_count]
-set ring_bottom [lower_y $lower_count]
-set ring_rows   [list $ring_top $ring_bottom]
-for {set row 0} {$row < $upper_count} {incr row} {lappend ring_rows [upper_y $row]}
-for {set row 0} {$row < $lower_count} {incr row} {lappend ring_rows [lower_y $row]}
-foreach y $ring_rows {
-    mim_dummy $unit [column_x $ring_left] $y
-    mim_dummy $unit [column_x $ring_right] $y
-}
-for {set column 0} {$column < $columns} {incr column} {
-    mim_dummy $unit [column_x $column] $ring_top
-    mim_dummy $unit [column_x $column] $ring_bottom
-}
-
-# Ring joined on metal4
-set left  [column_x $ring_left]
-set right [column_x $ring_right]
-rect m4 [expr {$left - 0.5}] $ring_bottom [expr {$left + 0.5}] $ring_top
-rect m4 [expr {$right - 0.5}] $ring_bottom [expr {$right + 0.5}] $ring_top
-rect m4 $left [expr {$ring_top - 0.5}] $right [expr {$ring_top + 0.5}]
-rect m4 $left [expr {$ring_bottom - 0.5}] $right [expr {$ring_bottom + 0.5}]
-
-# Dummies at the outer end of a column reach the ring
-foreach {band ring} [list upper $ring_top lower $ring_bottom] {
-    set count [set ${band}_count]
-    for {set column 0} {$column < $columns} {incr column} {
-        set row $count
-        while {$row > 0 && $slots($band,[expr {$row - 1}],$column) eq "."} {incr row -1}
-        if {$row < $count} {
-            set x [column_x $column]
-            rect m4 [expr {$x - 0.5}] [${band}_y $row] [expr {$x + 0.5}] $ring
+set ring_top    [row_y -1]
+set ring_bottom [row_y $row_count]
+set dummy_count 0
+for {set row -1} {$row <= $row_count} {incr row} {
+    for {set column $ring_left} {$column <= $ring_right} {incr column} {
+        set x [column_x $column]
+        set y [row_y $row]
+        set token [expr {[info exists slots($row,$column)] ? $slots($row,$column) : "."}]
+        if {$token eq "."} {
+            mim $unit $x $y
+            incr dummy_count
+        } elseif {[string index $token 1] eq "b"} {
+            mim $bridge $x $y
+        } else {
+            mim $unit $x $y
         }
     }
 }
 
-# Shield between the bands, tied to the ring
-set shield_low  [expr {$edge + 0.45}]
-set shield_high [expr {$edge + 0.9}]
-rect m4 $left $shield_low $right $shield_high
+# ----------------------------------------------------------------------------
+# Shield
+# ----------------------------------------------------------------------------
+
+# A vss sheet on metal4 covers the whole grid and takes in every dummy's
+# plates. Each active unit sits in a window of the same size around its top
+# pad and bottom-plate strip, so that no unit sees another unit's metal4
+# and every unit carries the same edges.
+set clear 0.5
+
+# A top pad keeps 1 um from the sheet: at 0.5 um the sidewalls of thick
+# metal4 added 49 fF to each lower node and cut the trim's reach by 8 %
+set pad_clear 1.0
+set pad   [mim_pad $unit]
+lassign [mim_strip $unit] strip_left strip_right
+set strip_half [expr {$unit / 2.0 + 0.14}]
+set sheet_left   [expr {[column_x $ring_left] - $pad - $clear}]
+set sheet_right  [expr {[column_x $ring_right] + $strip_right + $clear}]
+set sheet_top    [expr {$ring_top + $strip_half + $clear}]
+set sheet_bottom [expr {$ring_bottom - $strip_half - $clear}]
+rect m4 $sheet_left $sheet_bottom $sheet_right $sheet_top
+
+proc window {x y size {reach 0.0} {pad_clear 0.5}} {
+    global clear
+    set pad [mim_pad $size]
+    lassign [mim_strip $size] strip_left strip_right
+    set half [expr {$size / 2.0 + 0.14}]
+    box values [grid [expr {$x - $pad - $pad_clear}]]um [grid [expr {$y - $pad - $pad_clear}]]um \
+        [grid [expr {$x + $pad + $pad_clear}]]um [grid [expr {$y + $pad + $pad_clear}]]um
+    erase m4
+    box values [grid [expr {$x + $pad}]]um [grid [expr {$y - $half - $clear}]]um \
+        [grid [expr {$x + max($strip_right, $reach) + $clear}]]um [grid [expr {$y + $half + $clear}]]um
+    erase m4
+}
+
+# A dummy inside the grid keeps its window, so that the sheet around every
+# unit has the same shape, and joins the sheet by a neck from its strip.
+# A solid corner of the sheet beside three windows breaks met4.5a.
+proc dummy_tie {x y} {
+    global unit clear
+    set pad [mim_pad $unit]
+    lassign [mim_strip $unit] strip_left strip_right
+    rect m4 [expr {$x + $pad - 0.3}] [expr {$y - $pad}] [expr {$x + $strip_right}] [expr {$y + $pad}]
+    rect m4 [expr {$x + $strip_right}] [expr {$y - 0.5}] [expr {$x + $strip_right + $clear + 0.1}] [expr {$y + 0.5}]
+}
+
+# The bridge's window reaches right to the landing of its X run, which
+# keeps 1.6 um of metal5 from the next column's strap and 0.3 um of sheet
+# beside the next window
+set landing [expr {[lindex [mim_strip $bridge] 1] + 0.15}]
+for {set row 0} {$row < $row_count} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set token $slots($row,$column)
+        if {$token eq "."} {
+            window [column_x $column] [row_y $row] $unit
+        } elseif {[string index $token 1] eq "b"} {
+            window [column_x $column] [row_y $row] $bridge [expr {$landing + 0.7}]
+        } else {
+            window [column_x $column] [row_y $row] $unit 0.0 $pad_clear
+        }
+    }
+}
+
+# Under each column's strap the sheet is cut from the first row to the
+# last, which takes 27 fF off each lower node and 13 fF off each top plate;
+# the units of a column share one node, so the cut joins like to like
+set slot_half 2.3
+for {set column 0} {$column < $columns} {incr column} {
+    set x [column_x $column]
+    box values [grid [expr {$x - $slot_half}]]um [grid [row_y [expr {$row_count - 1}]]]um \
+        [grid [expr {$x + $slot_half}]]um [grid [row_y 0]]um
+    erase m4
+}
+for {set row 0} {$row < $row_count} {incr row} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$slots($row,$column) eq "."} {
+            dummy_tie [column_x $column] [row_y $row]
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Top plates
 # ----------------------------------------------------------------------------
 
-# Each column of a band carries one top plate net on a metal4 strap over its
-# own units. The strap climbs to metal5 on its outermost unit, crosses the
-# ring and drops to its bus on metal4: the p-side bus next to the ring, the
-# n-side bus beyond it, reached over the p-side bus. Both buses lie on the
-# same layer and span the whole array, so that both sides see the same load,
-# and stand 3 um apart to
-# keep the p-to-n coupling of the top plates low.
-set upper_drop [expr {$ring_top + $unit / 2.0 + 1.2}]
-set lower_drop [expr {$ring_bottom - $unit / 2.0 - 1.2}]
+# Each column carries its node on a metal5 strap over the whole grid, ring
+# included, and every active unit rises to it by one via4 at its centre. X
+# straps run from the ring above to the first middle row, Y straps from
+# the ring below to the bridge row, so that every unit has the same strap
+# over it and past both its ends.
+set x_end [expr {[row_y $upper_count] - 1.5}]
+set y_end [expr {[row_y $bridge_row] + 1.5}]
+set upper_drop [expr {$sheet_top + 1.4}]
+set lower_drop [expr {$sheet_bottom - 1.4}]
 array set bus_rise {p {2.0 3.0} n {6.0 7.0}}
 array set bus_hop  {p 0.0 n 5.0}
-
-proc strap {band column} {
-    global slots strap upper_count lower_count
-    set count [set ${band}_count]
-    set last -1
-    set side ""
-    set x [column_x $column]
-    for {set row 0} {$row < $count} {incr row} {
-        set token $slots($band,$row,$column)
-        if {$token eq "."} {continue}
-        if {$side ne "" && $side ne [string index $token 0]} {error "column $column of the $band band mixes sides"}
-        set side [string index $token 0]
-        if {$last < 0} {
-            set first $row
-        } elseif {$last != $row - 1} {
-            # over dummies on metal5
-            via via4 $x [${band}_y $last]
-            via via4 $x [${band}_y $row]
-            rect m5 [expr {$x - 0.8}] [${band}_y $last] [expr {$x + 0.8}] [${band}_y $row]
-        }
-        set from [expr {$last >= 0 && $last == $row - 1 ? $last : $row}]
-        rect m4 [expr {$x - $strap / 2}] [${band}_y $from] [expr {$x + $strap / 2}] [${band}_y $row]
-        set last $row
-    }
-    via via4 $x [${band}_y $last]
-    return [list $side [${band}_y $last]]
-}
 
 array set bus_columns {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
-    foreach {band drop sign prefix} [list upper $upper_drop 1 x lower $lower_drop -1 y] {
-        lassign [strap $band $column] side end
-        lappend bus_columns($prefix$side) $x
+    set side $column_side($column)
+    for {set row 0} {$row < $row_count} {incr row} {
+        if {$slots($row,$column) ne "."} {
+            via via4 $x [row_y $row]
+        }
+    }
+    foreach {prefix from to drop sign} [list x $x_end $upper_drop $upper_drop 1 y $y_end $lower_drop $lower_drop -1] {
         set hop [expr {$drop + $sign * $bus_hop($side)}]
-        rect m5 [expr {$x - 0.8}] $end [expr {$x + 0.8}] $hop
+        rect m5 [expr {$x - 0.8}] $from [expr {$x + 0.8}] $hop
         via via4 $x $hop
         rect m4 [expr {$x - 0.3}] $hop [expr {$x + 0.3}] [expr {$drop + $sign * [lindex $bus_rise($side) 1]}]
+        lappend bus_columns($prefix$side) $x
     }
 }
 foreach {prefix drop sign} [list x $upper_drop 1 y $lower_drop -1] {
@@ -452,49 +469,20 @@ foreach {prefix drop sign} [list x $upper_drop 1 y $lower_drop -1] {
     }
 }
 
-# Bridge bottom plates reach X under the shield on a metal3 tab, then rise
-# to a metal4 run over the shield into the strap above
+# Each bridge's bottom plate leaves its strip on metal4 for a via4 landing,
+# then runs up on metal5 beside its column's Y strap and joins the X strap
+# of the same column in the first middle row
+lassign [mim_strip $bridge] bridge_strip_left bridge_strip_right
 for {set column 0} {$column < $columns} {incr column} {
-    if {[string index $slots(lower,0,$column) 1] ne "b"} {continue}
+    if {[string index $slots($bridge_row,$column) 1] ne "b"} {continue}
     set x [column_x $column]
-    set plate [mim_plate_right $bridge]
-    set tab_top [expr {$edge + 1.75}]
-    rect m3 [expr {$x + $plate - 0.56}] [expr {$bridge / 2.0 + 0.1}] [expr {$x + $plate}] $tab_top
-    via via3 [expr {$x + $plate - 0.28}] [expr {$edge + 1.5}]
-    rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $plate}] $tab_top
-    rect m4 [expr {$x - $strap / 2}] [expr {$edge + 1.25}] [expr {$x + $strap / 2}] [upper_y 0]
-}
-
-# A bridge's plate contact faces the next column's top plate across the
-# channel: vss walls on metal4 stand in both channels beside every bridge
-proc slot_size {token} {
-    global unit bridge
-    return [expr {[string index $token 1] eq "b" ? $bridge : $unit}]
-}
-for {set column 0} {$column < $columns} {incr column} {
-    if {[string index $slots(lower,0,$column) 1] ne "b"} {continue}
-    foreach pair [list [list [expr {$column - 1}] $column] [list $column [expr {$column + 1}]]] {
-        lassign $pair left_column right_column
-        set left_size  [expr {$left_column < 0 ? $unit : [slot_size $slots(lower,0,$left_column)]}]
-        set right_size [expr {$right_column >= $columns ? $unit : [slot_size $slots(lower,0,$right_column)]}]
-        set from [expr {[column_x $left_column] + $left_size / 2.0 + 1.66}]
-        set to   [expr {[column_x $right_column] - $right_size / 2.0}]
-        set x    [expr {($from + $to) / 2.0}]
-        rect m4 [expr {$x - 0.2}] [lower_y 1] [expr {$x + 0.2}] $shield_high
-        set wall($right_column) $x
-    }
-}
-
-# Dummies beside a bridge rise to the shield, those under it reach a wall
-for {set column 0} {$column < $columns} {incr column} {
-    set x [column_x $column]
-    if {$slots(lower,0,$column) eq "."} {
-        rect m4 [expr {$x - 0.5}] [lower_y 0] [expr {$x + 0.5}] $shield_low
-    }
-    if {$slots(lower,1,$column) eq "." && [string index $slots(lower,0,$column) 1] eq "b"} {
-        set y [lower_y 1]
-        rect m4 $x [expr {$y - 0.5}] $wall([expr {$column + 1}]) [expr {$y + 0.5}]
-    }
+    set y [row_y $bridge_row]
+    set run_x [expr {$x + $landing}]
+    rect m4 [expr {$x + $bridge_strip_left}] [expr {$y - 0.7}] [expr {$run_x + 0.7}] [expr {$y + 0.7}]
+    via via4 $run_x $y
+    set join_y [row_y $upper_count]
+    rect m5 [expr {$run_x - 0.8}] $y [expr {$run_x + 0.8}] $join_y
+    rect m5 [expr {$x - 0.8}] [expr {$join_y - 0.8}] [expr {$run_x + 0.8}] [expr {$join_y + 0.8}]
 }
 
 # ----------------------------------------------------------------------------
@@ -504,13 +492,13 @@ for {set column 0} {$column < $columns} {incr column} {
 # In every row each bottom-plate net has its own metal2 track under the
 # units, entered by a via2 in the plate beside the capm. Tracks run out under
 # the ring to vertical metal2 buses, crossing the other buses on metal1.
-set bus_left_edge  [expr {[column_x $ring_left] - $unit / 2.0 - 0.8}]
-set bus_right_edge [expr {[column_x $ring_right] + [mim_plate_right $unit] + 0.6}]
+set bus_left_edge  [expr {$sheet_left - 0.3}]
+set bus_right_edge [expr {$sheet_right + 0.3}]
 set left_nets  {}
 set right_nets {}
 foreach side {p n} {
     foreach {bit units} $units_per_bit {
-        if {$bit in $left_bits} {lappend left_nets bp_$side$bit} else {lappend right_nets bp_$side$bit}
+        if {"$side$bit" in $left_plates} {lappend left_nets bp_$side$bit} else {lappend right_nets bp_$side$bit}
     }
 }
 array set bus_x {}
@@ -527,33 +515,31 @@ foreach net $right_nets {
 array set bus_low {}
 array set bus_high {}
 
-foreach band {upper lower} {
-    for {set row 0} {$row < [set ${band}_count]} {incr row} {
-        set y [${band}_y $row]
-        set row_nets {}
-        for {set column 0} {$column < $columns} {incr column} {
-            set token $slots($band,$row,$column)
-            if {$token eq "." || [string index $token 1] eq "b"} {continue}
-            set net bp_$token
-            if {$net ni $row_nets} {lappend row_nets $net}
-            set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
-            set via_x [expr {[column_x $column] + $unit / 2.0 + 0.45}]
-            via via2 $via_x $track
-            if {$net in $left_nets} {
-                rect m2 $bus_left_edge [expr {$track - 0.15}] $via_x [expr {$track + 0.15}]
-            } else {
-                rect m2 $via_x [expr {$track - 0.15}] $bus_right_edge [expr {$track + 0.15}]
-            }
+for {set row 0} {$row < $row_count} {incr row} {
+    set y [row_y $row]
+    set row_nets {}
+    for {set column 0} {$column < $columns} {incr column} {
+        set token $slots($row,$column)
+        if {$token eq "." || [string index $token 1] eq "b"} {continue}
+        set net bp_$token
+        if {$net ni $row_nets} {lappend row_nets $net}
+        set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
+        set via_x [expr {[column_x $column] + $unit / 2.0 + 0.45}]
+        via via2 $via_x $track
+        if {$net in $left_nets} {
+            rect m2 $bus_left_edge [expr {$track - 0.15}] $via_x [expr {$track + 0.15}]
+        } else {
+            rect m2 $via_x [expr {$track - 0.15}] $bus_right_edge [expr {$track + 0.15}]
         }
-        foreach net $row_nets {
-            set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
-            set edge_x [expr {$net in $left_nets ? $bus_left_edge : $bus_right_edge}]
-            via via1 $edge_x $track
-            rect m1 $edge_x [expr {$track - 0.15}] $bus_x($net) [expr {$track + 0.15}]
-            via via1 $bus_x($net) $track
-            set bus_low($net)  [expr {[info exists bus_low($net)] ? min($bus_low($net), $track) : $track}]
-            set bus_high($net) [expr {[info exists bus_high($net)] ? max($bus_high($net), $track) : $track}]
-        }
+    }
+    foreach net $row_nets {
+        set track [expr {$y + 1.5 - [lsearch $row_nets $net] * 0.6}]
+        set edge_x [expr {$net in $left_nets ? $bus_left_edge : $bus_right_edge}]
+        via via1 $edge_x $track
+        rect m1 $edge_x [expr {$track - 0.15}] $bus_x($net) [expr {$track + 0.15}]
+        via via1 $bus_x($net) $track
+        set bus_low($net)  [expr {[info exists bus_low($net)] ? min($bus_low($net), $track) : $track}]
+        set bus_high($net) [expr {[info exists bus_high($net)] ? max($bus_high($net), $track) : $track}]
     }
 }
 foreach net [concat $left_nets $right_nets] {
@@ -621,7 +607,7 @@ foreach {net x} [list vss $vss_x vdd $vdd_x vcm $vcm_x] {
         extend $block s $net $x
     }
 }
-rect m4 $vss_x $shield_low $left $shield_high
+rect m4 $vss_x [expr {[row_y $bridge_row] - 0.5}] $sheet_left [expr {[row_y $bridge_row] + 0.5}]
 
 draw_tracks top
 draw_tracks bottom

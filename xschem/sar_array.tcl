@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] schgen.tcl]
 # 8 to 10 codes.
 set unit      4.0
 set bridge    4.92
-set dummies   36
+set dummies   74
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout xp} {inout xn} {inout yp} {inout yn}}
 foreach side {p n} {

@@ -1,0 +1,168 @@
+# ============================================================================
+# weights.tcl  effective bit weights and major transitions of the array
+# ============================================================================
+
+namespace eval weights {
+    # capacitor of each decision: bit k of dac_hi moves after decision k
+    variable nominal {9 256 8 128 7 64 6 32 5 16 4 8 3 4 2 2 1 1 0 1}
+}
+
+proc weights::check_number {value what} {
+    if {![string is double -strict $value]} {
+        error "weights: $what is not a number: '$value'"
+    }
+}
+
+# The parameters that the weights need, from the model's parameter file:
+# node totals, bridge and every coupling between a node and a bottom plate
+proc weights::read {path} {
+    if {![file readable $path]} {
+        error "weights: cannot read $path"
+    }
+    set file [open $path]
+    set text [::read $file]
+    close $file
+    set result [dict create couple [dict create]]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            total_x - total_y0 - bridge {
+                check_number [lindex $words 1] [lindex $words 0]
+                dict set result [lindex $words 0] [lindex $words 1]
+            }
+            couple {
+                lassign $words - node plate total
+                if {$node ni {xp xn yp yn} || ![string is integer -strict $plate]} {
+                    error "weights: cannot read the coupling line '$line'"
+                }
+                check_number $total "the coupling of $node to plate $plate"
+                dict set result couple "$node $plate" $total
+            }
+        }
+    }
+    foreach name {total_x total_y0 bridge} {
+        if {![dict exists $result $name]} {
+            error "weights: $path has no $name"
+        }
+    }
+    if {[dict size [dict get $result couple]] == 0} {
+        error "weights: $path has no couplings"
+    }
+    return $result
+}
+
+proc weights::coupling {parameters node plate} {
+    set couple [dict get $parameters couple]
+    if {[dict exists $couple "$node $plate"]} {
+        return [dict get $couple "$node $plate"]
+    }
+    return 0.0
+}
+
+# Differential top-plate step of capacitor bit (p plate up by 1 V, n plate
+# down by 1 V) with X and Y floating and a total cy on each lower node. Each
+# side solves cx dX - cb dY = qX, cy dY - cb dX = qY.
+proc weights::step {parameters bit cy} {
+    set cx [dict get $parameters total_x]
+    set cb [dict get $parameters bridge]
+    set determinant [expr {$cx * $cy - $cb * $cb}]
+    if {$determinant <= 0} {
+        error "weights: node totals $cx and $cy fF do not exceed the bridge $cb fF"
+    }
+    set moves [list $bit 1.0 [expr {$bit + 10}] -1.0]
+    set result 0.0
+    foreach side {p n} sign {1 -1} {
+        set qx 0.0
+        set qy 0.0
+        foreach {plate move} $moves {
+            set qx [expr {$qx + $move * [coupling $parameters x$side $plate]}]
+            set qy [expr {$qy + $move * [coupling $parameters y$side $plate]}]
+        }
+        set dx [expr {($cy * $qx + $cb * $qy) / $determinant}]
+        set result [expr {$result + $sign * $dx}]
+    }
+    return $result
+}
+
+# Lower-node total at which the lower segment with its calibration unit
+# weighs as much as bit 6, which is where the calibration leaves the trim
+proc weights::calibrated_cy {parameters} {
+    set low [expr {[dict get $parameters bridge] * 1.01}]
+    set high [expr {[dict get $parameters total_y0] * 4.0}]
+    set error_low [bridge_error $parameters $low]
+    set error_high [bridge_error $parameters $high]
+    if {$error_low * $error_high > 0} {
+        error "weights: the bridge error keeps its sign from $low to $high fF"
+    }
+    for {set pass 0} {$pass < 100} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        set error_middle [bridge_error $parameters $middle]
+        if {$error_middle * $error_low > 0} {
+            set low $middle
+            set error_low $error_middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc weights::bridge_error {parameters cy} {
+    set lower 0.0
+    foreach bit {5 4 3 2 1 0} {
+        set lower [expr {$lower + [step $parameters $bit $cy]}]
+    }
+    return [expr {[step $parameters 6 $cy] - $lower}]
+}
+
+# Weight of each capacitor in LSB of bit 6 (32 LSB) at the calibrated lower
+# node, and its error against its nominal weight
+proc weights::errors {parameters} {
+    variable nominal
+    set cy [calibrated_cy $parameters]
+    set reference [step $parameters 6 $cy]
+    if {$reference <= 0} {
+        error "weights: bit 6 does not move the top plates up"
+    }
+    set result [dict create]
+    foreach {bit weight} $nominal {
+        set actual [expr {32.0 * [step $parameters $bit $cy] / $reference}]
+        dict set result $bit [expr {$actual - $weight}]
+    }
+    return $result
+}
+
+# Systematic error of the threshold into code c: decision j (the lowest set
+# bit of c) compares against the capacitors moved by the decisions above it,
+# each up for a one of c and down for a zero
+proc weights::threshold_error {errors code} {
+    set lowest 0
+    while {!(($code >> $lowest) & 1)} {
+        incr lowest
+    }
+    set total 0.0
+    for {set bit 9} {$bit > $lowest} {incr bit -1} {
+        set sign [expr {(($code >> $bit) & 1) ? 1 : -1}]
+        set total [expr {$total + $sign * [dict get $errors $bit]}]
+    }
+    return $total
+}
+
+# Width error of the code below each multiple of 64, in LSB
+proc weights::transitions {errors} {
+    set result [dict create]
+    for {set code 64} {$code < 1024} {incr code 64} {
+        dict set result $code [expr {[threshold_error $errors $code] - [threshold_error $errors [expr {$code - 1}]]}]
+    }
+    return $result
+}
+
+proc weights::worst {transitions} {
+    set worst 0.0
+    dict for {code value} $transitions {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
