@@ -538,7 +538,8 @@ memory left by an evaluation after a 0.9 V input is 0.00025 mV or less.
 5.7 Blocks
 ~~~~~~~~~~
 
-Table 8 gives the block figures of the same run.
+Table 8 gives the block figures of the same run. The sampling switch and
+the bottom-plate switches are given in section 5.10.
 
 .. list-table:: Table 8. Block figures
    :header-rows: 1
@@ -567,18 +568,6 @@ Table 8 gives the block figures of the same run.
      - 633 fF and 1670 fF
      - tt_1v80_27
      - bench nodes, extracted array (about 5 % low, see below)
-   * - Sampling switch at a 1.1 V pin
-     - 377 to 615 ohm
-     - all four
-     - bench sample, schematic, first-cut runs
-   * - Hold droop over ten comparisons
-     - 0.034 mV
-     - ff_1v98_125
-     - bench sample, schematic, first-cut runs
-   * - Bottom-plate break before make
-     - 0.125 ns to 0.245 ns
-     - all four
-     - bench switch, schematic, signoff sim after the kick repair
 
 5.8 MSB settling
 ~~~~~~~~~~~~~~~~
@@ -609,6 +598,146 @@ below. DRC, LVS and extraction pass in ``signoff run signoff/sar_dac.toml``.
 
 .. image:: layout.png
    :width: 600
+
+5.10 Sampling switch and bottom-plate switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Bench ``sample`` holds a 240.1 kHz sine of 0.97 V differential amplitude on
+the bootstrapped pair with its top-plate loads, and bench ``switch`` steps
+every bit of the bottom-plate switch bank through the hi and lo states with
+vref and vcm through 1 kohm. Their figures now come from rows of the project's own
+configuration that CI runs at every corner. Before, no row used the two
+benches, so the sign-off did not run them. The figures of Table 9 come
+from ``signoff sim signoff/odisar.toml sample --corner NAME --out
+build/sim/sample-NAME`` and the same for ``switch``, run at each corner on
+the circuits and benches of revision 277b2ea. Both cells are schematics,
+since neither is drawn. These are not figures of a CI run.
+
+An LSB is taken as 2 mV for these rows, a little under the smallest full
+scale that bench adc measures (2.07 V differential at ff_1v98_125) divided
+by 1024.
+
+.. list-table:: Table 9. Sampling switch and bottom-plate switches (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Bootstrap terminal pair beyond vdd (mV)
+     - 0
+     - 7.58
+     - 9.45
+     - 8.50
+     - 6.46
+   * - Phase-driver net beyond the rails (mV)
+     - 0
+     - 24.84
+     - 18.65
+     - 16.93
+     - 28.14
+   * - Differential error after the fit (mV)
+     - 0.3
+     - 0.031
+     - 0.040
+     - 0.031
+     - 0.027
+   * - Hold droop over ten comparisons (mV)
+     - 1
+     - 0.0011
+     - 0.0049
+     - 0.050
+     - 0.034
+   * - Supply of the switch pair (uA)
+     - 2 at tt_1v80_27
+     - 0.446
+     - 0.363
+     - 0.472
+     - 0.887
+   * - Held error of a pin, differential (mV)
+     - none
+     - 10.54, 2.89
+     - 7.69, 2.05
+     - 6.88, 1.46
+     - 13.42, 4.15
+   * - Pedestal (mV), gain error (%), aperture (ns)
+     - none
+     - -7.58, -0.30, 0.88
+     - -5.46, -0.21, 1.98
+     - -5.23, -0.15, 1.49
+     - -9.13, -0.43, 0.54
+   * - Switch at a 1.1 V and a 0.1 V pin (ohm)
+     - none
+     - 377, 332
+     - 407, 334
+     - 616, 513
+     - 383, 354
+   * - Break before make (ns)
+     - at least 0
+     - 0.162
+     - 0.232
+     - 0.245
+     - 0.125
+   * - Bit-9 bottom plates settled to 0.1 % (ns)
+     - 40
+     - 22.2
+     - 25.8
+     - 25.7
+     - 19.7
+   * - Bit-5 bottom plates settled to 0.1 % (ns)
+     - 40
+     - 29.1
+     - 34.6
+     - 33.6
+     - 25.3
+   * - Return of bit 9 to vcm (ns)
+     - none
+     - 28.6
+     - 33.3
+     - 32.4
+     - 26.8
+   * - Supply of the switch bank drivers (uA)
+     - 2 at tt_1v80_27
+     - 0.413
+     - 0.348
+     - 0.441
+     - 2.435
+   * - Vref and vcm current (uA)
+     - none
+     - 0.598, -0.011
+     - 0.666, -0.008
+     - 0.689, -0.015
+     - 0.542, -0.014
+
+The two stress rows hold every terminal pair of a bootstrap device, and
+every phase-driver net of the bootstrap, within the supply. Neither is met
+at any corner. The bootstrap pair is beyond vdd by up to 9.45 mV after
+four recorded attempts at a repair (doc/notes.rst), and a driver net
+leaves the rails by up to 28.1 mV. Both rows are listed as pending. The
+bottom-plate switch bank also leaves vdd across some pairs (24.9 mV at
+tt_1v80_27 in a copy of its deck with the nodes written out), but bench
+``switch`` prints no stress figure, so no row judges it yet (pending row
+switch-overstress).
+
+The raw held errors hold the pedestal, a gain error and a fixed aperture
+delay (mostly the 1 kohm source into the 0.6 pF plate). These move only
+the full scale and the phase, which the converter measures, and the model
+takes them from the same bench at each corner, so they have no row. The
+track error row judges what is left after the three are fitted out
+against the 0.15 LSB rms that the SNDR budget gives the distortion of the
+switch and the reference and the mismatch INL together, taken as a peak.
+The droop row holds the held difference to 0.5 LSB over the ten
+comparisons for inputs to 0.91 to 0.94 of full scale.
+
+The settling rows hold each step to the 40 ns that the design's budget
+gives the array and its switches. The 0.1 % band of bench ``switch`` is
+about 0.25 LSB of top plate for bit 9 and about 0.02 LSB for bit 5, whose
+plates are held to the same time. Settling is paced by the recovery of
+vref through its 1 kohm and 4 pF more than by the switches (doc/notes.rst).
+The current rows are judged at tt_1v80_27, where the budget is stated. At
+ff_1v98_125 the driver bank draws 2.44 uA, above that typical budget.
 
 6 Real-number model
 -------------------
@@ -644,7 +773,7 @@ estimate.
 Every parameter is taken at the corner of the run, by bench ``model``
 itself (benches share no results):
 
-.. list-table:: Table 9. Sources of the model's parameters
+.. list-table:: Table 10. Sources of the model's parameters
    :header-rows: 1
 
    * - Parameter
@@ -704,7 +833,7 @@ eight noise-on seeds whose votes split two to three. An Icarus test of
 sar_ctrl alone starts from unknown outputs and counts every output bit
 that is unknown after reset. Both benches are compiled afresh in each run.
 
-.. list-table:: Table 10. Controller benches (model and RTL)
+.. list-table:: Table 11. Controller benches (model and RTL)
    :header-rows: 1
 
    * - Figure
@@ -739,7 +868,7 @@ library alone in OpenSTA: ss at 1.60 V at 100 C and -40 C with maximum RC for
 the slow corner, ff at 1.95 V at -40 C and 100 C with minimum RC for the fast
 corner (the kit has no 125 C view, so these are its nearest views).
 
-.. list-table:: Table 11. Stock flow of sar_ctrl (routed layout)
+.. list-table:: Table 12. Stock flow of sar_ctrl (routed layout)
    :header-rows: 1
 
    * - Figure
@@ -764,10 +893,10 @@ and violations.
 8 CPU time and run time
 -----------------------
 
-Table 12 gives the CPU time of the longest benches in the CI run of 82c365e,
+Table 13 gives the CPU time of the longest benches in the CI run of 82c365e,
 with the corners and the other benches sharing 8 cores.
 
-.. list-table:: Table 12. CPU time a corner
+.. list-table:: Table 13. CPU time a corner
    :header-rows: 1
 
    * - Bench
@@ -793,15 +922,18 @@ tests take about 10 minutes before the sign-off starts (the known-answer
 runs of the block benches alone about 8), and each corner of bench adc
 about 20 minutes of wall time on the shared cores. Its figures equal those
 of the run of 739f158, the revision before, whose layout and benches were
-the same.
+the same. Benches sample and switch were not in that run. With their own
+rows CI now runs them at four corners each, which took 54 to 82 s and 124
+to 162 s of wall time a corner in the ``signoff sim`` runs of section 5.10,
+two at a time on a machine shared with other runs.
 
 9 Verification status
 ---------------------
 
-Table 13 lists what has been run and what has not. The list in
+Table 14 lists what has been run and what has not. The list in
 ``signoff/pending``, which CI prints, holds every open item.
 
-.. list-table:: Table 13. Verification status
+.. list-table:: Table 14. Verification status
    :header-rows: 1
 
    * - Item
@@ -828,10 +960,15 @@ Table 13 lists what has been run and what has not. The list in
    * - Known-answer tests of the measurements
      - ``make test`` in CI, for every bench's own measurement and the
        model's DNL, INL, sine fit and records
-   * - Sampling switch within vdd on every terminal pair
-     - not met by up to 9.45 mV after four attempts (pending:
-       sample-overstress); benches sample and switch are not run by the
-       sign-off, since no row uses them
+   * - Sampling switch and bottom-plate switches
+     - run at every corner through their own rows (benches sample and
+       switch, section 5.10, signoff sim on revision 277b2ea, schematic).
+       Track error, droop, break before make, settling and current are
+       met. A bootstrap terminal pair is beyond vdd by up to 9.45 mV after
+       four attempts, and a phase-driver net by up to 28.1 mV (pending:
+       odisar:spec:sample_overstress, odisar:spec:sample_driver_rails).
+       The switch bank's own stress has no figure yet (pending:
+       switch-overstress)
    * - Comparator kick at the crossing ss, 1.98 V, -40 C
      - 1.58 mV against 1 mV, and one decision of 120 (residue +0.432 mV)
        against its residue, so code 96 read 95 once; inner error 0.41 LSB

@@ -162,7 +162,7 @@ and its fix.
        29.1 mV, because ``hold`` floated and was pushed 28 mV above vdd.
        (4) L 1 um with the 5.66 um ``cslow`` gave 7.58, 9.45, 8.50 and
        6.46 mV and is kept. The row stays on the pending list
-       (sample-overstress).
+       (odisar:spec:sample_overstress).
    * - The comparator kicked the top plates apart by up to 4.5 mV within
        0.4 ns, with a sign set by the capacitor state, and a +0.36 mV
        residue at code 928 was decided low (short bench of sar_core with
@@ -453,6 +453,27 @@ and its fix.
        the stand-in, held plates have 1e13 ohm to ground, injection is
        coupled through a capacitor, and the switch stand-ins use RC
        delays and tanh thresholds.
+   * - Phase-driver nets of the sampling switch left the rails by 16.9 to
+       28.1 mV at the four corners (bench sample, logic_overshoot_mv,
+       schematic), and no row judged the figure.
+     - track_late rises 25 to 28 mV above vdd 1.4 to 1.8 ns after sample
+       falls, as ``ground`` rises (tt_1v80_27, ff_1v98_125), and
+       iground_mid, between the two NMOS of the ``ground`` driver, falls
+       up to 21.6 mV below ground about 2 ns after sample rises. The
+       coupling path was not isolated by a run.
+     - None yet. Row sample_driver_rails holds the figure to zero and is
+       listed (odisar:spec:sample_driver_rails).
+   * - The bottom-plate switch bank left vdd across some terminal pairs by
+       up to 28.8 mV at tt_1v80_27 (copy of bench switch with the nodes
+       written out), and bench switch prints no stress figure.
+     - At the return of bit 9 to vcm both plates float for the
+       break-before-make gap, and the edges of the opening gates pull the
+       n plate to -15 mV and lift the p plate to 1254 mV. The vcm PMOS
+       gate is kicked to 1.810 V with its plate at -15 mV (24.9 mV beyond
+       vdd), then undershoots to -28.8 mV against its vdd well, and the
+       n-side vref PMOS gate is kicked to 1.828 V.
+     - None yet. Listed as switch-overstress until bench switch prints
+       the figure with its known-answer tests.
 
 2 Recorded runs
 ---------------
@@ -571,8 +592,8 @@ revision bdc4807, outside CI) gave the figures below for the shortest bench
 of the comparator, the sampling switch, the bottom-plate switch and the
 array. Every figure with a row of the specification or of the design stays
 inside its limit except the sampling switch's overstress, which is the
-listed case ``sample-overstress`` and reads 11.06 mV at ss with res and cap
-low. Bench trim ran at the crossings later, on the redrawn bank (below).
+listed row ``odisar:spec:sample_overstress`` and reads 11.06 mV at ss with
+res and cap low. Bench trim ran at the crossings later, on the redrawn bank (below).
 
 .. list-table::
    :header-rows: 1
@@ -1019,3 +1040,62 @@ for signoff/sar_dac.toml (its settling row). Every figure of benches adc,
 model and trim equalled the run of 82c365e; bench adc took 1261 s to 1287 s
 of CPU a corner and bench model 170 s to 190 s.
 
+Benches sample and switch were run at the four corners after they got
+rows of their own (``signoff sim signoff/odisar.toml sample --corner NAME
+--out build/sim/sample-NAME`` and the same for switch, on the circuits and
+benches of revision 277b2ea, both cells schematic). Their figures are in
+the datasheet's table of the two switches. Every row is met except
+sample_overstress (6.46 to 9.45 mV) and sample_driver_rails (16.9 to
+28.1 mV), which are listed. The first runs of bench sample at tt_1v80_27
+and ss_1v62_m40 gave hold_droop_mv of 0.0011 and 0.0049 mV, which the
+sign-off refused as a figure that seemed to lack its prefix. The value is
+right (the droop is microvolts where leakage is low), so the bench lists
+it in ``as_printed``. A run took 60 to 82 s of wall time for sample and
+124 to 162 s for switch, two at a time on the shared machine.
+
+The waveforms were read from copies of the decks of these runs with the
+nodes of interest written out by ``wrdata``. Run by hand, the copies
+reproduced every figure only with the kit's ngspice initialisation (set
+ngbehavior=hsa). Without it the tt_1v80_27 figures were the same, but
+overstress_mv read 9.00 mV at ss_1v62_m40 and 7.86 mV at ff_1v98_125, so a
+peak this short moves by about a millivolt with the simulator's setup.
+
+The sampling switch (bench sample) behaves as follows:
+
+- As sample rises and hold falls, the rising edge first kicks hold above
+  vdd through its inverter's gate overlap while the boost bottom plate is
+  still at ground. The hold-to-bottom pair is the worst at tt_1v80_27
+  (5.8 mV beyond vdd on every edge, 7.6 mV on the first edge after the
+  operating point) and at ff_1v98_125 (6.3 and 6.5 mV). At ss_1v62_m40 the
+  gate and cascode source instead dip 9.3 mV below ground 1.55 ns after
+  sample starts to rise, while the boost capacitor's top is still at
+  vdd, which gives the 9.45 mV of the row.
+- The gate then boosts to the input plus about 1.63 V at tt_1v80_27
+  (2.71 V for a 1.085 V pin).
+- As sample falls, the gate drops from 2.71 V to 0.14 V in about 1 ns. The
+  cascode source is lifted to 1.916 V, 116 mV above vdd, for about 0.3 ns
+  first. That forward-biases the drain junction of the lift PMOS by 116 mV
+  and puts no pair beyond vdd. The input pin dips 20 mV through its
+  1 kohm and recovers within about 1 ns. The top plate holds 10.5 mV
+  below the high pin, which is the pedestal plus the aperture delay, both
+  fitted out of the track error row.
+
+The bottom-plate switches (bench switch, tt_1v80_27) behave as follows:
+
+- When bit 9 leaves vcm for the hi state, the vcm gates open 0.8 to
+  1.2 ns after the controller edge starts, and the n-side ground NMOS and
+  the p-side vref PMOS close from 1.3 and 1.5 ns. The p plate floats for
+  about 0.6 ns and is pulled down 27 mV by the gate edges. It then follows
+  vref, which dips from 1200 mV to 1153.5 mV and recovers through the
+  1 kohm and its 4 pF, so the 22.2 ns of settle_ns is the reference's
+  recovery more than the switch's. Bit 5, loaded with its 16 units in this
+  bench, pulls vref down to 1138.5 mV.
+- At the return to vcm both plates float for the break-before-make gap,
+  with the excursions of the failure entry above. vcm is pulled to
+  582.6 mV and then lifted to 617.6 mV as the two plates share their
+  charge, and the plates are within 0.1 % of vcm after 28.6 ns
+  (return_ns).
+- The bank draws 2.44 uA at ff_1v98_125 against 0.41 uA at tt_1v80_27,
+  above the 2 uA that the budget gives the drivers at typical. Where the
+  current goes at ff_1v98_125 was not traced. The current rows are judged
+  at tt_1v80_27 only, where the budget is stated.
