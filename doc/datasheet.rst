@@ -716,7 +716,7 @@ every phase-driver net of the bootstrap, within the supply. Neither is met
 at any corner. The bootstrap pair is beyond vdd by up to 9.45 mV after
 four recorded attempts at a repair (doc/notes.rst), and a driver net
 leaves the rails by up to 28.1 mV. Both rows are listed as pending. The
-bottom-plate switch bank also leaves vdd across some pairs (24.9 mV at
+bottom-plate switch bank also leaves vdd across some pairs (up to 28.8 mV at
 tt_1v80_27 in a copy of its deck with the nodes written out), but bench
 ``switch`` prints no stress figure, so no row judges it yet (pending row
 switch-overstress).
