@@ -49,6 +49,28 @@ tb-seed-%: netlist extracted rtl
 	cat build/tb-seed-$*.log
 
 # ----------------------------------------------------------------------------
+# Comparator offset over 200 mismatch seeds, outside CI
+# ----------------------------------------------------------------------------
+
+# Seeds 1 to 200 at typical through the model's offset deck, split over two
+# workers with their own run folders (schematic sar_comp)
+OFFSET_PARTS := 1-100 101-200
+OFFSET_RECORDS := $(OFFSET_PARTS:%=build/offset/seeds-%/offsets.rec)
+
+.PHONY: offset-200
+offset-200: build/xschem/sar_comp.spice
+	rm -rf build/offset
+	$(MAKE) -j2 $(OFFSET_RECORDS)
+	$(TCLSH) bench/mismatch.tcl summary -first 1 -last 200 $(OFFSET_RECORDS) > build/offset/summary.log \
+	  || { cat build/offset/summary.log; exit 1; }
+	cat build/offset/summary.log
+
+build/offset/seeds-%/offsets.rec: build/xschem/sar_comp.spice
+	mkdir -p $(@D)
+	$(TCLSH) bench/mismatch.tcl run -corner tt_1v80_27 -first $(word 1,$(subst -, ,$*)) \
+	  -last $(word 2,$(subst -, ,$*)) -folder $(@D) > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 

@@ -21,7 +21,7 @@ set cells       {sar_sample sar_array sar_trim sar_switch sar_comp}
 set draws       {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 set coefficient 0.47
 set older       2.8
-set offset_runs 20
+set offset_seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20}
 set corner_name ""
 
 foreach {option value} $argv {
@@ -53,7 +53,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 set caps     [params::capacitors $netlist]
 set nodes    [params::nodes $folder $header $netlist $vdd $caps]
 set sampling [params::sampling $folder $header $netlist $vdd]
-set offsets  [params::offset $folder $header $netlist $vdd $offset_runs]
+set offsets  [params::offset $folder $header $netlist $vdd $offset_seeds]
 set noise    [params::noise $folder $header $netlist]
 set parameters [file join $folder model.params]
 params::write $parameters $nodes $caps $sampling $offsets $noise

@@ -290,15 +290,15 @@ proc params::capacitors {netlist} {
 # Comparator offset and noise
 # ----------------------------------------------------------------------------
 
-# Twenty mismatch draws of the kit's models, one deck each with seeds 1 to
-# 20, since twenty instances in one deck cost several times more. Each deck
+# Mismatch draws of the kit's models, one deck a seed, since twenty
+# instances in one deck cost several times more. Each deck
 # runs a staircase of 4 mV steps from -20 mV, then one of 0.5 mV steps from
 # the last low step, and the offset lies between the last low and the first
 # high decision of the second. Step k lands 5 ns after rising edge k and is
 # evaluated at the falling edge that follows. Steps of 0.1 ns are forced
 # over the first 10 ns of each evaluation, where the latch regenerates, by
 # a source that repeats its breakpoints every clock period.
-proc params::offset {folder header netlist vdd count} {
+proc params::offset {folder header netlist vdd seeds} {
     set file [open $header]
     set text [read $file]
     close $file
@@ -318,8 +318,20 @@ proc params::offset {folder header netlist vdd count} {
     }
     append marks " 125n $level"
 
+    if {[llength $seeds] == 0} {
+        error "params: no mismatch seeds given"
+    }
+    foreach index $seeds {
+        if {![string is integer -strict $index] || $index < 1} {
+            error "params: a mismatch seed must be a positive integer, not '$index'"
+        }
+    }
+    if {[llength [lsort -unique $seeds]] != [llength $seeds]} {
+        error "params: a mismatch seed is given twice in '$seeds'"
+    }
+
     set offsets {}
-    for {set index 1} {$index <= $count} {incr index} {
+    foreach index $seeds {
         set mismatch [file join $folder mismatch$index.spice]
         set file [open $mismatch w]
         puts $file "$text\n.option seed=$index"
