@@ -118,7 +118,7 @@ test-decisions:
 	$(TCLSH) tests/run.tcl tests/decisions.test
 
 test-offset:
-	$(TCLSH) tests/run.tcl tests/offset.test
+	$(TCLSH) tests/run.tcl tests/offset.test tests/mismatch.test
 
 test-model:
 	$(TCLSH) tests/run.tcl tests/model.test

@@ -299,6 +299,18 @@ proc params::capacitors {netlist} {
 # over the first 10 ns of each evaluation, where the latch regenerates, by
 # a source that repeats its breakpoints every clock period.
 proc params::offset {folder header netlist vdd seeds} {
+    if {[llength $seeds] == 0} {
+        error "params: no mismatch seeds given"
+    }
+    foreach index $seeds {
+        if {![string is integer -strict $index] || $index < 1} {
+            error "params: a mismatch seed must be a positive integer, not '$index'"
+        }
+    }
+    if {[llength [lsort -unique $seeds]] != [llength $seeds]} {
+        error "params: a mismatch seed is given twice in '$seeds'"
+    }
+
     set file [open $header]
     set text [read $file]
     close $file
@@ -317,18 +329,6 @@ proc params::offset {folder header netlist vdd seeds} {
         append marks [format " %.3fn %d" [expr {62.5 + $point * 0.1}] $level]
     }
     append marks " 125n $level"
-
-    if {[llength $seeds] == 0} {
-        error "params: no mismatch seeds given"
-    }
-    foreach index $seeds {
-        if {![string is integer -strict $index] || $index < 1} {
-            error "params: a mismatch seed must be a positive integer, not '$index'"
-        }
-    }
-    if {[llength [lsort -unique $seeds]] != [llength $seeds]} {
-        error "params: a mismatch seed is given twice in '$seeds'"
-    }
 
     set offsets {}
     foreach index $seeds {
