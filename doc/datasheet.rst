@@ -393,7 +393,8 @@ D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
      - 0.083, 1.038
 
 Reach margins are the bridge error at codes 0 and 127 beyond 4 sigma of the
-3.5 mV offset budget plus 1 LSB. The calibration search is shown below for
+3.5 mV offset budget plus 1 LSB. The budget is the larger offset term,
+because 1.1 times the 200-sample sigma of section 5.6 is 3.46 mV. The calibration search is shown below for
 draw 3 at tt_1v80_27 (``make model SEED=3``, model). The first search walks
 down to the last code whose bridge error lies below minus the offset, the
 second to the last code above it, and the harmonic mean of their
@@ -526,10 +527,41 @@ SEED=3``, model).
 
 The comparator resolves 1 mV in 8.37 ns at ss_1v62_m40 with 27.3
 fF of input or less (bench comparator, schematic). Its offset is left in
-the result untrimmed: over 20 fixed-seed mismatch samples at tt_1v80_27 the
-sigma is 2.22 mV and the worst sample 5.74 mV (bench
-comparator_offset, schematic); the model's own run of the same 20 draws at
-each corner gives sigma 2.19 to 2.30 mV. The noise is an estimate from
+the result untrimmed. Table 8 gives the offset of the schematic sar_comp
+under the kit's mismatch at tt_1v80_27.
+
+.. list-table:: Table 8. Comparator offset at tt_1v80_27, schematic
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Sigma (mV)
+     - Mean (mV)
+     - Largest magnitude (mV)
+   * - ``make offset-200``, seeds 1 to 200, revision 0b4f7eb
+     - 200
+     - 3.15
+     - -0.31
+     - 9.75 (seed 69)
+   * - The same run in ten groups of 20 seeds
+     - 20 each
+     - 2.47 to 3.98
+     - -1.40 to +0.88
+     -
+   * - Bench comparator_offset, CI run of 82c365e
+     - 20
+     - 2.22
+     - not printed
+     - 5.74
+
+The 200-sample sigma of 3.15 mV lies within the 3.5 mV design budget, and
+its 95 % upper bound (1.1 sigma, 3.46 mV) does too, so the budget remains
+the offset term of the trim reach (section 5.4). Twenty samples fix sigma
+only to about 16 %, which the spread of the ten groups shows. The 200-sample
+run uses the model's offset deck, whose fine staircase steps by 0.5 mV, so
+each sample lies within 0.25 mV of its switching point. The model's own
+runs of 20 draws in the CI run give sigma 2.19 to 2.30 mV over the four
+corners, and each model draw takes its offset from that sigma. The noise is an estimate from
 .noise, since ngspice has no periodic noise analysis and its devices are
 silent in transient: 164 uV rms at tt_1v80_27 (bench comparator_noise),
 and 125 (ss_1v62_m40) to 226 (ff_1v98_125) uV at the other corners (bench model, the same deck). The
@@ -538,9 +570,9 @@ memory left by an evaluation after a 0.9 V input is 0.00025 mV or less.
 5.7 Blocks
 ~~~~~~~~~~
 
-Table 8 gives the block figures of the same run.
+Table 9 gives the block figures of the same run.
 
-.. list-table:: Table 8. Block figures
+.. list-table:: Table 9. Block figures
    :header-rows: 1
 
    * - Figure
@@ -644,7 +676,7 @@ estimate.
 Every parameter is taken at the corner of the run, by bench ``model``
 itself (benches share no results):
 
-.. list-table:: Table 9. Sources of the model's parameters
+.. list-table:: Table 10. Sources of the model's parameters
    :header-rows: 1
 
    * - Parameter
@@ -704,7 +736,7 @@ eight noise-on seeds whose votes split two to three. An Icarus test of
 sar_ctrl alone starts from unknown outputs and counts every output bit
 that is unknown after reset. Both benches are compiled afresh in each run.
 
-.. list-table:: Table 10. Controller benches (model and RTL)
+.. list-table:: Table 11. Controller benches (model and RTL)
    :header-rows: 1
 
    * - Figure
@@ -739,7 +771,7 @@ library alone in OpenSTA: ss at 1.60 V at 100 C and -40 C with maximum RC for
 the slow corner, ff at 1.95 V at -40 C and 100 C with minimum RC for the fast
 corner (the kit has no 125 C view, so these are its nearest views).
 
-.. list-table:: Table 11. Stock flow of sar_ctrl (routed layout)
+.. list-table:: Table 12. Stock flow of sar_ctrl (routed layout)
    :header-rows: 1
 
    * - Figure
@@ -764,10 +796,10 @@ and violations.
 8 CPU time and run time
 -----------------------
 
-Table 12 gives the CPU time of the longest benches in the CI run of 82c365e,
+Table 13 gives the CPU time of the longest benches in the CI run of 82c365e,
 with the corners and the other benches sharing 8 cores.
 
-.. list-table:: Table 12. CPU time a corner
+.. list-table:: Table 13. CPU time a corner
    :header-rows: 1
 
    * - Bench
@@ -798,10 +830,10 @@ the same.
 9 Verification status
 ---------------------
 
-Table 13 lists what has been run and what has not. The list in
+Table 14 lists what has been run and what has not. The list in
 ``signoff/pending``, which CI prints, holds every open item.
 
-.. list-table:: Table 13. Verification status
+.. list-table:: Table 14. Verification status
    :header-rows: 1
 
    * - Item
@@ -851,6 +883,11 @@ Table 13 lists what has been run and what has not. The list in
        alone, so on the extracted core they read about 5 % low (stretch
        rows, 633 fF and 1670 fF). The model's own node run counts the
        wiring couplings
+   * - Comparator offset over 200 mismatch samples
+     - run outside CI (``make offset-200`` on revision 0b4f7eb, tt_1v80_27,
+       schematic): sigma 3.15 mV, 1.1 sigma 3.46 mV, below the 3.5 mV
+       budget that the reach rows of bench trim use. CI keeps its 20
+       samples
    * - Comparator noise
      - an estimate from .noise only; no transient noise run exists in
        ngspice

@@ -1019,3 +1019,56 @@ for signoff/sar_dac.toml (its settling row). Every figure of benches adc,
 model and trim equalled the run of 82c365e; bench adc took 1261 s to 1287 s
 of CPU a corner and bench model 170 s to 190 s.
 
+
+``make offset-200`` ran the model's offset deck (``params::offset``) on the
+schematic sar_comp at tt_1v80_27 with the kit's mismatch on, seeds 1 to 200,
+in two workers of 100 seeds with their own run folders (revision 0b4f7eb,
+header and cells written by bench/corner.tcl, outside CI). It took 531.8 s
+of ngspice CPU (268.0 s and 263.7 s for the two workers) and 269 s of wall
+time, with other runs sharing the machine. The records are
+build/offset/seeds-1-100/offsets.rec and build/offset/seeds-101-200/offsets.rec,
+and the table gives their spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Sigma
+     - 3.147 mV
+   * - Mean
+     - -0.310 mV
+   * - Largest magnitude
+     - 9.75 mV (seed 69, negative)
+   * - Samples beyond 2 and 3 sigma
+     - 5 and 1
+   * - 95 % upper bound of sigma, 1.1 sigma
+     - 3.46 mV
+   * - Sigma of ten groups of 20 seeds (1 to 20, 21 to 40, ...)
+     - 3.03, 3.04, 3.36, 3.74, 3.98, 3.09, 2.51, 3.33, 2.62, 2.47 mV
+
+The deck's fine staircase steps by 0.5 mV, so every sample is an odd
+multiple of 0.25 mV. That rounding adds 0.14 mV rms in quadrature, under
+0.1 % of the sigma. The model's 20 draws in the CI run of 82c365e, with the
+sign-off's own header and cells, gave a mean of 0.50 mV and a sigma of
+2.28 mV at tt_1v80_27 for the same seed numbers, so a draw depends on the
+header as well as on its seed.
+
+Bench trim takes the reach needed at each end as 4 sigma of the offset
+over the corner's LSB at the top plate (the smallest of codes 1, 50 and
+127) plus 1 LSB, with sigma at the 3.5 mV budget (bench/trim_post.tcl,
+``trim::need``). reach_low_margin_lsb is -D(0) less that need and
+reach_high_margin_lsb is D(127) less it, and rows trim_reach_low and
+trim_reach_high hold both at 0 or more at every corner. With 200 samples the
+offset term is the larger of 3.5 mV and 1.1 sigma, 3.46 mV, so the budget
+is the larger term and the existing rows already check it. Bench trim was
+not changed and not run again for this. The bound lies 1.1 % under the
+budget, so a change of sar_comp's input pair needs this run again. A
+20-sample sigma of 3.03 mV, that of seeds 1 to 20 here, would have raised
+the term to 4.15 mV under the 1.37 rule.
+
+The model draws its offsets and forces its calibration runs to plus and
+minus 4 sigma with the sigma of its own 20 draws (2.19 to 2.30 mV in the CI
+run), which is 0.7 times the 200-sample sigma. The forced runs therefore
+reach about 9 mV of offset rather than 12.6 mV. The trim reach rows are not
+affected, since they use the 3.5 mV budget.

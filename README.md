@@ -93,6 +93,7 @@ make logic                    # the controller's bench around the model and its 
 make plots                    # the datasheet's plots, with matplotlib from PyPI in build/venv
 make -j3 tb-mismatch          # make tb at tt_1v80_27 with three fixed mismatch seeds, outside CI
 make crossings                # each block's bench at the corner crossings, outside CI
+make offset-200               # comparator offset over mismatch seeds 1 to 200 at tt_1v80_27, two workers, outside CI
 ```
 
 `make check` runs `signoff run signoff/odisar.toml`, the project's sign-off.
