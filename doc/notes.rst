@@ -1074,12 +1074,13 @@ reach about 9 mV of offset rather than 12.6 mV. The trim reach rows are not
 affected, since they use the 3.5 mV budget.
 
 To see the calibration at the larger offsets, the model's calibration run
-was forced by hand to plus and minus 12.6 mV (4 times the 200-sample sigma)
-and 14 mV (4 times the budget) at tt_1v80_27, with the parameters of ``make
-model SEED=3 CORNER=tt_1v80_27`` on revision 9047e92 (extracted sar_array
-and sar_trim of that revision, model, noise on, seed 1). No search clipped.
-At +12.6 mV t1 and t2 were 98 and 10, at +14 mV 106 and 7, and the minus
-runs mirrored them. Every run set trim 46 with a residue of 0.018 LSB. The
-capacitor array is being redrawn, so these codes are those of the array of
-this revision. That ``make model`` run's own 20 draws (seeds 1 to 20, the
-by-hand header) gave a sigma of 3.03 mV, as in the 200-sample run.
+(``modelrun::run`` with ``+run=calibration +offset=``) was forced to plus
+and minus 12.6 mV (4 times the 200-sample sigma) and 14 mV (4 times the
+budget) at tt_1v80_27, with the parameters of ``make model SEED=3
+CORNER=tt_1v80_27`` on revision 9047e92 (extracted sar_array and sar_trim
+of that revision, model, noise on, seed 1). No search clipped. At +12.6 mV
+t1 and t2 were 98 and 10, at +14 mV 106 and 7, and the minus runs mirrored
+them. Every run set trim 46 with a residue of 0.018 LSB. The capacitor
+array is being redrawn, so these codes are those of the array of this
+revision. That ``make model`` run's own 20 draws (seeds 1 to 20, header of
+bench/corner.tcl) gave a sigma of 3.03 mV, as in the 200-sample run.
