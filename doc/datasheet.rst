@@ -394,11 +394,11 @@ D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
 
 Reach margins are the bridge error at codes 0 and 127 beyond 4 sigma of the
 3.5 mV offset budget plus 1 LSB. The budget is the larger offset term,
-because 1.1 times the 200-sample sigma of section 5.6 is 3.46 mV. The calibration search is shown below for
-draw 3 at tt_1v80_27 (``make model SEED=3``, model). The first search walks
-down to the last code whose bridge error lies below minus the offset, the
-second to the last code above it, and the harmonic mean of their
-mid-points lands on the zero.
+because 1.1 times the 200-sample sigma of section 5.6 is 3.46 mV. The
+calibration search is shown below for draw 3 at tt_1v80_27 (``make model
+SEED=3``, model). The first search walks down to the last code whose
+bridge error lies below minus the offset, the second to the last code above
+it, and the harmonic mean of their mid-points lands on the zero.
 
 .. image:: calibration.png
    :width: 600
@@ -561,16 +561,18 @@ only to about 16 %, which the spread of the ten groups shows. The 200-sample
 run uses the model's offset deck, whose fine staircase steps by 0.5 mV, so
 each sample lies within 0.25 mV of its switching point. The model's own
 runs of 20 draws in the CI run give sigma 2.19 to 2.30 mV over the four
-corners, and each model draw takes its offset from that sigma. The noise is an estimate from
-.noise, since ngspice has no periodic noise analysis and its devices are
-silent in transient: 164 uV rms at tt_1v80_27 (bench comparator_noise),
-and 125 (ss_1v62_m40) to 226 (ff_1v98_125) uV at the other corners (bench model, the same deck). The
+corners, and each model draw takes its offset from that sigma.
+
+The noise is an estimate from .noise, since ngspice has no periodic noise
+analysis and its devices are silent in transient: 164 uV rms at
+tt_1v80_27 (bench comparator_noise), and 125 (ss_1v62_m40) to 226
+(ff_1v98_125) uV at the other corners (bench model, the same deck). The
 memory left by an evaluation after a 0.9 V input is 0.00025 mV or less.
 
 5.7 Blocks
 ~~~~~~~~~~
 
-Table 9 gives the block figures of the same run.
+Table 9 gives the block figures with their corners and benches.
 
 .. list-table:: Table 9. Block figures
    :header-rows: 1
