@@ -9,7 +9,7 @@ module tb_logic;
 
   localparam real PERIOD    = 125.0;
   localparam int  K         = 173;
-  localparam int  TRIM_INIT = 50;
+  localparam int  TRIM_INIT = 46;
   localparam int  TRIALS    = 14;
 
   logic       clk, rst_n, cal_en;

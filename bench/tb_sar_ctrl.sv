@@ -9,7 +9,7 @@ module tb_sar_ctrl;
 
   localparam real PERIOD    = 125.0;
   localparam int  K         = 173;
-  localparam int  TRIM_INIT = 50;
+  localparam int  TRIM_INIT = 46;
 
   // Bridge model of bench trim at tt_1v80_27 on the extracted core, D = 0
   // at code 45.5
@@ -19,7 +19,7 @@ module tb_sar_ctrl;
   // from D(0) and the zero (K = -32 zero / D(0))
   localparam real BRIDGE_K_FAST    = 186.0;
   localparam real BRIDGE_ZERO_FAST = 47.1;
-  localparam real BRIDGE_K_SLOW    = 163.0;
+  localparam real BRIDGE_K_SLOW    = 162.0;
   localparam real BRIDGE_ZERO_SLOW = 43.8;
 
   // Calibration budget on D

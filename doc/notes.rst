@@ -475,6 +475,61 @@ and its fix.
        n-side vref PMOS gate is kicked to 1.828 V.
      - None yet. Listed as switch-overstress until bench switch prints
        the figure with its known-answer tests.
+   * - The drawn upper weights were uneven: against bit 6, bit 9 was
+       1.04 LSB heavy, bit 8 0.55 LSB and bit 7 0.13 LSB at typical, which
+       put 0.42 LSB of systematic DNL beside codes 256 and 768 and
+       0.35 LSB beside 512 (meas/weights.tcl on the extraction of revision
+       2f62b35, unit at typical).
+     - Each unit's wiring differed with its place. A column's metal4 strap
+       ended half way over its last unit, straps hopped dummies on metal5,
+       and a unit's bottom-plate strip faced the next column's top pad,
+       which was X of either side, Y, or vss. The bit-6 units at the edge
+       columns carried 1.87 fF of wiring against 1.94 to 2.04 fF for the
+       others.
+     - Every column carries one node on a metal5 strap that runs over the
+       whole grid, and each unit rises to it by one via4 at its centre. A
+       vss metal4 sheet covers the grid, with the same window around every
+       unit's top pad and strip, so that no unit sees another unit's
+       metal4. The bridges and calibration units sit in a middle row
+       between dummies, and bit 6 stands inside the upper band. The
+       largest systematic transition fell to 0.039 LSB.
+   * - Magic reported met4.5a at 16 places on the first sheet.
+     - Inner dummies were covered by the sheet, which left a solid corner of
+       wide metal4 beside three windows.
+     - Every dummy keeps a window and joins the sheet by a neck from its
+       strip.
+   * - The first sheet shorted vss to xp and yp.
+     - The via4 landings of the straps at the buses overlapped the sheet's
+       edge.
+     - The buses stand 1.4 um beyond the sheet.
+   * - The first sheet added 49 fF to each lower node and 27 fF to each
+       top plate (69 fF and 46 fF to vss, against 20 fF and 19 fF on the
+       earlier array), and bench trim with the 4.92 um bridge read code 0
+       short of its reach by 1.08 LSB at tt_1v80_27 and 1.70 LSB at
+       ff_1v98_125. The zero fell to code 39.7, on the carry into code 40,
+       where the step read 0.177 LSB.
+     - The sidewalls of the thick metal4 sheet 0.5 um from every top pad,
+       and the metal5 straps over the sheet's row walls. Alternate p and n
+       columns also doubled the coupling between the two top plates and
+       between the two lower nodes.
+     - Top pads keep 1 um from the sheet, the sheet is cut 2.3 um either
+       side of every strap (the units of a column share its node), and the
+       p side takes columns 0, 1, 6 and 7. The extraction then gives 43 fF
+       from yp to vss, 34 fF from xp to vss, 6.8 fF between the lower nodes
+       and 5.3 fF between the top plates.
+   * - The n-side calibration unit coupled 0.71 fF to both top plates.
+     - Its bottom-plate track ran right under both bridges, whose bottom
+       plates are X.
+     - The calibration units' tracks run to the left buses.
+   * - LVS found 20 dummies with floating top plates after the sheet was
+       cut under the straps.
+     - The cut removed the middle of each inner dummy's tie between top pad
+       and strip.
+     - The ties are drawn after the cut.
+   * - A window of the bridge row left a 0.015 um sliver of sheet (met4.1).
+     - The landing of the bridge's X run reached too close to the next
+       column's window.
+     - The landing stands 0.15 um beyond the bridge's strip.
 
 2 Recorded runs
 ---------------

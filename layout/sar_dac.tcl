@@ -24,6 +24,7 @@ proc generator_value {file name} {
 
 set unit    [generator_value xschem/sar_array.tcl unit]
 set bridge  [generator_value xschem/sar_array.tcl bridge]
+set bridge_l [generator_value xschem/sar_array.tcl bridge_l]
 set cell    [generator_value xschem/sar_trim.tcl cell]
 set tie_w   [generator_value xschem/sar_trim.tcl tie_w]
 set tie_l   [generator_value xschem/sar_trim.tcl tie_l]
@@ -108,8 +109,8 @@ proc device_cell {kind parameters} {
 
 # MIM with its capm centred on (x, y). The kit cell is centred on its metal3,
 # whose bottom-plate contact lies 1.66 um beyond the right capm edge.
-proc mim {size x y} {
-    set name [device_cell cap_mim_m3_1 [list w $size l $size wmin 1.0 lmin 1.0]]
+proc mim {size x y {length ""}} {
+    set name [device_cell cap_mim_m3_1 [list w $size l [expr {$length eq "" ? $size : $length}] wmin 1.0 lmin 1.0]]
     getcell $name child 0 0 parent [grid [expr {$x + 0.73}]]um [grid $y]um
 }
 
@@ -340,7 +341,7 @@ for {set row -1} {$row <= $row_count} {incr row} {
             mim $unit $x $y
             incr dummy_count
         } elseif {[string index $token 1] eq "b"} {
-            mim $bridge $x $y
+            mim $bridge $x $y $bridge_l
         } else {
             mim $unit $x $y
         }
@@ -357,9 +358,11 @@ for {set row -1} {$row <= $row_count} {incr row} {
 # and every unit carries the same edges.
 set clear 0.5
 
-# A top pad keeps 1 um from the sheet: at 0.5 um the sidewalls of thick
-# metal4 added 49 fF to each lower node and cut the trim's reach by 8 %
+# A top pad keeps 1 um from the sheet, and 1.5 um on its left where the
+# column wall allows: at 0.5 um the sidewalls of thick metal4 added 49 fF
+# to each lower node and cut the trim's reach by 8 %
 set pad_clear 1.0
+set pad_left  1.5
 set pad   [mim_pad $unit]
 lassign [mim_strip $unit] strip_left strip_right
 set strip_half [expr {$unit / 2.0 + 0.14}]
@@ -369,12 +372,12 @@ set sheet_top    [expr {$ring_top + $strip_half + $clear}]
 set sheet_bottom [expr {$ring_bottom - $strip_half - $clear}]
 rect m4 $sheet_left $sheet_bottom $sheet_right $sheet_top
 
-proc window {x y size {reach 0.0} {pad_clear 0.5}} {
+proc window {x y size {reach 0.0} {pad_clear 0.5} {pad_left 0.5}} {
     global clear
     set pad [mim_pad $size]
     lassign [mim_strip $size] strip_left strip_right
     set half [expr {$size / 2.0 + 0.14}]
-    box values [grid [expr {$x - $pad - $pad_clear}]]um [grid [expr {$y - $pad - $pad_clear}]]um \
+    box values [grid [expr {$x - $pad - $pad_left}]]um [grid [expr {$y - $pad - $pad_clear}]]um \
         [grid [expr {$x + $pad + $pad_clear}]]um [grid [expr {$y + $pad + $pad_clear}]]um
     erase m4
     box values [grid [expr {$x + $pad}]]um [grid [expr {$y - $half - $clear}]]um \
@@ -396,7 +399,7 @@ proc dummy_tie {x y} {
 # The bridge's window reaches right to the landing of its X run, which
 # keeps 1.6 um of metal5 from the next column's strap and 0.3 um of sheet
 # beside the next window
-set landing [expr {[lindex [mim_strip $bridge] 1] + 0.15}]
+set landing [grid [expr {[lindex [mim_strip $bridge] 1] + 0.15}]]
 for {set row 0} {$row < $row_count} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set token $slots($row,$column)
@@ -405,7 +408,7 @@ for {set row 0} {$row < $row_count} {incr row} {
         } elseif {[string index $token 1] eq "b"} {
             window [column_x $column] [row_y $row] $bridge [expr {$landing + 0.7}]
         } else {
-            window [column_x $column] [row_y $row] $unit 0.0 $pad_clear
+            window [column_x $column] [row_y $row] $unit 0.0 $pad_clear $pad_left
         }
     }
 }

@@ -4,10 +4,11 @@
 // ============================================================================
 
 // K is (C_B + C_Y at code 0) over the step of C_Y per trim code. With
-// D = 32 - 32 (K + zero) / (K + code) it is -32 zero / D(0), 173.2 from
-// bench trim at tt_1v80_27 on the extracted core (zero 45.53, D(0) -8.41).
+// D = 32 - 32 (K + zero) / (K + code) it is -32 zero / D(0), 173.1 from
+// bench trim at tt_1v80_27 on the extracted core (zero 45.54, D(0) -8.42).
+// TRIM_INIT, the power-up code, is that zero rounded.
 module sar_ctrl #(
-  parameter int TRIM_INIT = 50,
+  parameter int TRIM_INIT = 46,
   parameter int K         = 173
 ) (
   input  logic       clk,

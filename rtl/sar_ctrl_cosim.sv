@@ -11,7 +11,7 @@
 // the d_cosim instance line is its most significant bit, and ports are taken
 // in declaration order.
 module sar_ctrl_cosim #(
-  parameter int TRIM_INIT = 50
+  parameter int TRIM_INIT = 46
 ) (
   input  logic [3:0]  control,  // {clk, rst_n, comp_out, cal_en}
   output logic [30:0] core,     // {sample, reset_lower, reset_top, comp_en, trim[6:0], dac_hi[9:0], dac_lo[9:0]}

@@ -5,13 +5,15 @@
 source [file join [file dirname [info script]] schgen.tcl]
 
 # Unit 4 um MIM, 34.4 fF at typical. The bridge is set from the bridge
-# error that bench trim measures on the extracted core, which puts D = 0 at
-# code 45.5 at tt_1v80_27 and 47.1 at ff_1v98_125, where codes 0 and 127
-# keep 0.13 and 0.15 LSB beyond 4 sigma of offset. It is larger than the
-# unit, so it sets the array pitch. 0.1 um of side moves the zero by about
-# 8 to 10 codes.
+# error that bench trim measures on the extracted core, and is larger than
+# the unit, so it sets the array pitch. The kit draws MIM sides on a
+# 0.01 um grid, and 0.01 um of one side moves the zero by about 0.4 codes,
+# so the bridge is 0.01 um longer in x than in y to put the zero at code
+# 45.5 at tt_1v80_27, where both ends keep their reach at ff_1v98_125 and
+# the zero at the ss corners falls in the step into code 44.
 set unit      4.0
-set bridge    4.92
+set bridge    4.93
+set bridge_l  4.92
 set dummies   74
 
 set ports {{inout vdd} {inout vss} {inout vcm} {inout xp} {inout xn} {inout yp} {inout yn}}
@@ -34,7 +36,7 @@ foreach side {p n} {
     foreach {bit units} $upper {
         schgen::mim cu${side}$bit $unit $unit $units x$side bp_${side}$bit "$units units, [expr {$units * 32}] LSB"
     }
-    schgen::mim cb$side $bridge $bridge 1 y$side x$side "bridge, bottom plate on X keeps Y clean"
+    schgen::mim cb$side $bridge $bridge_l 1 y$side x$side "bridge, bottom plate on X keeps Y clean"
 
     schgen::group "lower segment, $side side"
     foreach {bit units} $lower {

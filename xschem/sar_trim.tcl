@@ -4,10 +4,11 @@
 
 source [file join [file dirname [info script]] schgen.tcl]
 
-# Trim cell 1.83 um MIM, 7.8 fF at typical, the size at which both ends of
+# Trim cell 1.84 um MIM, 7.9 fF at typical, the size at which both ends of
 # the trim reach 4 sigma of offset plus 1 LSB at ff_1v98_125 on the
-# extracted core. The step at the zero is then 0.134 LSB at tt_1v80_27 and
-# 0.153 LSB at the ss corners (bench trim). Bit k holds 2^k equal cells
+# extracted core (0.07 and 0.09 LSB to spare). The step at the zero is then
+# 0.146 LSB at tt_1v80_27 and 0.142 LSB at the ss corners (bench trim). Bit
+# k holds 2^k equal cells
 # whose free plates are joined, so the schematic shows one device of 2^k
 # cells per bit. Its tie is one device of 2^k slices of tie_w, drawn as
 # fingers of at most finger_slices slices.
@@ -16,11 +17,11 @@ source [file join [file dirname [info script]] schgen.tcl]
 # does not grow with the bit, which cost bit 0 about 11 % and bits 1 to 3 1
 # to 3 % of their weight a cell on the extracted core. Their cells are drawn
 # larger until bench trim shows the steps even.
-set cell           1.83
-set cell_bit3      1.84
-set cell_bit2      1.85
-set cell_bit1      1.89
-set cell_bit0      1.96
+set cell           1.84
+set cell_bit3      1.85
+set cell_bit2      1.86
+set cell_bit1      1.90
+set cell_bit0      1.97
 set tie_w          0.42
 set tie_l          0.15
 set finger_slices  16
