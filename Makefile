@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl tb tb-nocal tb-trim tb-mismatch test test-meas test-netlist \
         test-schematics test-rtl test-decks test-trim test-decisions \
-        test-offset test-model test-benches model model-bin plots check pending clean
+        test-offset test-model test-agreement test-benches model model-bin plots check pending clean
 
 all: netlist rtl model-bin
 
@@ -53,7 +53,7 @@ tb-seed-%: netlist extracted rtl
 # ----------------------------------------------------------------------------
 
 test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset \
-      test-model test-flow test-benches test-logic
+      test-model test-agreement test-flow test-benches test-logic
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -103,6 +103,9 @@ test-model:
 
 test-benches:
 	$(TCLSH) tests/run.tcl tests/benches.test
+
+test-agreement:
+	$(TCLSH) tests/run.tcl tests/agreement.test
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -14,6 +14,7 @@ source [file join $root meas logvalues.tcl]
 source [file join $root meas levels.tcl]
 source [file join $root meas fullscale.tcl]
 source [file join $root meas decisions.tcl]
+source [file join $root meas agreement.tcl]
 source [file join $root bench corner.tcl]
 source [file join $root model params.tcl]
 source [file join $root model run.tcl]
@@ -451,7 +452,7 @@ if {$seed == 0} {
     params::write $parameters $nodes $caps $sampling {} 0.0
     set levels [join [lmap {code start} $inputs {fullscale::centre $code $line}] ,]
     set model [modelrun::run $model_folder levels $parameters \
-        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0]]
+        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0 +residues=1]]
     set model_codes [dict get $model codes]
     if {[llength $model_codes] != 2 * [llength $codes]} {
         error "adc: the model gave [llength $model_codes] codes for [llength $codes] inputs"
@@ -468,6 +469,18 @@ if {$seed == 0} {
     }
     puts "model_trim_code = [lindex [dict get $model calibration] 2]"
     puts "model_error_lsb = $model_error"
+
+    # residue before each decision, model against transistors
+    set agreement [agreement::residues [dict get $judged residues] [dict get $model residues] \
+        [expr {1.0 / [lindex $line 0]}]]
+    set worst [dict get $agreement worst_index]
+    puts "residue_count = [dict get $agreement count]"
+    puts [format "residue_difference_lsb = %.4f" [dict get $agreement worst_lsb]]
+    puts [format "residue_difference_signed_lsb = %+.4f" [dict get $agreement worst_signed_lsb]]
+    puts "residue_difference_conversion = [expr {$worst / 10}]"
+    puts "residue_difference_decision = [expr {$worst % 10}]"
+    set differences [dict get $agreement differences]
+    puts [format "residue_difference_first_lsb = %.4f" [::tcl::mathfunc::max {*}[lmap {a b c d e f g h i j} $differences {expr {abs($a)}}]]]
     set cpu_total [expr {$cpu_total + $params::cpu + $modelrun::cpu}]
 }
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]

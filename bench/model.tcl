@@ -74,6 +74,20 @@ puts [format "sample_lag_ns = %.4f" [expr {1e3 * [lindex [dict get $sampling lag
 puts [format "sample_fit_residual_mv = %.4f" [expr {1e3 * [dict get $sampling residual]}]]
 puts [format "droop_mv = %.4f" [expr {1e3 * [lindex [dict get $sampling droop] 0]}]]
 
+# Full scale of the model's parameters beside the transistors' of the node
+# run, at trim codes 0 and 127; the larger difference is the figure
+source [file join $root meas agreement.tcl]
+set fullscales [params::fullscales $parameters $nodes]
+set fullscale_error 0.0
+foreach code {0 127} transistor [dict get $fullscales transistor_v] model [dict get $fullscales model_v] {
+    puts [format "fullscale_code${code}_transistor_v = %.6f" $transistor]
+    puts [format "fullscale_code${code}_model_v = %.6f" $model]
+    set difference [agreement::fullscale $transistor $model]
+    puts [format "fullscale_code${code}_difference_pct = %+.4f" $difference]
+    set fullscale_error [expr {max($fullscale_error, abs($difference))}]
+}
+puts [format "fullscale_error_pct = %.4f" $fullscale_error]
+
 # ----------------------------------------------------------------------------
 # Calibration at plus and minus 4 sigma of offset
 # ----------------------------------------------------------------------------

@@ -159,7 +159,8 @@ proc decisions::median {values} {
 # Returns a dict: evaluations, wrong_decisions, wrong (list of {time
 # residue_mv decision}), kick_count, kick_median_mv, kick_mv, kick_time
 # (edge of the worst), kicks (list of {time kick_mv}), per_frame
-# (evaluations in each frame).
+# (evaluations in each frame), residues (residue of every evaluation in
+# time order, V).
 proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_limit 4e-3}} {
     set times [dict get $table time]
     set half [expr {$vdd / 2.0}]
@@ -169,6 +170,7 @@ proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_l
         error "decisions: clk has no edges in the table"
     }
     set evaluations 0
+    set residues {}
     set wrong {}
     set kicks {}
     set counts {}
@@ -197,6 +199,7 @@ proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_l
             set before [expr {$edge - 2e-9}]
             set residue [expr {[at $times [dict get $table xp] $before] - [at $times [dict get $table xn] $before]}]
             set decision [expr {[at $times [dict get $table comp_out] [expr {$next - 2e-9}]] > $half}]
+            lappend residues $residue
             if {$decision != ($residue > 0)} {
                 lappend wrong [list $edge [expr {$residue * 1e3}] $decision]
             }
@@ -229,5 +232,5 @@ proc decisions::judge {table frames vdd per_frame {forming_level 0.2} {residue_l
     }
     return [dict create evaluations $evaluations wrong_decisions [llength $wrong] wrong $wrong \
         kick_count [llength $kicks] kick_median_mv $centre kick_mv $worst kick_time $worst_time \
-        kicks $kicks per_frame $counts]
+        kicks $kicks per_frame $counts residues $residues]
 }

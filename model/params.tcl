@@ -54,13 +54,17 @@ proc params::pwl {events vdd} {
 # ----------------------------------------------------------------------------
 
 # Two frames of sar_core, trim at code 0 then 127. In each, an MSB step (8
-# units on X) and a lower 16-unit step (on Y) move both nodes, and the four
-# moves give the totals of X and Y and the bridge, MOS gates and junctions
-# included. A lone unit charged by a known current for 350 ns gives the
-# unit; the current stops there because a unit charged over the whole run
-# climbs past 100 V and stops the transient. The clock is held low, which
-# keeps the comparator in reset with comp_en low and saves the run its
-# clock edges.
+# units on X) and a lower 16-unit step (on Y) move both nodes of both
+# sides, and the four moves of a side give the totals of its X and Y and
+# its bridge, MOS gates and junctions included. A lone unit charged by a
+# known current for 350 ns gives the unit; the current stops there because
+# a unit charged over the whole run climbs past 100 V and stops the
+# transient. The clock is held low, which keeps the comparator in reset
+# with comp_en low and saves the run its clock edges.
+#
+# Each side is fitted on its own. The n top plate carries about 2 fF more
+# extracted wiring than the p top plate, and a model that took the p side's
+# totals for both lost 0.1 % of gain against the transistors.
 proc params::nodes {folder header netlist vdd caps} {
     variable root
     set frame 2e-6
@@ -104,12 +108,14 @@ proc params::nodes {folder header netlist vdd caps} {
     set measures {}
     foreach index {0 1} {
         set begin [expr {$index * $frame}]
-        foreach {name node from to} {
-            x0 xp 700 745   y0 yp 700 745   b0 bp_p9 700 745
-            x1 xp 1150 1245 y1 yp 1150 1245 b1 bp_p9 1150 1245 c0 bp_p5 1150 1245
-            x2 xp 1650 1745 y2 yp 1650 1745 c1 bp_p5 1650 1745
-        } {
-            lappend measures "meas tran ${name}_$index avg v(xcore.$node) from=[expr {$begin + $from * 1e-9}] to=[expr {$begin + $to * 1e-9}]"
+        foreach side {p n} {
+            foreach {name node from to} [string map [list @ $side] {
+                x0 x@ 700 745   y0 y@ 700 745   b0 bp_@9 700 745
+                x1 x@ 1150 1245 y1 y@ 1150 1245 b1 bp_@9 1150 1245 c0 bp_@5 1150 1245
+                x2 x@ 1650 1745 y2 y@ 1650 1745 c1 bp_@5 1650 1745
+            }] {
+                lappend measures "meas tran ${name}${side}_$index avg v(xcore.$node) from=[expr {$begin + $from * 1e-9}] to=[expr {$begin + $to * 1e-9}]"
+            }
         }
     }
     set log [run $folder nodes "odisar model, node totals at trim codes 0 and 127
@@ -135,7 +141,7 @@ runit    unit 0 1e12
 .control
 set num_threads=1
 set norefvalue
-save v(unit) v(xcore.xp) v(xcore.yp) v(xcore.bp_p9) v(xcore.bp_p5)
+save v(unit) v(xcore.xp) v(xcore.yp) v(xcore.bp_p9) v(xcore.bp_p5) v(xcore.xn) v(xcore.yn) v(xcore.bp_n9) v(xcore.bp_n5)
 tran 1n [expr {2 * $frame}]
 meas tran unit_a find v(unit) at=200n
 meas tran unit_b find v(unit) at=400n
@@ -144,42 +150,91 @@ meas tran unit_b find v(unit) at=400n
 .end"]
     set names {unit_a unit_b}
     foreach index {0 1} {
-        foreach name {x0 y0 b0 x1 y1 b1 c0 x2 y2 c1} {
-            lappend names ${name}_$index
+        foreach side {p n} {
+            foreach name {x0 y0 b0 x1 y1 b1 c0 x2 y2 c1} {
+                lappend names ${name}${side}_$index
+            }
         }
     }
     set values [logvalues::read $log $names]
-    dict with values {}
-    set cu [expr {1e-6 * 200e-9 / ($unit_b - $unit_a) * 1e15}]
-    # Each step moves the p plate by the measured amount and the n plate by
-    # as much the other way. Its charge into X and Y comes from every
-    # coupling of the netlist between those plates and the node, wiring
-    # included, at this corner's unit, and the four balances of X and Y
-    # give the two totals and the bridge by least squares.
+    set cu [expr {1e-6 * 200e-9 / ([dict get $values unit_b] - [dict get $values unit_a]) * 1e15}]
     set couplings [couplings $caps $cu]
     set result [dict create unit $cu]
     foreach index {0 1} code {0 127} {
-        set db [expr {[set b1_$index] - [set b0_$index]}]
-        set dc [expr {[set c1_$index] - [set c0_$index]}]
-        set dx1 [expr {[set x1_$index] - [set x0_$index]}]
-        set dy1 [expr {[set y1_$index] - [set y0_$index]}]
-        set dx2 [expr {[set x2_$index] - [set x1_$index]}]
-        set dy2 [expr {[set y2_$index] - [set y1_$index]}]
-        if {$dx1 <= 0 || $dy1 <= 0 || $dx2 <= 0 || $dy2 <= 0} {
-            error "params: the node steps at trim code $code do not all rise ($dx1 $dy1 $dx2 $dy2)"
+        set steps [dict create]
+        foreach side {p n} {
+            foreach name {x0 y0 b0 x1 y1 b1 c0 x2 y2 c1} {
+                dict set steps $side $name [dict get $values ${name}${side}_$index]
+            }
         }
-        foreach node {xp yp} {
-            set q1($node) [expr {$db * ([coupling $couplings $node 9] - [coupling $couplings $node 19])}]
-            set q2($node) [expr {$dc * ([coupling $couplings $node 5] - [coupling $couplings $node 15])}]
+        set fit [node_fit $steps $couplings]
+        dict for {key value} $fit {
+            dict set result $key$code $value
+        }
+    }
+    return $result
+}
+
+# Totals of both sides from the levels of one node run. steps holds, for
+# side p and n, the levels x0 y0 b0 before the MSB step, x1 y1 b1 c0 after
+# it, and x2 y2 c1 after the lower step (X, Y, the bit-9 and bit-5 bottom
+# plates of that side). Each step moves every bit-9 (or bit-5) plate of
+# both sides, and its charge into a node comes from every coupling of the
+# netlist between those plates and the node, wiring included. The four
+# balances of X and Y of a side give its two totals and its bridge by
+# least squares. Returns cxp cyp cbp cxn cyn cbn, the means cx cy cb, and
+# the differential MSB step dmsb (V) of the run.
+proc params::node_fit {steps couplings} {
+    foreach side {p n} {
+        if {![dict exists $steps $side]} {
+            error "params: no levels of side $side"
+        }
+        foreach name {x0 y0 b0 x1 y1 b1 c0 x2 y2 c1} {
+            if {![dict exists $steps $side $name]} {
+                error "params: no level $name of side $side"
+            }
+            set value [dict get $steps $side $name]
+            if {![string is double -strict $value]} {
+                error "params: level $name of side $side is not a number: '$value'"
+            }
+            set $name$side $value
+        }
+    }
+    set db(p) [expr {$b1p - $b0p}]
+    set db(n) [expr {$b1n - $b0n}]
+    set dc(p) [expr {$c1p - $c0p}]
+    set dc(n) [expr {$c1n - $c0n}]
+    set result [dict create]
+    foreach side {p n} sense {1 -1} {
+        set dx1 [expr {[set x1$side] - [set x0$side]}]
+        set dy1 [expr {[set y1$side] - [set y0$side]}]
+        set dx2 [expr {[set x2$side] - [set x1$side]}]
+        set dy2 [expr {[set y2$side] - [set y1$side]}]
+        if {$sense * $dx1 <= 0 || $sense * $dy1 <= 0 || $sense * $dx2 <= 0 || $sense * $dy2 <= 0
+            || $sense * $db($side) <= 0 || $sense * $dc($side) <= 0} {
+            error "params: the steps of side $side do not all move its own way ($dx1 $dy1 $dx2 $dy2)"
+        }
+        foreach node [list x$side y$side] {
+            set q1($node) [expr {$db(p) * [coupling $couplings $node 9] + $db(n) * [coupling $couplings $node 19]}]
+            set q2($node) [expr {$dc(p) * [coupling $couplings $node 5] + $dc(n) * [coupling $couplings $node 15]}]
         }
         lassign [fit::least_squares [list \
             [list $dx1 0.0 [expr {-$dy1}]] [list 0.0 $dy1 [expr {-$dx1}]] \
             [list $dx2 0.0 [expr {-$dy2}]] [list 0.0 $dy2 [expr {-$dx2}]]] \
-            [list $q1(xp) $q1(yp) $q2(xp) $q2(yp)]] cx cy cb
-        dict set result cx$code $cx
-        dict set result cy$code $cy
-        dict set result cb$code $cb
+            [list $q1(x$side) $q1(y$side) $q2(x$side) $q2(y$side)]] cx cy cb
+        if {$cx <= 0 || $cy <= 0 || $cb <= 0} {
+            error "params: side $side gives no usable totals (X $cx, Y $cy, bridge $cb fF)"
+        }
+        dict set result cx$side $cx
+        dict set result cy$side $cy
+        dict set result cb$side $cb
     }
+    foreach name {cx cy cb} {
+        dict set result $name [expr {([dict get $result ${name}p] + [dict get $result ${name}n]) / 2.0}]
+    }
+    dict set result dmsb [expr {($x1p - $x0p) - ($x1n - $x0n)}]
+    dict set result dbp $db(p)
+    dict set result dbn $db(n)
     return $result
 }
 
@@ -570,22 +625,10 @@ proc params::coupling {couplings node plate} {
 # Parameter file
 # ----------------------------------------------------------------------------
 
-# The model's file: node totals at code 0 and the trim steps from the two
-# node runs, each plate's coupling from the netlist scaled to the unit of
-# this corner, and the sampling and comparator figures
-proc params::write {path nodes caps sampling offsets noise} {
+# Y that each trim bit adds, bits 0 to 6: the span from code 0 to 127 of
+# both sides' mean, shared in proportion to each bit's MIM area
+proc params::trim_steps {nodes caps} {
     set unit [dict get $nodes unit]
-    set lines {}
-    lappend lines "vref 1.2" "vcm 0.6"
-    lappend lines [format "total_x %.6f" [expr {([dict get $nodes cx0] + [dict get $nodes cx127]) / 2}]]
-    lappend lines [format "total_y0 %.6f" [dict get $nodes cy0]]
-    set cb [expr {([dict get $nodes cb0] + [dict get $nodes cb127]) / 2}]
-    lassign [lindex [dict get $caps bridge] 0] w l
-    lappend lines [format "bridge %.6f" $cb]
-    lappend lines [format "bridge_mim %.6f" [mim $w $l $unit]]
-    lappend lines [format "bridge_area %.4f" [expr {$w * $l}]]
-
-    # trim steps in proportion to each bit's MIM area, to the measured span
     set span [expr {[dict get $nodes cy127] - [dict get $nodes cy0]}]
     set total_area 0.0
     foreach bit {0 1 2 3 4 5 6} {
@@ -596,8 +639,27 @@ proc params::write {path nodes caps sampling offsets noise} {
         }
         set total_area [expr {$total_area + $area($bit)}]
     }
-    foreach bit {0 1 2 3 4 5 6} {
-        lappend lines [format "trim_step$bit %.6f" [expr {$span * $area($bit) / $total_area}]]
+    return [lmap bit {0 1 2 3 4 5 6} {expr {$span * $area($bit) / $total_area}}]
+}
+
+# The model's file: node totals at code 0 and the trim steps from the two
+# node runs, each plate's coupling from the netlist scaled to the unit of
+# this corner, and the sampling and comparator figures
+proc params::write {path nodes caps sampling offsets noise} {
+    set unit [dict get $nodes unit]
+    set lines {}
+    lappend lines "vref 1.2" "vcm 0.6"
+    foreach side {p n} {
+        lappend lines [format "total_x$side %.6f" [expr {([dict get $nodes cx${side}0] + [dict get $nodes cx${side}127]) / 2}]]
+        lappend lines [format "total_y0$side %.6f" [dict get $nodes cy${side}0]]
+        lappend lines [format "bridge_$side %.6f" [expr {([dict get $nodes cb${side}0] + [dict get $nodes cb${side}127]) / 2}]]
+    }
+    lassign [lindex [dict get $caps bridge] 0] w l
+    lappend lines [format "bridge_mim %.6f" [mim $w $l $unit]]
+    lappend lines [format "bridge_area %.4f" [expr {$w * $l}]]
+
+    foreach bit {0 1 2 3 4 5 6} step [trim_steps $nodes $caps] {
+        lappend lines [format "trim_step$bit %.6f" $step]
     }
 
     # plates: MIM units at this corner's unit, then the wiring between the nets
@@ -629,4 +691,97 @@ proc params::write {path nodes caps sampling offsets noise} {
     set file [open $path w]
     puts $file [join $lines \n]
     close $file
+}
+
+# ----------------------------------------------------------------------------
+# Full scale of the parameters
+# ----------------------------------------------------------------------------
+
+# Values of a parameter file: name -> value, and couple {node plate} -> fF
+proc params::read_file {path} {
+    if {![file readable $path]} {
+        error "params: cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set values [dict create]
+    set couple [dict create]
+    foreach line [split $text \n] {
+        regsub {#.*$} $line "" line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[lindex $words 0] eq "couple"} {
+            if {[llength $words] != 7 || ![string is double -strict [lindex $words 3]]} {
+                error "params: bad couple line in $path: '$line'"
+            }
+            dict set couple "[lindex $words 1] [lindex $words 2]" [lindex $words 3]
+        } elseif {[llength $words] == 2 && [string is double -strict [lindex $words 1]]} {
+            dict set values [lindex $words 0] [lindex $words 1]
+        } else {
+            error "params: bad line in $path: '$line'"
+        }
+    }
+    return [dict create values $values couple $couple]
+}
+
+# Differential top-plate step of the MSB that a parameter file gives, X and
+# Y floating, trim at code, every coupling of both sides' bit-9 plates
+# counted as the model's conversion counts it. Full scale is twice this.
+proc params::file_step {contents code} {
+    set values [dict get $contents values]
+    set couple [dict get $contents couple]
+    foreach name {vref vcm total_xp total_xn total_y0p total_y0n bridge_p bridge_n} {
+        if {![dict exists $values $name]} {
+            error "params: the parameter file has no $name"
+        }
+    }
+    set swing [expr {[dict get $values vref] - [dict get $values vcm]}]
+    set trim 0.0
+    for {set bit 0} {$bit < 7} {incr bit} {
+        if {($code >> $bit) & 1} {
+            if {![dict exists $values trim_step$bit]} {
+                error "params: the parameter file has no trim_step$bit"
+            }
+            set trim [expr {$trim + [dict get $values trim_step$bit]}]
+        }
+    }
+    set step {}
+    foreach side {p n} {
+        set cx [dict get $values total_x$side]
+        set cy [expr {[dict get $values total_y0$side] + $trim}]
+        set cb [dict get $values bridge_$side]
+        foreach node [list x$side y$side] {
+            set charge($node) 0.0
+            foreach plate {9 19} sense {1 -1} {
+                if {[dict exists $couple "$node $plate"]} {
+                    set charge($node) [expr {$charge($node) + $sense * $swing * [dict get $couple "$node $plate"]}]
+                }
+            }
+        }
+        set det [expr {$cx * $cy - $cb * $cb}]
+        if {$det <= 0} {
+            error "params: side $side of the parameter file has no solution (X $cx, Y $cy, bridge $cb)"
+        }
+        lappend step [expr {($cy * $charge(x$side) + $cb * $charge(y$side)) / $det}]
+    }
+    return [expr {[lindex $step 0] - [lindex $step 1]}]
+}
+
+# Full scales at trim codes 0 and 127: the transistors' from the node run's
+# MSB step, scaled to the swing of the parameter file, and the model's from
+# its file. Returns a dict of transistor_v and model_v, a value a code.
+proc params::fullscales {path nodes} {
+    set contents [read_file $path]
+    set values [dict get $contents values]
+    set swing [expr {[dict get $values vref] - [dict get $values vcm]}]
+    set result [dict create transistor_v {} model_v {}]
+    foreach code {0 127} {
+        set moved [expr {([dict get $nodes dbp$code] - [dict get $nodes dbn$code]) / 2.0}]
+        dict lappend result transistor_v [expr {2.0 * [dict get $nodes dmsb$code] * $swing / $moved}]
+        dict lappend result model_v [expr {2.0 * [file_step $contents $code]}]
+    }
+    return $result
 }

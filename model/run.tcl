@@ -10,7 +10,8 @@ namespace eval modelrun {
 
 # Record of a run: calibration {t1 t2 trim clip}, offset, bridge_error,
 # msb_step, trials {search code difference}, codes and inputs (held
-# differential input of each code)
+# differential input of each code), and residues (differential top plate
+# before each decision, when the run records them)
 proc modelrun::read {path} {
     if {![file readable $path]} {
         error "modelrun: no record $path"
@@ -18,7 +19,7 @@ proc modelrun::read {path} {
     set file [open $path]
     set text [::read $file]
     close $file
-    set result [dict create codes {} inputs {} trials {}]
+    set result [dict create codes {} inputs {} trials {} residues {}]
     set ended ""
     foreach line [split [string trim $text] \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -51,6 +52,12 @@ proc modelrun::read {path} {
                 }
                 dict lappend result codes [lindex $words 1]
                 dict lappend result inputs [lindex $words 2]
+            }
+            residue {
+                if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
+                    error "modelrun: bad residue line in $path: '$line'"
+                }
+                dict lappend result residues [lindex $words 1]
             }
             trial {
                 if {[llength $words] != 4 || ![string is integer -strict [lindex $words 1]]

@@ -34,8 +34,10 @@ module sar_analog (
   // Capacitances in fF, voltages in V, slopes in V/us, times in ns. Plate j
   // is the bottom plate of bit j % 10 on side j / 10 (0 for p, 1 for n).
   real vref, vcm;
-  real total_x, total_y0;           // node totals, trim at code 0
-  real bridge, bridge_mim;          // X to Y, and its MIM part
+  real total_x      [0:1];          // node totals of each side, trim at code 0
+  real total_y0     [0:1];
+  real bridge       [0:1];          // X to Y of each side
+  real bridge_mim;                  // MIM part of a bridge
   real bridge_area;
   real couple      [0:3][0:19];     // node to bottom plate, wiring included
   real couple_mim  [0:3][0:19];     // MIM part of each
@@ -96,6 +98,11 @@ module sar_analog (
     int    file, count, node, plate, units, lines;
     string name, node_name;
     real   value, mim, area;
+    for (int s = 0; s < 2; s++) begin
+      total_x[s]  = -1.0;
+      total_y0[s] = -1.0;
+      bridge[s]   = -1.0;
+    end
     for (int n = 0; n < 4; n++)
       for (int j = 0; j < 20; j++) begin
         couple[n][j]       = 0.0;
@@ -129,9 +136,12 @@ module sar_analog (
         case (name)
           "vref":         vref         = value;
           "vcm":          vcm          = value;
-          "total_x":      total_x      = value;
-          "total_y0":     total_y0     = value;
-          "bridge":       bridge       = value;
+          "total_xp":     total_x[0]   = value;
+          "total_xn":     total_x[1]   = value;
+          "total_y0p":    total_y0[0]  = value;
+          "total_y0n":    total_y0[1]  = value;
+          "bridge_p":     bridge[0]    = value;
+          "bridge_n":     bridge[1]    = value;
           "bridge_mim":   bridge_mim   = value;
           "bridge_area":  bridge_area  = value;
           "trim_step0":   trim_step[0] = value;
@@ -159,6 +169,9 @@ module sar_analog (
     end
     $fclose(file);
     if (lines < 30) $fatal(1, "sar_analog: only %0d parameters in %s", lines, path);
+    for (int s = 0; s < 2; s++)
+      if (total_x[s] <= 0.0 || total_y0[s] <= 0.0 || bridge[s] <= 0.0)
+        $fatal(1, "sar_analog: node totals or bridge of side %0d missing in %s", s, path);
   endtask
 
   // Capacitor mismatch of the kit's MIM, coefficient * um / sqrt(area) for
@@ -169,7 +182,7 @@ module sar_analog (
     real sigma, delta;
     state = 32'h9E3779B9 ^ (seed * 32'h85EBCA6B);
     if (state == 0) state = 1;
-    for (int n = 0; n < 4; n++) node_total[n] = (n % 2 == 0) ? total_x : total_y0;
+    for (int n = 0; n < 4; n++) node_total[n] = (n % 2 == 0) ? total_x[n / 2] : total_y0[n / 2];
     for (int n = 0; n < 4; n++)
       for (int j = 0; j < 20; j++) begin
         delta = 0.0;
@@ -185,7 +198,7 @@ module sar_analog (
       delta = 0.0;
       if (coefficient_pct_um > 0.0)
         delta = bridge_mim * coefficient_pct_um / 100.0 / $sqrt(bridge_area) * gauss();
-      node_bridge[s]         = bridge + delta;
+      node_bridge[s]         = bridge[s] + delta;
       node_total[2 * s]     += delta;
       node_total[2 * s + 1] += delta;
       for (int k = 0; k < 7; k++) trim_cap[s][k] = trim_step[k];

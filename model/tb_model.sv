@@ -92,7 +92,7 @@ module tb_model;
   // -------------------------------------------------------------------------
 
   string  parameters, output_path, run, level_text;
-  int     seed, count, calibrate, out, noise_on, hits;
+  int     seed, count, calibrate, out, noise_on, hits, residues;
   real    coefficient, forced, fullscale, margin;
   bit     force_on;
 
@@ -103,6 +103,12 @@ module tb_model;
     if (reset_top && out != 0)
       $fdisplay(out, "trial %0d %0d %.6e", controller.second_search, trim,
                 analog.trial_difference(int'(trim), controller.second_search));
+
+  // Residue before each decision of the recorded conversions, droop
+  // included, offset and noise not
+  always @(negedge clk)
+    if (residues != 0 && shape != NONE && comp_en && out != 0)
+      $fdisplay(out, "residue %.9e", analog.input_difference());
 
   task automatic record_calibration();
     $fdisplay(out, "calibration %0d %0d %0d %0d %0d", controller.first_result,
@@ -121,6 +127,7 @@ module tb_model;
     if (!$value$plusargs("calibrate=%d", calibrate)) calibrate = 1;
     if (!$value$plusargs("noise=%d", noise_on))   noise_on = 1;
     if (!$value$plusargs("hits=%d", hits))         hits = 32;
+    if (!$value$plusargs("residues=%d", residues)) residues = 0;
     force_on = $value$plusargs("offset=%f", forced);
 
     analog.read_parameters(parameters);

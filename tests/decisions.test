@@ -126,6 +126,11 @@ test decisions-5 {worst kick found in either order} {
          [near [dict get $last kick_mv] 1.3 1e-6] [near [dict get $last kick_time] 563e-9 1e-12]
 } {1 1 1 1}
 
+test decisions-residues {every residue in time order, in volts} {
+    set result [judge residues {{1.0 1 0.5 1} {-1.0 0 0.5 1} {2.0 1 5.0 0} {-3.0 0 2.0 1}}]
+    lmap residue [dict get $result residues] {format %.4f [expr {$residue * 1e3}]}
+} {1.0000 -1.0000 -3.0000}
+
 test decisions-6 {median of an even count} {
     list [decisions::median {4 1 3 2}] [decisions::median {5 -1 2}]
 } {2.5 2}

@@ -246,28 +246,57 @@ test comparator-open {an undriven comp_out leaves no decision time} -body {
 # Node capacitance
 # ----------------------------------------------------------------------------
 
-test nodes-1 {ideal array, trim and loads give their totals} -body {
-    set run [simulate nodes_ideal nodes.sp [concat $core_cells switch_up_fast.spice]]
+# Bench nodes is the model's node run: a command bench, fed as sign-off
+# feeds it, with kit MIM units so that the netlist's couplings can be read
+proc nodes_run {name cells} {
+    global root cases scratch env
+    set folder [file join $scratch $name]
+    file mkdir $folder
+    write [file join $folder header.spice] ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt\n.param vdd=1.8 vref=1.2 vcm=0.6\n.temp 27\n"
+    write [file join $folder cells.spice] [join [lmap cell $cells {slurp [file join $cases $cell]}] \n]
+    set status [catch {exec -ignorestderr env SIGNOFF_HEADER=[file join $folder header.spice] \
+        SIGNOFF_NETLIST=[file join $folder cells.spice] SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 \
+        timeout 300 [info nameofexecutable] [file join $root bench nodes.tcl] 2>@1} output]
+    write [file join $folder bench.log] $output
+    return [dict create status $status log $output values [figures $output]]
+}
+
+set mim_cells {array_mim.spice trim_mim.spice sample_ideal.spice comparator_load.spice switch_slice.spice switch_up_fast.spice}
+
+# Kit MIM at typical: units 2 fF/um2 x (4.15 um)^2, bridge (5.07 um)^2 and
+# trim cell (1.98 um)^2. X: 15 units, bridge, own 40 or 46 fF, 9 fF sampler,
+# 25 fF comparator, the estimated wire and, on p, the 2 fF wire to bp_p9.
+# Y at code 50: 32 units, bridge, 70 fF and 50 cells.
+set mim_bridge [expr {2.0 * 5.07 * 5.07}]
+set mim_cell   [expr {2.0 * 1.98 * 1.98}]
+set mim_xp     [expr {15 * $unit + $mim_bridge + 40.0 + 2.0 + 9.0 + 25.0 + [wire xp]}]
+set mim_xn     [expr {15 * $unit + $mim_bridge + 46.0 + 9.0 + 25.0 + [wire xn]}]
+set mim_y      [expr {32 * $unit + $mim_bridge + 70.0 + 50 * $mim_cell}]
+
+test nodes-1 {kit MIM array, trim and loads give their totals, side by side} -body {
+    set run [nodes_run nodes_mim $mim_cells]
     misses [dict get $run values] [list \
-        cu_ff     $unit    0.01 \
-        cx_ff     $cx      [expr {1e-3 * $cx}] \
-        cy_ff     $cy      [expr {1e-3 * $cy}] \
-        cb_ff     $bridge  [expr {1e-3 * $bridge}] \
-        check_ff  0.0      0.1]
+        cu_ff     $unit                           0.01 \
+        cx_p_ff   $mim_xp                         0.2 \
+        cx_n_ff   $mim_xn                         0.2 \
+        cx_ff     [expr {($mim_xp + $mim_xn) / 2}] 0.2 \
+        cy_p_ff   $mim_y                          0.5 \
+        cy_n_ff   $mim_y                          0.5 \
+        cy_ff     $mim_y                          0.5 \
+        cb_ff     $mim_bridge                     0.05 \
+        trim_step_ff $mim_cell                    0.01]
 } -result {}
 
-test nodes-open-bridge {an array without a bridge gives no capacitance} -body {
-    set cells [lreplace $core_cells 1 1 array_open_bridge.spice]
-    set run [simulate nodes_open_bridge nodes.sp [concat $cells switch_up_fast.spice]]
-    set values [dict get $run values]
-    list [usable $values x1] [lmap name {cx_ff cy_ff cb_ff} {usable $values $name}]
-} -result {1 {0 0 0}}
+test nodes-open-bridge {an array without a bridge fails the run} -body {
+    set cells [lreplace $mim_cells 0 0 array_mim_open_bridge.spice]
+    set run [nodes_run nodes_open_bridge $cells]
+    list [dict get $run status] [string match "*0 bridge capacitors*" [dict get $run log]] \
+        [lmap name {cx_ff cy_ff cb_ff} {usable [dict get $run values] $name}]
+} -result {1 1 {0 0 0}}
 
 test nodes-missing-cell {a missing trim bank fails the run} -body {
-    set cells [lsearch -all -inline -not $core_cells trim_ideal.spice]
-    set run [simulate nodes_no_trim nodes.sp [concat $cells switch_up_fast.spice]]
-    set values [dict get $run values]
-    list [string match "*unknown subckt*sar_trim*" [dict get $run log]] [lmap name {cx_ff cy_ff cb_ff} {usable $values $name}]
+    set run [nodes_run nodes_no_trim [lsearch -all -inline -not $mim_cells trim_mim.spice]]
+    list [dict get $run status] [lmap name {cx_ff cy_ff cb_ff} {usable [dict get $run values] $name}]
 } -result {1 {0 0 0}}
 
 # ----------------------------------------------------------------------------

@@ -266,6 +266,15 @@ test record-good {a whole record is read} -body {
         [dict get $result trials]
 } -result {{44 52 48 0} {12 13} -0.152 {{0 64 -1.5e-03} {1 32 2.0e-03}}}
 
+test record-residues {residue lines are read in order} -body {
+    set text [string map {"code 12" "residue 1.5e-03\nresidue -2.5e-04\ncode 12"} $good]
+    dict get [modelrun::read [write_record residues.txt $text]] residues
+} -result {1.5e-03 -2.5e-04}
+
+test record-bad-residue {a garbled residue line fails} -body {
+    modelrun::read [write_record residue.txt [string map {"code 12" "residue 1.5e-03x\ncode 12"} $good]]
+} -returnCodes error -match glob -result {*bad residue line*}
+
 test record-bad-trial {a garbled trial line fails} -body {
     modelrun::read [write_record trial.txt [string map {"trial 1 32" "trial 1 x32"} $good]]
 } -returnCodes error -match glob -result {*bad trial line*}
