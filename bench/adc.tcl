@@ -29,6 +29,7 @@ set period   125e-9
 set frame    [expr {16 * $period}]
 set release  187.5e-9
 set max_step 2n
+set reltol   1e-4
 set cal_en   1
 set corner_name ""
 set seed     0
@@ -155,6 +156,12 @@ rclk     clk_src  clk  50
 # Full scale at this corner
 # ----------------------------------------------------------------------------
 
+# Both decks run at a relative tolerance of 1e-4, because at the default
+# 1e-3 the conversions' DAC steps came out 0.05 % larger than at 1e-4 and
+# the outer residues of the full-scale deck moved 0.3 LSB against 1e-5,
+# both above the 0.1 LSB to which the model's residues are held. The
+# conversions cost about 16 % more CPU at tt_1v80_27.
+
 # Three frames of 1.25 us on sar_core with the comparator in reset and the
 # trim at its power-up code. The first tracks zero input and steps the MSB,
 # which moves the differential top plate by 256 LSB. The next two track an
@@ -238,6 +245,7 @@ xcore vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en
 .control
 set num_threads=1
 set norefvalue
+option reltol=$reltol
 tran 0.2n [expr {3 * $segment}]
 let xd = v(xcore.xp) - v(xcore.xn)
 [join $measures "\n"]
@@ -350,6 +358,7 @@ rmarks   marks     0     1k
 .control
 set num_threads=1
 set norefvalue
+option reltol=$reltol
 tran 0.5n $stop 0 $max_step
 [join $measures "\n"]
 wrdata [file join $folder decisions.txt] v(clk) v(xadc.comp_en) v(xadc.comp_out) v(xadc.xcore.xp) v(xadc.xcore.xn) v(xadc.xcore.xcomp.side_p) v(xadc.xcore.xcomp.side_n)
@@ -447,7 +456,7 @@ if {$seed == 0} {
     file mkdir $model_folder
     set caps [params::capacitors $netlist]
     set nodes [params::nodes $model_folder $header $netlist $vdd $caps]
-    set sampling [params::sampling $model_folder $header $netlist $vdd]
+    set sampling [params::sampling $model_folder $header $netlist $vdd $nodes]
     set parameters [file join $model_folder model.params]
     params::write $parameters $nodes $caps $sampling {} 0.0
     set levels [join [lmap {code start} $inputs {fullscale::centre $code $line}] ,]
@@ -481,6 +490,14 @@ if {$seed == 0} {
     puts "residue_difference_decision = [expr {$worst % 10}]"
     set differences [dict get $agreement differences]
     puts [format "residue_difference_first_lsb = %.4f" [::tcl::mathfunc::max {*}[lmap {a b c d e f g h i j} $differences {expr {abs($a)}}]]]
+
+    # The same with the model's trim held at the transistors' code, which
+    # leaves out a calibration that settles one code away
+    set held [modelrun::run $model_folder levels_held $parameters \
+        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0 +residues=1 +calibrate=0 +trim=$trim_code]]
+    set agreement [agreement::residues [dict get $judged residues] [dict get $held residues] \
+        [expr {1.0 / [lindex $line 0]}]]
+    puts [format "residue_difference_held_lsb = %.4f" [dict get $agreement worst_lsb]]
     set cpu_total [expr {$cpu_total + $params::cpu + $modelrun::cpu}]
 }
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]

@@ -52,7 +52,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 
 set caps     [params::capacitors $netlist]
 set nodes    [params::nodes $folder $header $netlist $vdd $caps]
-set sampling [params::sampling $folder $header $netlist $vdd]
+set sampling [params::sampling $folder $header $netlist $vdd $nodes]
 set offsets  [params::offset $folder $header $netlist $vdd $offset_runs]
 set noise    [params::noise $folder $header $netlist]
 set parameters [file join $folder model.params]

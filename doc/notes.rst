@@ -366,8 +366,28 @@ and its fix.
        of the netlist, wiring included, and solves the four charge
        balances for the two totals and the bridge by least squares. The
        same run then gave codes 96, 252, 389, 636, 772 and 928 (1 LSB).
-       Bench nodes keeps its simpler form, so its cx_ff and cy_ff (stretch
-       rows) read about 5 % low on the extracted core.
+       Bench nodes kept its simpler form, so its cx_ff and cy_ff (stretch
+       rows) read about 5 % low on the extracted core, until bench nodes
+       took the model's node run (below).
+   * - The model read 253 for 252 and 771 for 772, one code nearer
+       mid-scale than the transistors, and its residue before each
+       decision ran up to 0.47 LSB from the transistors' (bench adc at
+       tt_1v80_27 on revision 277b2ea, extracted array and trim, the
+       model's residues taken afterwards on the same inputs).
+     - The model took the node totals of both sides from the p side of
+       its node run. The extracted n top plate carries 2.3 fF more than
+       the p plate (21.2 fF against 18.9 fF to vss and 0.38 fF against
+       0.05 fF to vcm in sar_array) and the n lower node 7.8 fF more,
+       so the model's mean X was 0.77 fF (0.12 %) light and its mean Y
+       3.9 fF light. The residue difference grew by about 0.3 LSB over
+       the upper bits and changed sign with the input, which is a gain
+       term.
+     - params::nodes measures both sides in the same run and fits each on
+       its own (params::node_fit), and the model takes total_xp,
+       total_xn, total_y0p, total_y0n, bridge_p and bridge_n. The same
+       transistor run then gave the same twelve codes in the model, and
+       a largest residue difference of 0.156 LSB (0.146 LSB with the
+       model's trim held at the transistors' code 45).
    * - The calibrated DNL of the model read 0.906 LSB at tt_1v80_27, worst
        of 20 draws, against 0.9 (signoff sim of bench model, extracted
        array of 96da08a), with missing width at codes 511 and 512 and at

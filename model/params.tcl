@@ -484,10 +484,16 @@ $body
 # Twelve holds of a -1 dBFS sine at 240.1 kHz on sar_sample with top-plate
 # loads. Each pin's held error is fitted against its level and slope, and
 # the differential droop over the ten comparisons against the held value.
+# Each load is a MIM of the top plate's total from the node run, since the
+# held error shares the switch's charge with the whole node; a fixed
+# 17.3 um load, 9 % light at tt_1v80_27, left the model's held input
+# 0.03 % low in gain.
 # The holds are 7/12 of a sine period apart, 2.43 us, so that the twelve
 # fall on twelve evenly spread phases; at the converter's 2 us they would
 # crowd near two phases.
-proc params::sampling {folder header netlist vdd} {
+proc params::sampling {folder header netlist vdd nodes} {
+    set load [expr {([dict get $nodes cx0] + [dict get $nodes cx127]) / 2}]
+    set side [format %.3f [expr {4.15 * sqrt($load / [dict get $nodes unit]) - 0.15}]]
     set count 12
     set frequency 240.1e3
     set period [expr {7.0 / 12.0 / $frequency}]
@@ -505,8 +511,8 @@ rinn  sign  vinn 1k
 vclk  clock 0 pulse(0 $vdd 0 1n 1n 624n $period)
 rclk  clock sample 50
 xdut   vdd 0 vinp vinn topp topn sample sar_sample
-xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
-xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3 MF=1
+xloadp topp 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1
+xloadn topn 0 sky130_fd_pr__cap_mim_m3_1 W=$side L=$side MF=1
 .control
 set num_threads=1
 set norefvalue

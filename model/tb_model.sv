@@ -15,7 +15,8 @@ module tb_model;
   logic       sample, reset_lower, reset_top, comp_en, comp_out;
   logic       valid, cal_done, cal_clip;
   logic [9:0] dac_hi, dac_lo, dout;
-  logic [6:0] trim;
+  logic [6:0] trim, trim_used, trim_held;
+  bit         hold_trim;
   real        vin_p, vin_n, slope_p, slope_n;
 
   sar_ctrl controller (
@@ -48,9 +49,13 @@ module tb_model;
     .comp_en     (comp_en),
     .dac_hi      (dac_hi),
     .dac_lo      (dac_lo),
-    .trim        (trim),
+    .trim        (trim_used),
     .comp_out    (comp_out)
   );
+
+  // A held trim code stands in for the controller's, so that the array
+  // can be compared with another run at that run's code
+  assign trim_used = hold_trim ? trim_held : trim;
 
   initial clk = 1'b0;
   always #(PERIOD / 2.0) clk = ~clk;
@@ -92,7 +97,7 @@ module tb_model;
   // -------------------------------------------------------------------------
 
   string  parameters, output_path, run, level_text;
-  int     seed, count, calibrate, out, noise_on, hits, residues;
+  int     seed, count, calibrate, out, noise_on, hits, residues, held;
   real    coefficient, forced, fullscale, margin;
   bit     force_on;
 
@@ -112,7 +117,7 @@ module tb_model;
 
   task automatic record_calibration();
     $fdisplay(out, "calibration %0d %0d %0d %0d %0d", controller.first_result,
-              controller.code, trim, cal_clip, cal_done);
+              controller.code, trim_used, cal_clip, cal_done);
     $fdisplay(out, "offset %.6e", analog.offset);
     $fdisplay(out, "bridge_error %.6f", analog.bridge_error());
     $fdisplay(out, "msb_step %.9f", analog.msb_step());
@@ -128,6 +133,10 @@ module tb_model;
     if (!$value$plusargs("noise=%d", noise_on))   noise_on = 1;
     if (!$value$plusargs("hits=%d", hits))         hits = 32;
     if (!$value$plusargs("residues=%d", residues)) residues = 0;
+    hold_trim = $value$plusargs("trim=%d", held);
+    if (hold_trim && (held < 0 || held > 127)) $fatal(1, "tb_model: trim %0d is not a code", held);
+    if (hold_trim && calibrate != 0) $fatal(1, "tb_model: +trim= needs +calibrate=0");
+    trim_held = 7'(held);
     force_on = $value$plusargs("offset=%f", forced);
 
     analog.read_parameters(parameters);
