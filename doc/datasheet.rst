@@ -563,10 +563,12 @@ Table 8 gives the block figures of the same run.
      - 0.00025 mV or less
      - all four
      - bench comparator_memory, schematic
-   * - Top-plate and lower-node totals, trim at code 50
-     - 633 fF and 1670 fF
+   * - Top-plate and lower-node totals, trim at code 50, mean of the sides
+     - 668.5 fF and 1769.2 fF (p side 667.8 fF and 1765.3 fF, n side
+       669.3 fF and 1773.2 fF)
      - tt_1v80_27
-     - bench nodes, extracted array (about 5 % low, see below)
+     - bench nodes, the model's node run, extracted array and trim
+       (signoff sim, revision 9daba3c)
    * - Sampling switch at a 1.1 V pin
      - 377 to 615 ohm
      - all four
@@ -654,11 +656,12 @@ itself (benches share no results):
        and sar_trim): every MIM unit, scaled to the unit capacitance measured
        at the corner, plus the wiring capacitors between the plate and the
        node
-   * - C_X, C_Y at codes 0 and 127, C_B
+   * - C_X, C_Y at codes 0 and 127, C_B, each side its own
      - a transistor run of sar_core at the corner with the comparator in
        reset: an MSB step and a 16-unit lower step at each code, whose
        charges come from the couplings above, solved for the two totals and
-       the bridge by least squares
+       the bridge of each side by least squares (the extracted n top plate
+       carries about 2.3 fF more than the p plate)
    * - V_os
      - 20 mismatch draws of sar_comp (seeds 1 to 20), each a staircase of
        4 mV steps then 0.5 mV steps; each model draw takes the mean plus a
@@ -666,9 +669,9 @@ itself (benches share no results):
    * - noise
      - the deck of bench comparator_noise at the corner (.noise estimate)
    * - p0 to p2, l0 to l2, d0, d1
-     - twelve holds of a -1 dBFS, 240.1 kHz sine on sar_sample with its
-       top-plate loads, 7/12 of a sine period apart, fitted by least
-       squares
+     - twelve holds of a -1 dBFS, 240.1 kHz sine on sar_sample, each top
+       plate loaded by a MIM of the node run's X total, 7/12 of a sine
+       period apart, fitted by least squares
    * - capacitor mismatch
      - the kit's 0.47 %·um / sqrt(area) for each MIM unit, one draw a unit,
        and the older model file's 2.8 %·um as a sensitivity
@@ -682,6 +685,18 @@ density of the ramps (meas/linearity.tcl), SNDR from a three-parameter sine
 fit (meas/sinefit.tcl). Two further calibrations with nominal capacitors run
 with the offset forced to the mean plus and minus 4 sigma. ``make model
 SEED=3`` runs one draw at CORNER by hand.
+
+Bench model also prints the full scale that its parameter file gives at
+trim codes 0 and 127 beside the transistors' full scale from the MSB step
+of its own node run, and the larger difference (fullscale_error_pct, an
+own row at 0.05 %). Bench adc holds the model to the transistors decision
+by decision: the model writes its differential top plate before each of
+the 120 decisions of the twelve conversions, and the bench prints the
+largest difference from the transistors' residue (residue_difference_lsb,
+an own row at 0.1 LSB), the same with the model's trim held at the
+transistors' code (residue_difference_held_lsb), and the code difference
+(model_error_lsb, held to 1 LSB at typical by the specification and to 0
+at every corner by an own row).
 
 7 Controller
 ------------
@@ -818,7 +833,13 @@ Table 13 lists what has been run and what has not. The list in
    * - Real-number model, DNL, SNDR, agreement with transistors
      - run in CI at every corner (bench model, bench adc); every binding row
        met. The stretch SNDR is missed at ff_1v98_125 (57.5 dB) and the
-       stretch uncalibrated DNL at every corner
+       stretch uncalibrated DNL at every corner. Residue by residue, run
+       at tt_1v80_27 and ff_1v98_125 only (signoff sim of revision 9daba3c,
+       bench adc at a relative tolerance of 1e-4): the residue difference
+       is 0.214 LSB and 0.137 LSB against 0.1, and at ff_1v98_125 two
+       decisions went against their residues under the kick, so the
+       transistors read 253 for 252 and the model 252 (pending:
+       model_residues, model_codes, conversion_decisions)
    * - Controller logic bench, reset test, stock flow
      - run in CI (benches logic and flow); every row met
    * - Planted faults
@@ -847,10 +868,10 @@ Table 13 lists what has been run and what has not. The list in
        with res and cap high (pending: trim-crossing). The mismatch runs
        of the whole converter were not repeated on the present layout
    * - Bench nodes
-     - its cx_ff and cy_ff take each step's charge from the MIM units
-       alone, so on the extracted core they read about 5 % low (stretch
-       rows, 633 fF and 1670 fF). The model's own node run counts the
-       wiring couplings
+     - takes the model's node run, so that bench nodes and bench model
+       print one figure for each node (668.5 fF on X and 1769.2 fF on Y
+       at code 50, tt_1v80_27, signoff sim of revision 9daba3c). Its
+       stretch rows (612 fF and 1530 fF) are missed at tt_1v80_27
    * - Comparator noise
      - an estimate from .noise only; no transient noise run exists in
        ngspice

@@ -388,6 +388,59 @@ and its fix.
        transistor run then gave the same twelve codes in the model, and
        a largest residue difference of 0.156 LSB (0.146 LSB with the
        model's trim held at the transistors' code 45).
+   * - With the totals of both sides, the model's held input still stood
+       up to 0.157 LSB from the transistors' at the first decision, and
+       0.23 LSB at ff_1v98_125 (same runs, and bench adc at ff_1v98_125
+       on the working tree after 5ace66d).
+     - The sampling run loaded each top plate with a 17.3 um MIM, 609 fF
+       at tt_1v80_27 against the 669 fF of the node run, so the fitted
+       held error, which shares the switch's charge with the node, was
+       9 % too large (0.03 % of gain).
+     - The load is a MIM of the node run's top-plate total at the corner.
+       The first-decision difference fell to 0.085 LSB at tt_1v80_27
+       against the run at a relative tolerance of 1e-4 (next row).
+   * - After both repairs the model's DAC steps were 0.05 % to 0.08 %
+       smaller than the transistors', on every bit alike (bench adc at
+       tt_1v80_27, residues step by step).
+     - Not a model term. The whole-converter run used ngspice's default
+       relative tolerance of 1e-3. The same deck at 1e-4 gave DAC steps
+       within 0.02 % of the model's, the same codes, trim and decisions,
+       for 16 % more CPU (1030 s against 884 s), and the full-scale deck
+       at 1e-5 moved its MSB step by 0.04 % and its outer residues by
+       0.3 LSB. The node run itself gave the same totals at 1e-5, with
+       the clock held low or high, and with the clock running.
+     - Both decks of bench adc run at a relative tolerance of 1e-4.
+   * - At tt_1v80_27 the model calibrated to code 46 and the transistors
+       to 45, so the lower bits of the model weighed 0.45 % less and the
+       residue difference reached 0.21 LSB on the model's own code.
+     - The bridge error's zero lies near code 45.5 at this corner, so
+       the two calibrations fall on either side of it. The transistors'
+       trials carry the comparator's kick, which the model does not hold.
+     - Not fixed. Bench adc also prints the residue difference with the
+       model's trim held at the transistors' code
+       (residue_difference_held_lsb), which leaves the calibration out.
+   * - At a relative tolerance of 1e-4, bench adc at ff_1v98_125 took two
+       decisions against residues of -0.405 mV and -0.362 mV, so code 252
+       read 253 in both conversions, inner error 1 LSB (signoff sim on
+       revision 9daba3c, extracted array and trim). The same deck at the
+       default 1e-3 had decided both right.
+     - The state-dependent kick, 0.906 mV at this corner, is larger than
+       these residues. At the default tolerance the run's own error near
+       0.6 V was of the same size and hid them.
+     - Not fixed. The row stands on the pending list
+       (odisar:spec:conversion_decisions), and with it the model's code
+       agreement at this corner (odisar:spec:model_codes), since the
+       model holds no kick.
+   * - With each side's own totals, the model's calibration residue
+       with the offset forced to 4 sigma read 0.244 LSB at ff_1v98_125,
+       and the worst of the 20 draws 0.295 LSB (signoff sim of bench
+       model on revision 9daba3c).
+     - bridge_error() took D from the p side alone. The n lower node is
+       several femtofarads heavier, so its D differs, and the controller
+       zeroes the mean of the two sides.
+     - bridge_error() takes D on the differential top plate, with each
+       side's own totals: 0.033 LSB forced and 0.118 LSB worst of 20 at
+       ff_1v98_125, 0.058 LSB and 0.111 LSB at tt_1v80_27.
    * - The calibrated DNL of the model read 0.906 LSB at tt_1v80_27, worst
        of 20 draws, against 0.9 (signoff sim of bench model, extracted
        array of 96da08a), with missing width at codes 511 and 512 and at
@@ -1038,4 +1091,69 @@ signoff/odisar.toml (29 of 29 rows, three faults caught) and SIGNOFF OPEN
 for signoff/sar_dac.toml (its settling row). Every figure of benches adc,
 model and trim equalled the run of 82c365e; bench adc took 1261 s to 1287 s
 of CPU a corner and bench model 170 s to 190 s.
+
+The model was held to the transistors residue by residue at tt_1v80_27 and
+ff_1v98_125 (``signoff sim signoff/odisar.toml adc --corner NAME``, revision
+9daba3c, extracted sar_array and sar_trim, other cells schematic). Both
+decks of bench adc ran at a relative tolerance of 1e-4. Bench model at the
+same corners, with the differential bridge error above, printed full scales
+of 1.047005 V (transistors) and 1.047020 V (model) at trim code 0 and
+tt_1v80_27, and 1.032358 V and 1.032372 V at ff_1v98_125, the larger
+difference over codes 0 and 127 being 0.0016 % and 0.0013 %; its
+calibrated DNL was 0.659 LSB and 0.720 LSB and its SNDR 58.61 dB and
+58.07 dB (20 draws).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ff_1v98_125
+   * - Transistor codes (two conversions each)
+     - 96, 252, 388, 636, 772, 928
+     - 96, 253, 388, 636, 772, 928
+   * - Model codes
+     - 96, 252, 388, 636, 772, 928
+     - 96, 252, 388, 636, 772, 928
+   * - Trim, transistors and model
+     - 45, 46
+     - 47, 47
+   * - model_error_lsb
+     - 0
+     - 1
+   * - Residue difference, model's own trim (LSB)
+     - 0.214
+     - 0.137
+   * - Residue difference, model's trim held (LSB)
+     - 0.085
+     - 0.137
+   * - Residue difference at the first decision (LSB)
+     - 0.085
+     - 0.084
+   * - Wrong decisions, kick
+     - 0, 0.217 mV
+     - 2, 0.906 mV
+   * - CPU of bench adc
+     - 1418 s
+     - 1408 s
+
+With the trim held, the model's DAC steps lay within 0.02 % of the
+transistors' on every upper bit at both corners, and within 0.06 % on the
+lower bits at tt_1v80_27. At ff_1v98_125 the lower bits of the model weighed 0.16 % to
+0.19 % less (a lower-node or trim term at that corner, not yet traced). The
+remaining first-decision difference, up to 0.085 LSB (0.17 mV), is about
+the size of the sampling fit's own residual (0.2 mV over its twelve holds).
+
+The terms that finding 22 of the plan named were measured in the node run
+of tt_1v80_27 (params::nodes, extracted array and trim): each side on its
+own (X 668.09 fF and 669.62 fF, Y at code 0 1370.30 fF and 1378.14 fF,
+bridge 54.00 fF and 54.09 fF), the same run with the p plates stepped down
+instead of up (X 667.28 fF and 670.43 fF, a voltage dependence of about
+3 fF/V that cancels in the mean of the sides), the clock held high and
+running instead of low (no change above 0.001 fF), and a relative
+tolerance of 1e-5 (no change above 0.003 fF). The sampling fit gave a
+pedestal of -6.6 mV and a differential held gain of -0.275 % with the old
+609 fF load and -0.248 % with the 669 fF node total. The comparator's input
+capacitance in evaluation was not measured, because every residue is taken
+with the comparator in reset and the steps agree within 0.02 % there.
 

@@ -387,17 +387,21 @@ module sar_analog (
   endfunction
 
   // Bridge error D in LSB at the present trim code: the upper unit of bit 6
-  // against the lower segment with its calibration unit, p side
+  // against the lower segment with its calibration unit, on the differential
+  // top plate, so that each side counts with its own totals
   function automatic real bridge_error();
     real cx, cy, cb, det, upper, lower;
-    cx    = node_total[XP];
-    cy    = total_y(0);
-    cb    = node_bridge[0];
-    det   = cx * cy - cb * cb;
-    upper = (cy * plate_cap[XP][6] + cb * plate_cap[YP][6]) / det;
+    upper = 0.0;
     lower = 0.0;
-    for (int j = 0; j <= 5; j++)
-      lower = lower + (cy * plate_cap[XP][j] + cb * plate_cap[YP][j]) / det;
+    for (int s = 0; s < 2; s++) begin
+      cx    = node_total[2 * s];
+      cy    = total_y(s);
+      cb    = node_bridge[s];
+      det   = cx * cy - cb * cb;
+      upper = upper + (cy * plate_cap[2 * s][10 * s + 6] + cb * plate_cap[2 * s + 1][10 * s + 6]) / det;
+      for (int j = 10 * s; j <= 10 * s + 5; j++)
+        lower = lower + (cy * plate_cap[2 * s][j] + cb * plate_cap[2 * s + 1][j]) / det;
+    end
     return 32.0 * (upper - lower) / upper;
   endfunction
 

@@ -67,6 +67,19 @@ row of the drawn core), and took 36.6 minutes of wall time on 8 cores,
 above the 30 minutes aimed at; bench adc took 1186 s to 1288 s of CPU a
 corner and bench model 162 s to 184 s.
 
+Since that run the model fits the node totals of each side on its own,
+bench adc runs at a relative tolerance of 1e-4 and holds the model to the
+transistors residue by residue, and bench nodes takes the model's node run.
+In `signoff sim` runs of revision 9daba3c at tt_1v80_27 and ff_1v98_125
+(not CI) the model gave every code of the transistors at tt_1v80_27, and
+three more rows stand on `signoff/pending`: at ff_1v98_125 two decisions of
+120 went against residues of about -0.4 mV under the 0.906 mV kick, so the
+transistors read 253 for 252 while the model read 252
+(conversion_decisions, model_codes), and the residue difference is 0.214 LSB
+at tt_1v80_27, where the model calibrates one code above the transistors,
+and 0.137 LSB at ff_1v98_125 against 0.1 (model_residues). doc/notes.rst
+gives the runs.
+
 ## Set-up
 
 The tools are those of the machine image: xschem, ngspice 45 with d_cosim and
