@@ -373,7 +373,8 @@ and its fix.
        mid-scale than the transistors, and its residue before each
        decision ran up to 0.47 LSB from the transistors' (bench adc at
        tt_1v80_27 on revision 277b2ea, extracted array and trim, the
-       model's residues taken afterwards on the same inputs).
+       model's residues taken afterwards on the same inputs from a
+       parameter file that gives both sides the p side's totals).
      - The model took the node totals of both sides from the p side of
        its node run. The extracted n top plate carries 2.3 fF more than
        the p plate (21.2 fF against 18.9 fF to vss and 0.38 fF against
