@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist schematics rtl tb tb-nocal tb-trim tb-mismatch test test-meas test-netlist \
         test-schematics test-rtl test-decks test-trim test-decisions \
-        test-offset test-model test-weights test-benches model model-bin plots check pending clean
+        test-offset test-model test-weights test-agreement test-benches model model-bin plots check pending clean
 
 all: netlist rtl model-bin
 
@@ -75,7 +75,7 @@ build/offset/seeds-%/offsets.rec: build/xschem/sar_comp.spice
 # ----------------------------------------------------------------------------
 
 test: test-meas test-schematics test-netlist test-rtl test-decks test-trim test-decisions test-offset \
-      test-model test-weights test-flow test-benches test-logic
+      test-model test-weights test-agreement test-flow test-benches test-logic
 
 test-meas:
 	$(TCLSH) tests/run.tcl tests/meas.test
@@ -128,6 +128,9 @@ test-weights:
 
 test-benches:
 	$(TCLSH) tests/run.tcl tests/benches.test
+
+test-agreement:
+	$(TCLSH) tests/run.tcl tests/agreement.test
 
 # ----------------------------------------------------------------------------
 # Real-number model

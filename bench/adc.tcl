@@ -14,6 +14,7 @@ source [file join $root meas logvalues.tcl]
 source [file join $root meas levels.tcl]
 source [file join $root meas fullscale.tcl]
 source [file join $root meas decisions.tcl]
+source [file join $root meas agreement.tcl]
 source [file join $root bench corner.tcl]
 source [file join $root model params.tcl]
 source [file join $root model run.tcl]
@@ -154,6 +155,15 @@ rclk     clk_src  clk  50
 # Full scale at this corner
 # ----------------------------------------------------------------------------
 
+# The full-scale deck runs at a relative tolerance of 1e-4, because at the
+# default 1e-3 its outer residues moved 0.3 LSB against 1e-5, which would
+# place the six inputs off their code centres. The conversions keep the
+# default tolerance, since 1e-4 costs them about 16 % more CPU and moved
+# two decisions at ff_1v98_125 under the kick; their DAC steps then come
+# out about 0.05 % larger than at 1e-4. Both decks use KLU, which cut a
+# run of the extracted core from 78.0 s to 65.1 s of CPU with equal
+# measures.
+
 # Three frames of 1.25 us on sar_core with the comparator in reset and the
 # trim at its power-up code. The first tracks zero input and steps the MSB,
 # which moves the differential top plate by 256 LSB. The next two track an
@@ -237,6 +247,8 @@ xcore vdd 0 vinp vinn vref vcm clk comp_out sample reset_lower reset_top comp_en
 .control
 set num_threads=1
 set norefvalue
+option klu
+option reltol=1e-4
 tran 0.2n [expr {3 * $segment}]
 let xd = v(xcore.xp) - v(xcore.xn)
 [join $measures "\n"]
@@ -349,6 +361,7 @@ rmarks   marks     0     1k
 .control
 set num_threads=1
 set norefvalue
+option klu
 tran 0.5n $stop 0 $max_step
 [join $measures "\n"]
 wrdata [file join $folder decisions.txt] v(clk) v(xadc.comp_en) v(xadc.comp_out) v(xadc.xcore.xp) v(xadc.xcore.xn) v(xadc.xcore.xcomp.side_p) v(xadc.xcore.xcomp.side_n)
@@ -446,12 +459,12 @@ if {$seed == 0} {
     file mkdir $model_folder
     set caps [params::capacitors $netlist]
     set nodes [params::nodes $model_folder $header $netlist $vdd $caps]
-    set sampling [params::sampling $model_folder $header $netlist $vdd]
+    set sampling [params::sampling $model_folder $header $netlist $vdd $nodes]
     set parameters [file join $model_folder model.params]
     params::write $parameters $nodes $caps $sampling {} 0.0
     set levels [join [lmap {code start} $inputs {fullscale::centre $code $line}] ,]
     set model [modelrun::run $model_folder levels $parameters \
-        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0]]
+        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0 +residues=1]]
     set model_codes [dict get $model codes]
     if {[llength $model_codes] != 2 * [llength $codes]} {
         error "adc: the model gave [llength $model_codes] codes for [llength $codes] inputs"
@@ -468,6 +481,26 @@ if {$seed == 0} {
     }
     puts "model_trim_code = [lindex [dict get $model calibration] 2]"
     puts "model_error_lsb = $model_error"
+
+    # residue before each decision, model against transistors
+    set agreement [agreement::residues [dict get $judged residues] [dict get $model residues] \
+        [expr {1.0 / [lindex $line 0]}]]
+    set worst [dict get $agreement worst_index]
+    puts "residue_count = [dict get $agreement count]"
+    puts [format "residue_difference_lsb = %.4f" [dict get $agreement worst_lsb]]
+    puts [format "residue_difference_signed_lsb = %+.4f" [dict get $agreement worst_signed_lsb]]
+    puts "residue_difference_conversion = [expr {$worst / 10}]"
+    puts "residue_difference_decision = [expr {$worst % 10}]"
+    set differences [dict get $agreement differences]
+    puts [format "residue_difference_first_lsb = %.4f" [::tcl::mathfunc::max {*}[lmap {a b c d e f g h i j} $differences {expr {abs($a)}}]]]
+
+    # The same with the model's trim held at the transistors' code, which
+    # leaves out a calibration that settles one code away
+    set held [modelrun::run $model_folder levels_held $parameters \
+        [list +run=levels +levels=$levels +seed=1 +coefficient=0 +noise=0 +residues=1 +calibrate=0 +trim=$trim_code]]
+    set agreement [agreement::residues [dict get $judged residues] [dict get $held residues] \
+        [expr {1.0 / [lindex $line 0]}]]
+    puts [format "residue_difference_held_lsb = %.4f" [dict get $agreement worst_lsb]]
     set cpu_total [expr {$cpu_total + $params::cpu + $modelrun::cpu}]
 }
 puts [format "cosim_reversal_ps = %.3f" [expr {$reversal_most * 1e12}]]

@@ -53,7 +53,7 @@ if {[info exists env(SIGNOFF_HEADER)]} {
 
 set caps     [params::capacitors $netlist]
 set nodes    [params::nodes $folder $header $netlist $vdd $caps]
-set sampling [params::sampling $folder $header $netlist $vdd]
+set sampling [params::sampling $folder $header $netlist $vdd $nodes]
 set offsets  [params::offset $folder $header $netlist $vdd $offset_seeds]
 set noise    [params::noise $folder $header $netlist]
 set parameters [file join $folder model.params]
@@ -74,6 +74,20 @@ puts [format "sample_pedestal_mv = %.4f" [expr {1e3 * [lindex [dict get $samplin
 puts [format "sample_lag_ns = %.4f" [expr {1e3 * [lindex [dict get $sampling lag] 0]}]]
 puts [format "sample_fit_residual_mv = %.4f" [expr {1e3 * [dict get $sampling residual]}]]
 puts [format "droop_mv = %.4f" [expr {1e3 * [lindex [dict get $sampling droop] 0]}]]
+
+# Full scale of the model's parameters beside the transistors' of the node
+# run, at trim codes 0 and 127; the larger difference is the figure
+source [file join $root meas agreement.tcl]
+set fullscales [params::fullscales $parameters $nodes]
+set fullscale_error 0.0
+foreach code {0 127} transistor [dict get $fullscales transistor_v] model [dict get $fullscales model_v] {
+    puts [format "fullscale_code${code}_transistor_v = %.6f" $transistor]
+    puts [format "fullscale_code${code}_model_v = %.6f" $model]
+    set difference [agreement::fullscale $transistor $model]
+    puts [format "fullscale_code${code}_difference_pct = %+.4f" $difference]
+    set fullscale_error [expr {max($fullscale_error, abs($difference))}]
+}
+puts [format "fullscale_error_pct = %.4f" $fullscale_error]
 
 # ----------------------------------------------------------------------------
 # Upper weights, X and Y floating

@@ -14,7 +14,8 @@ proc weights::check_number {value what} {
 }
 
 # The parameters that the weights need, from the model's parameter file:
-# node totals, bridge and every coupling between a node and a bottom plate
+# each side's node totals and bridge, and every coupling between a node and
+# a bottom plate
 proc weights::read {path} {
     if {![file readable $path]} {
         error "weights: cannot read $path"
@@ -22,25 +23,23 @@ proc weights::read {path} {
     set file [open $path]
     set text [::read $file]
     close $file
+    set names {total_xp total_xn total_y0p total_y0n bridge_p bridge_n}
     set result [dict create couple [dict create]]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-        switch -- [lindex $words 0] {
-            total_x - total_y0 - bridge {
-                check_number [lindex $words 1] [lindex $words 0]
-                dict set result [lindex $words 0] [lindex $words 1]
+        if {[lindex $words 0] in $names} {
+            check_number [lindex $words 1] [lindex $words 0]
+            dict set result [lindex $words 0] [lindex $words 1]
+        } elseif {[lindex $words 0] eq "couple"} {
+            lassign $words - node plate total
+            if {$node ni {xp xn yp yn} || ![string is integer -strict $plate]} {
+                error "weights: cannot read the coupling line '$line'"
             }
-            couple {
-                lassign $words - node plate total
-                if {$node ni {xp xn yp yn} || ![string is integer -strict $plate]} {
-                    error "weights: cannot read the coupling line '$line'"
-                }
-                check_number $total "the coupling of $node to plate $plate"
-                dict set result couple "$node $plate" $total
-            }
+            check_number $total "the coupling of $node to plate $plate"
+            dict set result couple "$node $plate" $total
         }
     }
-    foreach name {total_x total_y0 bridge} {
+    foreach name $names {
         if {![dict exists $result $name]} {
             error "weights: $path has no $name"
         }
@@ -60,18 +59,20 @@ proc weights::coupling {parameters node plate} {
 }
 
 # Differential top-plate step of capacitor bit (p plate up by 1 V, n plate
-# down by 1 V) with X and Y floating and a total cy on each lower node. Each
-# side solves cx dX - cb dY = qX, cy dY - cb dX = qY.
-proc weights::step {parameters bit cy} {
-    set cx [dict get $parameters total_x]
-    set cb [dict get $parameters bridge]
-    set determinant [expr {$cx * $cy - $cb * $cb}]
-    if {$determinant <= 0} {
-        error "weights: node totals $cx and $cy fF do not exceed the bridge $cb fF"
-    }
+# down by 1 V) with X and Y floating and trim fF added to each lower node
+# over its total at code 0. Each side solves cx dX - cb dY = qX,
+# cy dY - cb dX = qY.
+proc weights::step {parameters bit trim} {
     set moves [list $bit 1.0 [expr {$bit + 10}] -1.0]
     set result 0.0
     foreach side {p n} sign {1 -1} {
+        set cx [dict get $parameters total_x$side]
+        set cy [expr {[dict get $parameters total_y0$side] + $trim}]
+        set cb [dict get $parameters bridge_$side]
+        set determinant [expr {$cx * $cy - $cb * $cb}]
+        if {$determinant <= 0} {
+            error "weights: node totals $cx and $cy fF do not exceed the bridge $cb fF"
+        }
         set qx 0.0
         set qy 0.0
         foreach {plate move} $moves {
@@ -84,15 +85,15 @@ proc weights::step {parameters bit cy} {
     return $result
 }
 
-# Lower-node total at which the lower segment with its calibration unit
+# Trim capacitance at which the lower segment with its calibration unit
 # weighs as much as bit 6, which is where the calibration leaves the trim
-proc weights::calibrated_cy {parameters} {
-    set low [expr {[dict get $parameters bridge] * 1.01}]
-    set high [expr {[dict get $parameters total_y0] * 4.0}]
+proc weights::calibrated_trim {parameters} {
+    set low [expr {-0.9 * min([dict get $parameters total_y0p], [dict get $parameters total_y0n])}]
+    set high [expr {3.0 * max([dict get $parameters total_y0p], [dict get $parameters total_y0n])}]
     set error_low [bridge_error $parameters $low]
     set error_high [bridge_error $parameters $high]
     if {$error_low * $error_high > 0} {
-        error "weights: the bridge error keeps its sign from $low to $high fF"
+        error "weights: the bridge error keeps its sign from $low to $high fF of trim"
     }
     for {set pass 0} {$pass < 100} {incr pass} {
         set middle [expr {($low + $high) / 2.0}]
@@ -107,26 +108,26 @@ proc weights::calibrated_cy {parameters} {
     return [expr {($low + $high) / 2.0}]
 }
 
-proc weights::bridge_error {parameters cy} {
+proc weights::bridge_error {parameters trim} {
     set lower 0.0
     foreach bit {5 4 3 2 1 0} {
-        set lower [expr {$lower + [step $parameters $bit $cy]}]
+        set lower [expr {$lower + [step $parameters $bit $trim]}]
     }
-    return [expr {[step $parameters 6 $cy] - $lower}]
+    return [expr {[step $parameters 6 $trim] - $lower}]
 }
 
 # Weight of each capacitor in LSB of bit 6 (32 LSB) at the calibrated lower
 # node, and its error against its nominal weight
 proc weights::errors {parameters} {
     variable nominal
-    set cy [calibrated_cy $parameters]
-    set reference [step $parameters 6 $cy]
+    set trim [calibrated_trim $parameters]
+    set reference [step $parameters 6 $trim]
     if {$reference <= 0} {
         error "weights: bit 6 does not move the top plates up"
     }
     set result [dict create]
     foreach {bit weight} $nominal {
-        set actual [expr {32.0 * [step $parameters $bit $cy] / $reference}]
+        set actual [expr {32.0 * [step $parameters $bit $trim] / $reference}]
         dict set result $bit [expr {$actual - $weight}]
     }
     return $result

@@ -44,9 +44,15 @@ proc write_case {name text} {
 # Calibrated lower node
 # ----------------------------------------------------------------------------
 
-test weights-zero {the lower segment of 32 units matches bit 6 at C_Y = 32 C_B} -body {
-    near [weights::calibrated_cy [nominal]] [expr {32 * 47.0}] 1e-6
+test weights-zero {the lower segment of 32 units matches bit 6 at C_Y = 32 C_B, 4 fF over 1500 fF} -body {
+    near [weights::calibrated_trim [nominal]] 4.0 1e-6
 } -result 1
+
+test weights-zero-sides {each side's own lower total counts: 1496 and 1500 fF need 6 fF on each, to first order} -body {
+    set parameters [nominal]
+    dict set parameters total_y0p 1496.0
+    format %.2f [weights::calibrated_trim $parameters]
+} -result 6.00
 
 test weights-ideal {equal units give no weight error and no transition error} -body {
     set errors [weights::errors [nominal]]
@@ -122,15 +128,15 @@ test weights-missing {a missing parameter file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test weights-no-bridge {a file without the bridge fails} -body {
-    weights::read [write_case nobridge.params "total_x 620\ntotal_y0 1500\ncouple xp 6 34.45 34.45 1 16\n"]
-} -returnCodes error -match glob -result {*has no bridge*}
+    weights::read [write_case nobridge.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\ncouple xp 6 34.45 34.45 1 16\n"]
+} -returnCodes error -match glob -result {*has no bridge_n*}
 
 test weights-garbled {a coupling that is not a number fails} -body {
-    weights::read [write_case garbled.params "total_x 620\ntotal_y0 1500\nbridge 47\ncouple xp 6 3x.45 34.45 1 16\n"]
+    weights::read [write_case garbled.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\nbridge_n 47\ncouple xp 6 3x.45 34.45 1 16\n"]
 } -returnCodes error -match glob -result {*not a number*}
 
 test weights-bad-node {a coupling to an unknown node fails} -body {
-    weights::read [write_case node.params "total_x 620\ntotal_y0 1500\nbridge 47\ncouple zp 6 34.45 34.45 1 16\n"]
+    weights::read [write_case node.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\nbridge_n 47\ncouple zp 6 34.45 34.45 1 16\n"]
 } -returnCodes error -match glob -result {*cannot read the coupling*}
 
 test weights-no-reference {an array without bit 6 fails} -body {
