@@ -619,18 +619,24 @@ layout for the plot).
 5.9 Layout
 ~~~~~~~~~~
 
-The drawn core is sar_array (101.2 um by 131.2 um) and sar_trim (196.6 um
-by 68.1 um), drawn by layout/sar_dac.tcl with the kit's own MIM and MOS
-devices. The units of both sides share one common-centroid grid of 8
-columns with a ring of dummies, the bridges and calibration units at its
-centre. The bit-6 units stand at the edge columns, away from the bridges,
-whose X connection would add 0.3 to 0.4 fF to a unit's weight. X and Y run
-on metal4 over their own units and meet nowhere but at the bridges, where
-metal4 vss walls and dummies keep them apart. The bottom plates run on
-metal2. Each trim bit of each side is one kit MIM array with its tie under
-its own columns. ``make dac-layout`` draws both cells, matches them against
-the schematics with netgen, extracts their capacitance and draws the plot
-below. DRC, LVS and extraction pass in ``signoff run signoff/sar_dac.toml``.
+The drawn core is sar_array and sar_trim, drawn by layout/sar_dac.tcl with
+the kit's own MIM and MOS devices. The units of both sides share one
+common-centroid grid of 8 columns and 15 rows inside a ring of dummies. Each
+column carries one node, the p side in columns 0, 1, 6 and 7 and the n side
+in columns 2 to 5, on a metal5 strap that runs over the whole grid, and
+every unit rises to its strap by one via4 at its centre. A vss metal4 sheet
+covers the grid with the same window around every unit's top pad and
+bottom-plate strip, and is cut under each strap, so that every unit of a
+segment carries the same strap, vias and neighbours. The upper units stand
+above three middle rows and the lower units below them. The bridges and
+calibration units sit in the middle row between dummies, with a row of
+dummies above and below, and bit 6 stands inside the upper band. The bottom
+plates run on metal2 to buses on both sides. Each trim bit of each side is
+one kit MIM array with its tie under its own columns. ``make dac-layout``
+draws both cells, matches them against the schematics with netgen, extracts
+their capacitance and draws the plot below. DRC, LVS and extraction pass in
+``signoff run signoff/sar_dac.toml``, and its planted fault (the via4 that
+lands each bridge's X run left out) fails LVS.
 
 .. image:: layout.png
    :width: 600

@@ -251,3 +251,134 @@ numbers of that review.
      - note
      - The model reports both.
      - Bench ``model`` prints ``dnl_cal_lsb`` and ``dnl_cal_older_lsb``.
+
+4 Review of the complete converter
+----------------------------------
+
+The complete converter was read at its landing from its netlists, its layout
+and plot, the model's parameter file and a clean clone's sign-off run, with
+the top plates of one conversion at tt_1v80_27 and further runs of the
+converter and the model. The effective bit weights were computed from the
+couplings in the model's parameter file with X and Y floating. The changed
+plan was then reviewed by hand calculation. Findings 24, 26, 32, 34 and 35
+concern the drawing of the remaining cells and the decision figure, and name
+their rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - The drawn wiring made the upper weights uneven. Against bit 6, bit 9
+       was heavy by 1.04 LSB at tt_1v80_27 and 1.22 LSB at ff_1v98_125,
+       bit 8 by 0.55 to 0.65 LSB and bit 7 by 0.12 to 0.16 LSB. The trim
+       matches the lower segment to bit 6 only, so about 0.4 LSB of DNL
+       stood at the transitions beside 256, 512 and 768 before any
+       mismatch, and the calibrated DNL reached 0.78 LSB, the INL 1.24 LSB
+       and the SNDR 57.5 dB at ff_1v98_125.
+     - serious
+     - The array was redrawn with one node a column on a metal5 strap over
+       the whole grid, one via4 a unit, and a vss metal4 sheet with the
+       same window around every unit (doc/notes.rst).
+     - Bench ``model`` prints each upper bit's weight error and the
+       systematic part of every major transition at every corner; row
+       ``transition_systematic`` @T21@
+   * - 22
+     - The model read one code off the transistors at every corner, always
+       the same way (253 for 252, 771 for 772), and its gain lay about
+       0.2 % below theirs.
+     - moderate
+     - The model took both sides' node totals from the p side, and the
+       extracted n plate is 2.3 fF heavier on X and 7.8 fF on Y. Each side
+       is now fitted on its own, and the sampling run is loaded with the
+       node total.
+     - Bench ``model`` prints its full scale beside the transistors' of its
+       node run (row ``model_fullscale``, 0.05 %); row ``model_codes``
+       holds adc.model_error_lsb at 0 at every corner @T22@
+   * - 23
+     - Bench nodes and bench model gave two totals for one node (633 fF
+       against 668 fF on X at tt_1v80_27).
+     - minor
+     - Bench ``nodes`` is the model's node run.
+     - Bench ``nodes`` prints the model's totals of each side.
+   * - 24
+     - Decisions against residues below the simulator's accuracy decide
+       nothing either way, and bench adc did not print how small its
+       judged residues got.
+     - moderate
+     - Left for the drawn comparator.
+     - Pending row ``decision-figure``.
+   * - 25
+     - Benches sample and switch were not run by the sign-off, yet the
+       datasheet quoted their figures.
+     - moderate
+     - Own rows of both benches at every corner.
+     - Rows ``sample_*`` and ``switch_*``; the bootstrap overstress row
+       stands on the pending list with its figure.
+   * - 26
+     - The reference decoupling lay in sar_core, in no drawn cell.
+     - minor
+     - Left for the cell sar_decap.
+     - Pending row ``decap-cell``.
+   * - 27
+     - Twenty offset samples fix sigma to about 16 %, and two seed sets
+       gave 2.2 and 3.1 mV against the 3.5 mV budget of the trim reach.
+     - moderate
+     - ``make offset-200``, outside CI, over seeds 1 to 200 at tt_1v80_27.
+     - Sigma 3.15 mV, so 1.1 sigma (3.46 mV) stays under the budget that
+       the reach rows use (doc/notes.rst).
+   * - 28
+     - CI took 30.2 minutes with two cells drawn.
+     - note
+     - The tests run beside the converter's sign-off, bench adc uses KLU,
+       and the whole-converter bench starts first.
+     - ``.ci/run`` prints the time of each phase @T28@
+   * - 29
+     - The gain is 12.7 % to 16.3 % high against plus and minus Vref.
+     - note
+     - Reported as it is, with the full scale by corner.
+     - Datasheet table of full scale by corner.
+   * - 30
+     - A budget on each upper bit does not bound the DNL, because three bits
+       add at a major transition.
+     - serious
+     - The budget is the systematic part of each major transition.
+     - Row ``transition_systematic``, 0.25 LSB at every corner.
+   * - 31
+     - A unit beside a bridge or calibration unit couples about 0.1 fF to
+       its X or Y plate.
+     - serious
+     - The bridges and calibration units sit in a middle row between
+       dummies, with a row of dummies above and below.
+     - The printed weights of the redrawn array at every corner.
+   * - 32
+     - The decision row passes or fails by where the residues fall, and the
+       drawn comparator's systematic offset is not in the judged residue.
+     - serious
+     - Left for the drawn comparator.
+     - Pending row ``decision-figure``.
+   * - 33
+     - Equal full scales do not make equal codes, since the kick, the INL
+       and the bootstrap's feedthrough use the rest of the margin.
+     - moderate
+     - Bench adc prints the largest difference between the model's and the
+       transistors' residue before each decision.
+     - Row ``model_residues``, 0.1 LSB @T33@
+   * - 34
+     - The locked comparator row said schematic, which a layout key would
+       turn into the extracted comparator.
+     - moderate
+     - The locked description now names both; sar_comp is not drawn yet.
+     - Pending row ``comparator-layout``.
+   * - 35
+     - Bench adc took 988 to 1024 s a corner before three more cells are
+       extracted, and a tight tolerance would apply to the whole run.
+     - moderate
+     - KLU on both decks of bench adc; the conversions keep the default
+       tolerance and the full-scale deck runs at 1e-4.
+     - CPU time of each bench adc corner @T35@
