@@ -44,32 +44,17 @@ foreach {option value} $argv {
     }
 }
 
-if {[info exists env(SIGNOFF_HEADER)]} {
-    if {$seed > 0} {
-        error "adc: -seed is for runs outside sign-off, whose header sets the mismatch"
-    }
-    set header  $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set folder  $env(SIGNOFF_DIR)
-    set vdd     $env(SIGNOFF_VDD)
-} else {
-    if {$corner_name eq ""} {
-        error "adc: give -corner NAME outside sign-off"
-    }
-    set run $corner_name
-    if {!$cal_en} {
-        append run _nocal
-    }
-    if {[file tail $controller] ne "sar_ctrl_cosim.vvp"} {
-        append run _[file rootname [file tail $controller]]
-    }
-    if {$seed > 0} {
-        append run _seed$seed
-    }
-    set folder [file join $root build tb $run]
-    file mkdir $folder
-    lassign [corner::files $root $folder $corner_name $cells $seed] vdd header netlist
+set run $corner_name
+if {!$cal_en} {
+    append run _nocal
 }
+if {[file tail $controller] ne "sar_ctrl_cosim.vvp"} {
+    append run _[file rootname [file tail $controller]]
+}
+if {$seed > 0} {
+    append run _seed$seed
+}
+lassign [corner::setup $root adc tb $corner_name $cells $run $seed] vdd header netlist folder
 
 # ngspice lowers the case of sim_args, so the controller is linked in here
 if {![file readable $controller]} {

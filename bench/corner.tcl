@@ -99,6 +99,29 @@ proc corner::files {root folder name cells {seed 0}} {
     return [list [dict get $values vdd] $header $netlist]
 }
 
+# Supply, header, cells and run folder of a bench: from signoff's
+# environment under sign-off, else written by corner::files into
+# build/PLACE/RUN for the corner given by hand
+proc corner::setup {root bench place corner_name cells {run ""} {seed 0}} {
+    global env
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        if {$seed > 0} {
+            error "$bench: -seed is for runs outside sign-off, whose header sets the mismatch"
+        }
+        return [list $env(SIGNOFF_VDD) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_DIR)]
+    }
+    if {$corner_name eq ""} {
+        error "$bench: give -corner NAME outside sign-off"
+    }
+    if {$run eq ""} {
+        set run $corner_name
+    }
+    set folder [file join $root build $place $run]
+    file mkdir $folder
+    lassign [files $root $folder $corner_name $cells $seed] vdd header netlist
+    return [list $vdd $header $netlist $folder]
+}
+
 # A seed above 0 turns on the kit's mismatch with that seed
 proc corner::header {values {seed 0}} {
     global env

@@ -33,19 +33,7 @@ foreach {option value} $argv {
     }
 }
 
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header  $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set folder  $env(SIGNOFF_DIR)
-    set vdd     $env(SIGNOFF_VDD)
-} else {
-    if {$corner_name eq ""} {
-        error "model: give -corner NAME outside sign-off"
-    }
-    set folder [file join $root build model $corner_name]
-    file mkdir $folder
-    lassign [corner::files $root $folder $corner_name $cells] vdd header netlist
-}
+lassign [corner::setup $root model model $corner_name $cells] vdd header netlist folder
 
 # ----------------------------------------------------------------------------
 # Parameters from transistor runs at this corner

@@ -20,26 +20,14 @@ foreach {option value} $argv {
     }
 }
 
-if {[info exists env(SIGNOFF_HEADER)]} {
-    set header  $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set folder  $env(SIGNOFF_DIR)
-    set vdd     $env(SIGNOFF_VDD)
-} else {
-    if {$corner_name eq ""} {
-        error "nodes: give -corner NAME outside sign-off"
-    }
-    set folder [file join $root build nodes $corner_name]
-    file mkdir $folder
-    lassign [corner::files $root $folder $corner_name $cells] vdd header netlist
-}
+lassign [corner::setup $root nodes nodes $corner_name $cells] vdd header netlist folder
 
 set caps  [params::capacitors $netlist]
 set nodes [params::nodes $folder $header $netlist $vdd $caps]
 set steps [params::trim_steps $nodes $caps]
 
-# X as the model takes it, the mean of codes 0 and 127; Y at the power-up
-# code from the trim steps of the model
+# X as the model takes it, the mean of codes 0 and 127; Y at trim code 50
+# from the trim steps of the model
 set trim 0.0
 foreach bit {0 1 2 3 4 5 6} step $steps {
     if {($code >> $bit) & 1} {
