@@ -74,7 +74,7 @@ bit first, as in the SPICE port list.
    * - cal_en
      - input
      - High to run the power-up calibration. Low holds the trim at its
-       power-up code 50, for test
+       power-up code 46, for test
    * - dout9 to dout0
      - output
      - Offset-binary result, 512 at zero differential input
@@ -126,7 +126,7 @@ code, with a = K + t1 + 1/2, b = K + t2 + 1/2 and K = 173.
 -------------
 
 Every figure in this section names its run and its source. Unless a row says
-otherwise it comes from ``.ci/run`` on a clean clone of revision 82c365e, in
+otherwise it comes from ``.ci/run`` on a clean clone of revision 934ac07, in
 which ``signoff run signoff/odisar.toml`` simulated sar_array and sar_trim
 as extracted from their layouts (capacitance only) and sar_sample,
 sar_switch and sar_comp as schematics. The signoff tool labels these rows
@@ -161,17 +161,17 @@ Table 3 gives every row of the specification with its figure.
      - bench adc, as above
    * - Calibrated DNL, worst of 20 mismatch draws
      - 0.9 LSB
-     - 0.78 LSB
-     - ff_1v98_125
+     - 0.41 LSB
+     - ss_1v62_125
      - bench model, model
    * - SNDR after calibration, -1 dBFS at 240.1 kHz, worst draw
      - 55 dB
-     - 57.5 dB
+     - 59.7 dB
      - ff_1v98_125
      - bench model, model
    * - MSB settling to 0.25 LSB
      - 80 ns
-     - 21.9 ns
+     - 21.5 ns
      - ss_1v62_125
      - bench settling, extracted array, other cells schematic
    * - Comparator decision at 1 mV overdrive
@@ -181,22 +181,22 @@ Table 3 gives every row of the specification with its figure.
      - bench comparator, schematic
    * - Analog plus reference current at 500 kS/s
      - 16 uA
-     - 2.97 uA
+     - 2.93 uA
      - tt_1v80_27
      - bench adc, transistors
    * - Model against transistors on the six codes
      - 1 LSB
-     - 1 LSB
+     - 0 LSB (0 at every corner)
      - tt_1v80_27
      - bench adc, model and transistors
    * - Stretch: SNDR
      - 58 dB
-     - 57.5 dB (missed at ff_1v98_125, 58.5 to 58.8 dB at the other corners)
+     - 59.7 dB
      - ff_1v98_125
      - bench model, model
-   * - Stretch: uncalibrated DNL, trim at its power-up code 50
+   * - Stretch: uncalibrated DNL, trim at its power-up code 46
      - 0.9 LSB
-     - 1.54 LSB (missed)
+     - 0.53 LSB
      - ss_1v62_125
      - bench model, model
    * - Controller bench failures, reset unknowns
@@ -206,15 +206,15 @@ Table 3 gives every row of the specification with its figure.
      - bench logic, model and RTL
    * - Routing violations, setup and hold slack at slow and fast, 5 % derate
      - 0, 0 ns
-     - 0, setup 4.63 and 4.92 ns, hold 0.484
-       and 0.106 ns
+     - 0, setup 4.64 and 4.92 ns, hold 0.504
+       and 0.113 ns
      - slow, fast
      - bench flow, routed layout
 
-The uncalibrated DNL misses its stretch row because the power-up code 50
-lies 3 to 6 codes above the zero of the bridge error (43.8 to 47.1 over the
-corners), about 0.5 to 0.8 LSB of bridge error at every 32-code step. The
-design's own rows that are still unmet are listed in section 9.
+Every row of the specification is met, the stretch rows too. The
+uncalibrated DNL is met because the power-up code 46 lies within 2.2 codes
+of the zero of the bridge error (43.8 to 47.1 over the corners). The
+design's own rows are in section 9, with those still unmet.
 
 5.2 Whole converter
 ~~~~~~~~~~~~~~~~~~~
@@ -255,55 +255,75 @@ inputs with nominal devices and no noise.
      - 0.00
      - 0.00
    * - Full scale, differential (V)
+     - +/- 1.037
      - +/- 1.049
-     - +/- 1.061
-     - +/- 1.062
-     - +/- 1.036
+     - +/- 1.051
+     - +/- 1.022
    * - Gain against a full scale of Vref (%)
-     - +14.4
-     - +13.1
-     - +13.0
      - +15.8
+     - +14.4
+     - +14.2
+     - +17.4
    * - Wrong decisions of 120
      - 0
      - 0
      - 0
      - 0
    * - State-dependent kick (mV)
-     - 0.21
+     - 0.22
      - 0.43
-     - 0.42
-     - 0.92
+     - 0.41
+     - 0.89
    * - Model codes on the same inputs
-     - 97 253 388 636 771 928
-     - 96 253 388 636 771 928
-     - 96 253 388 636 771 928
-     - 97 253 388 636 771 927
-   * - Model trim, largest model difference (LSB)
-     - 46, 1
-     - 45, 1
-     - 43, 1
-     - 46, 1
+     - 96 252 388 636 772 928
+     - 96 252 388 636 772 928
+     - 96 252 388 636 772 928
+     - 96 252 388 636 772 928
+   * - Model trim, largest code difference (LSB)
+     - 46, 0
+     - 44, 0
+     - 44, 0
+     - 47, 0
+   * - Largest residue difference, model against transistors (LSB)
+     - 0.193
+     - 0.104
+     - 0.071
+     - 0.115
+   * - The same with the model's trim held at the transistors' code (LSB)
+     - 0.087
+     - 0.104
+     - 0.071
+     - 0.115
 
 Both conversions of every input gave the same code. A wrong decision is one
 that went against the sign of the residue on the top plates before the
 evaluation, and the kick is the largest state-dependent disturbance of the
 top plates while a decision forms (design review finding 13).
 
+The model gives the transistors' code for every input at every corner. Its
+residue before each decision lies within 0.071 to 0.115 LSB of the
+transistors' at the ss and ff corners. At tt_1v80_27 the zero of the
+bridge error lies at code 45.5, the model calibrates to 46 and the
+transistors, whose trials carry the comparator's kick, to 45, so the
+residues differ by up to 0.193 LSB, and by 0.087 LSB with the model's trim
+held at 45. The own row of 0.1 LSB is therefore missed and listed
+(section 9).
+
 5.3 Gain, offset and current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The converter is not trimmed for gain or offset, and both are reported
 uncorrected. Against an ideal full scale of plus and minus Vref, the gain is
-14.4 % high at tt_1v80_27 (bench adc, transistors). Its source is the
+15.8 % high at tt_1v80_27 (bench adc, transistors). Its source is the
 top-plate parasitic capacitance: the full scale is 2.4 V x C_9 / C_X with
 C_9 the MSB's coupling to X (291 fF at tt_1v80_27, MIM and wiring) and C_X
-the whole top plate (668 fF in bench model's transistor run), so the 86 fF
-of comparator input, switch junctions, wiring and bridge load on X shrink
-every DAC step against the sampled input by 14.7 %. The Vref source
-adds little: its 1 kohm carries 0.70 uA on average, a 0.7 mV drop
-(0.06 %), and the MSB step's dip in the 4.06 pF decoupling recovers well
-before the decision (section 5.8). The model's ramps give gain and offset
+the whole top plate (677 fF in bench model's transistor run), so the 77 fF
+of comparator input, switch junctions, sheet and strap capacitance on X,
+with the 55 fF of the bridge, shrink every DAC step against the sampled
+input. The Vref source adds little: its 1 kohm carries 0.66 uA on average,
+a 0.7 mV drop (0.06 %), and the MSB step's dip in the 4.06 pF decoupling
+recovers well before the decision (section 5.8). Table 9 gives the full
+scale at every corner. The model's ramps give gain and offset
 before and after the trim in Table 7: the trim moves the gain by under
 0.1 % because it changes only the lower segment's weight. Offset is the
 comparator's, a few LSB in each draw, and the nominal transistor runs give
@@ -326,20 +346,20 @@ over the last ten conversions.
      - 2.33
      - 7.70
    * - vref (uA)
-     - 0.70
-     - 0.72
-     - 0.73
      - 0.66
+     - 0.68
+     - 0.69
+     - 0.61
    * - vcm, net (uA)
      - -0.01
-     - 0.03
-     - 0.00
+     - 0.02
+     - -0.00
      - -0.03
    * - supply_ua, vdd + vref + abs(vcm) (uA)
-     - 2.97
-     - 2.55
-     - 3.06
-     - 8.39
+     - 2.93
+     - 2.51
+     - 3.01
+     - 8.35
 
 At ff_1v98_125 most of the vdd current is leakage.
 
@@ -347,11 +367,12 @@ At ff_1v98_125 most of the vdd current is leakage.
 ~~~~~~~~~~~~~~~
 
 Each trim bit of each side is one MIM array of 2^k cells with one NMOS tie
-to vcm. The cells are 1.83 um (7.8 fF), and those of bits 3 to 0 are drawn
-at 1.84 to 1.96 um to make up for each free plate's fixed wiring. On the
+to vcm. The cells are 1.84 um (7.9 fF), and those of bits 3 to 0 are drawn
+at 1.85 to 1.97 um to make up for each free plate's fixed wiring. On the
 extracted core the bridge error D follows the hyperbola
-D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
-``trim`` at the four corners.
+D = 32 - 32 (K + zero) / (K + code) with K = 173. The power-up code is the
+zero at tt_1v80_27 rounded, 46, and Table 6 gives bench ``trim`` at the
+four corners.
 
 .. list-table:: Table 6. Trim bank on the extracted core, bench trim
    :header-rows: 1
@@ -367,15 +388,15 @@ D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
      - 43.8
      - 47.1
    * - D at codes 0 and 127 (LSB)
-     - -8.41, +8.65
-     - -8.64, +9.16
-     - -8.61, +9.16
-     - -8.11, +8.14
+     - -8.42, +8.65
+     - -8.66, +9.17
+     - -8.63, +9.17
+     - -8.12, +8.14
    * - Reach margins at codes 0 and 127 (LSB)
-     - 0.53, 0.77
-     - 0.84, 1.36
-     - 0.82, 1.37
-     - 0.13, 0.15
+     - 0.486, 0.716
+     - 0.816, 1.325
+     - 0.791, 1.336
+     - 0.070, 0.093
    * - Step at the zero (LSB, limit 0.15)
      - 0.146
      - 0.142
@@ -385,12 +406,12 @@ D = 32 - 32 (K + zero) / (K + code) with K = 173, and Table 6 gives bench
      - 0.09
      - 0.13
      - 0.13
-     - 0.17
+     - 0.16
    * - Free plates, lowest and highest (V)
-     - 0.082, 1.060
-     - 0.079, 1.085
-     - 0.080, 1.069
-     - 0.083, 1.038
+     - 0.083, 1.055
+     - 0.081, 1.076
+     - 0.081, 1.064
+     - 0.085, 1.034
 
 Reach margins are the bridge error at codes 0 and 127 beyond 4 sigma of the
 3.5 mV offset budget plus 1 LSB. The budget is the larger offset term,
@@ -423,70 +444,70 @@ of the 20 draws, each with its own capacitor mismatch and comparator offset.
      - ss_1v62_125
      - ff_1v98_125
    * - Calibrated DNL (LSB, limit 0.9)
-     - 0.69
-     - 0.63
-     - 0.63
-     - 0.78
+     - 0.31
+     - 0.28
+     - 0.41
+     - 0.28
    * - Calibrated INL (LSB)
-     - 0.95
-     - 0.84
-     - 0.86
-     - 1.24
+     - 0.37
+     - 0.41
+     - 0.56
+     - 0.41
    * - SNDR, worst draw (dB, limit 55)
-     - 58.5
-     - 58.8
-     - 58.6
-     - 57.5
-   * - SNDR, best draw (dB)
-     - 60.0
+     - 60.1
      - 60.2
-     - 60.0
-     - 59.4
-   * - Uncalibrated DNL, trim at 50 (LSB)
-     - 1.16
-     - 1.38
-     - 1.54
-     - 1.28
+     - 59.7
+     - 59.7
+   * - SNDR, best draw (dB)
+     - 60.5
+     - 60.7
+     - 60.3
+     - 60.3
+   * - Uncalibrated DNL, trim at 46 (LSB)
+     - 0.28
+     - 0.50
+     - 0.53
+     - 0.38
    * - Calibration residue, worst draw with noise (LSB)
-     - 0.128
-     - 0.153
+     - 0.114
+     - 0.123
      - 0.179
-     - 0.190
+     - 0.117
    * - Trim codes of the 20 draws
-     - 45 to 47
+     - 45 to 46
+     - 43 to 44
      - 43 to 45
-     - 42 to 44
-     - 44 to 47
+     - 46 to 47
    * - Offset plus 4 sigma: offset (mV), t1, t2, trim
      - 9.619, 84, 17, 46
      - 9.314, 78, 18, 44
-     - 9.252, 76, 17, 43
-     - 9.540, 86, 15, 45
+     - 9.252, 78, 18, 44
+     - 9.540, 88, 16, 47
    * - Offset minus 4 sigma: offset (mV), t1, t2, trim
-     - -8.619, 20, 79, 46
-     - -8.214, 21, 73, 44
-     - -8.452, 19, 73, 43
-     - -8.840, 17, 82, 45
+     - -8.619, 19, 79, 45
+     - -8.214, 20, 73, 44
+     - -8.452, 20, 74, 44
+     - -8.840, 18, 85, 47
    * - Residue of the forced runs against the hyperbola (LSB)
-     - 0.018
-     - 0.035
-     - 0.010
-     - 0.047
+     - 0.083
+     - 0.000
+     - 0.012
+     - 0.034
    * - Gain error against Vref before and after the trim (%)
-     - 14.74 to 14.78, 14.60 to 14.67
-     - 13.51 to 13.53, 13.30 to 13.37
-     - 13.36 to 13.40, 13.10 to 13.18
-     - 16.35 to 16.39, 16.18 to 16.29
+     - 16.03 to 16.07, 16.00 to 16.07
+     - 14.58 to 14.61, 14.49 to 14.55
+     - 14.42 to 14.45, 14.32 to 14.41
+     - 17.82 to 17.87, 17.83 to 17.92
    * - Offset before and after the trim (LSB)
      - -2.3 to 2.6, -2.3 to 2.6
-     - -2.2 to 2.5, -2.1 to 2.5
-     - -2.3 to 2.4, -2.2 to 2.4
-     - -2.5 to 2.5, -2.4 to 2.6
+     - -2.1 to 2.5, -2.1 to 2.6
+     - -2.3 to 2.4, -2.3 to 2.4
+     - -2.4 to 2.6, -2.5 to 2.5
    * - Calibrated DNL at 2.8 %·um (LSB, sensitivity)
-     - 1.41
-     - 1.35
-     - 1.45
-     - 1.38
+     - 1.00
+     - 1.00
+     - 1.07
+     - 1.00
    * - Comparator offset, mean and sigma of 20 draws (mV)
      - 0.50, 2.28
      - 0.55, 2.19
@@ -497,24 +518,115 @@ of the 20 draws, each with its own capacitor mismatch and comparator offset.
      - 125
      - 210
      - 226
-   * - C_X, C_Y at code 0, C_B (fF)
-     - 668, 1370, 54.0
-     - 765, 1566, 62.1
-     - 763, 1568, 61.5
-     - 581, 1194, 46.0
+   * - C_X, C_Y at code 0, C_B (fF), mean of the sides
+     - 677, 1387, 54.8
+     - 774, 1583, 62.8
+     - 773, 1584, 62.8
+     - 590, 1209, 47.3
 
-DNL at the older 2.8 %·um coefficient is a sensitivity and gates nothing.
-The worst calibration residue with noise, 0.19 LSB at ff_1v98_125, lies
-above the design's own calibration budget of 0.15 LSB (not a row of the
-specification): the trim step there is 0.13 LSB, and comparator noise of
-226 uV flips the majority of a trial whose margin is under about a third of
-a step. The forced-offset runs, which hold the same noise with nominal
-capacitors, stay within 0.05 LSB.
-The systematic DNL comes from the extracted wiring between each unit's
-bottom plate and its top node, about 2 fF a unit, which differs by some
-tenths of a femtofarad from bit to bit and between the two sides
-(doc/notes.rst). The plots below are draw 3 at tt_1v80_27 (``make model
-SEED=3``, model).
+DNL at the older 2.8 %·um coefficient is a sensitivity and gates nothing;
+at that coefficient some draws miss a code. The worst calibration residue
+with noise, 0.179 LSB at ss_1v62_125, lies above the design's own
+calibration budget of 0.15 LSB (not a row of the specification): the trim
+step there is 0.14 LSB, and comparator noise of 210 uV flips the majority
+of a trial whose margin is under about a third of a step. The forced-offset
+runs, which hold the same noise with nominal capacitors, stay within
+0.09 LSB.
+
+Each unit carries about 1.95 fF of extracted wiring between its bottom
+plate and its top node. Because every unit of a segment has the same strap,
+vias and neighbours (section 5.9), the wiring differs by a few hundredths of
+a femtofarad between bits, and Table 8 gives the effective weights that
+bench ``model`` computes from the extraction's couplings with X and Y
+floating, each upper bit against bit 6 at the calibrated lower node, and
+the systematic width error of the code below each multiple of 64 that they
+give (below 64, 192 and every other odd multiple of 64 it is the lower
+segment's and lies under 0.01 LSB).
+
+.. list-table:: Table 8. Effective upper weights, extracted array, bench model
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Bit 9 against bit 6 (LSB, nominal 256)
+     - -0.037
+     - -0.032
+     - -0.032
+     - -0.043
+   * - Bit 8 against bit 6 (LSB, nominal 128)
+     - +0.001
+     - +0.001
+     - +0.001
+     - +0.001
+   * - Bit 7 against bit 6 (LSB, nominal 64)
+     - +0.009
+     - +0.007
+     - +0.007
+     - +0.010
+   * - Systematic width error below code 128 (LSB)
+     - +0.011
+     - +0.010
+     - +0.010
+     - +0.013
+   * - Systematic width error below code 256 (LSB)
+     - -0.006
+     - -0.005
+     - -0.005
+     - -0.006
+   * - Systematic width error below code 512 (LSB)
+     - -0.044
+     - -0.038
+     - -0.038
+     - -0.051
+   * - Systematic width error below code 768 (LSB)
+     - -0.006
+     - -0.005
+     - -0.005
+     - -0.006
+   * - Largest over every multiple of 64 (LSB, limit 0.25)
+     - 0.044
+     - 0.038
+     - 0.038
+     - 0.051
+
+Table 9 gives the full scale at each corner. Bench adc measures it on the
+transistors, and bench model compares the step that its parameters give
+with the transistors' MSB step in its own node run.
+
+.. list-table:: Table 9. Full scale by corner
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Transistors, bench adc (V, differential)
+     - +/- 1.0367
+     - +/- 1.0494
+     - +/- 1.0505
+     - +/- 1.0218
+   * - Transistors, MSB step of the node run at trim code 0 (V)
+     - +/- 1.03472
+     - +/- 1.04841
+     - +/- 1.05003
+     - +/- 1.01849
+   * - Model parameters, the same step (V)
+     - +/- 1.03474
+     - +/- 1.04842
+     - +/- 1.05004
+     - +/- 1.01851
+   * - Largest difference over codes 0 and 127 (%, limit 0.05)
+     - 0.0016
+     - 0.0013
+     - 0.0007
+     - 0.0012
+
+The plots below are draw 3 at tt_1v80_27 (``make plots``, which runs ``make
+model SEED=3`` on the layout of revision 934ac07, model).
 
 .. image:: dnl_inl.png
    :width: 600
@@ -527,10 +639,10 @@ SEED=3``, model).
 
 The comparator resolves 1 mV in 8.37 ns at ss_1v62_m40 with 27.3
 fF of input or less (bench comparator, schematic). Its offset is left in
-the result untrimmed. Table 8 gives the offset of the schematic sar_comp
+the result untrimmed. Table 10 gives the offset of the schematic sar_comp
 under the kit's mismatch at tt_1v80_27.
 
-.. list-table:: Table 8. Comparator offset at tt_1v80_27, schematic
+.. list-table:: Table 10. Comparator offset at tt_1v80_27, schematic
    :header-rows: 1
 
    * - Run
@@ -548,7 +660,7 @@ under the kit's mismatch at tt_1v80_27.
      - 2.47 to 3.98
      - -1.40 to +0.88
      -
-   * - Bench comparator_offset, CI run of 82c365e
+   * - Bench comparator_offset, CI run of 934ac07
      - 20
      - 2.22
      - not printed
@@ -572,10 +684,10 @@ memory left by an evaluation after a 0.9 V input is 0.00025 mV or less.
 5.7 Blocks
 ~~~~~~~~~~
 
-Table 9 gives the block figures of the same run. The sampling switch and
+Table 11 gives the block figures of the same run. The sampling switch and
 the bottom-plate switches are given in section 5.10.
 
-.. list-table:: Table 9. Block figures
+.. list-table:: Table 11. Block figures
    :header-rows: 1
 
    * - Figure
@@ -583,7 +695,7 @@ the bottom-plate switches are given in section 5.10.
      - Corner
      - Source
    * - MSB settling to 0.25 LSB, vref through 1 kohm, both senses
-     - 21.9 ns (vref dips 42 mV)
+     - 21.5 ns (vref dips 40 mV)
      - ss_1v62_125
      - bench settling, extracted array
    * - Comparator decision, 1 mV
@@ -599,19 +711,18 @@ the bottom-plate switches are given in section 5.10.
      - all four
      - bench comparator_memory, schematic
    * - Top-plate and lower-node totals, trim at code 50, mean of the sides
-     - 668.5 fF and 1769.2 fF (p side 667.8 fF and 1765.3 fF, n side
-       669.3 fF and 1773.2 fF)
+     - 677.2 fF and 1786.0 fF (p side 678.8 fF and 1786.7 fF, n side
+       675.6 fF and 1785.3 fF)
      - tt_1v80_27
      - bench nodes, the model's node run, extracted array and trim
-       (signoff sim, revision 9daba3c)
 
 5.8 MSB settling
 ~~~~~~~~~~~~~~~~
 
 The differential top plate after an MSB step in both senses settles to
-0.25 LSB in 21.9 ns at ss_1v62_125 (bench settling, extracted array with
-the other cells as schematics, ``signoff sim`` run on revision c6a30da's
-layout for the plot).
+0.25 LSB in 21.5 ns at ss_1v62_125 (bench settling, extracted array with
+the other cells as schematics). The plot comes from ``make plots``, which
+runs the same bench by ``signoff sim`` on the layout of the CI run.
 
 .. image:: settling.png
    :width: 600
@@ -647,19 +758,15 @@ lands each bridge's X run left out) fails LVS.
 Bench ``sample`` holds a 240.1 kHz sine of 0.97 V differential amplitude on
 the bootstrapped pair with its top-plate loads, and bench ``switch`` steps
 every bit of the bottom-plate switch bank through the hi and lo states with
-vref and vcm through 1 kohm. Their figures now come from rows of the project's own
-configuration that CI runs at every corner. Before, no row used the two
-benches, so the sign-off did not run them. The figures of Table 10 come
-from ``signoff sim signoff/odisar.toml sample --corner NAME --out
-build/sim/sample-NAME`` and the same for ``switch``, run at each corner on
-the circuits and benches of revision 277b2ea. Both cells are schematics,
-since neither is drawn. These are not figures of a CI run.
+vref and vcm through 1 kohm. Their figures come from rows of the project's
+own configuration that CI runs at every corner, and Table 12 gives those of
+the CI run of 934ac07. Both cells are schematics, since neither is drawn.
 
-An LSB is taken as 2 mV for these rows, a little under the smallest full
-scale that bench adc measures (2.07 V differential at ff_1v98_125) divided
-by 1024.
+An LSB is taken as 2 mV for these rows, the smallest full scale that bench
+adc measures (2.04 V differential at ff_1v98_125) divided by 1024 and
+rounded.
 
-.. list-table:: Table 10. Sampling switch and bottom-plate switches (schematic)
+.. list-table:: Table 12. Sampling switch and bottom-plate switches (schematic)
    :header-rows: 1
 
    * - Figure
@@ -815,7 +922,7 @@ estimate.
 Every parameter is taken at the corner of the run, by bench ``model``
 itself (benches share no results):
 
-.. list-table:: Table 11. Sources of the model's parameters
+.. list-table:: Table 13. Sources of the model's parameters
    :header-rows: 1
 
    * - Parameter
@@ -829,8 +936,8 @@ itself (benches share no results):
      - a transistor run of sar_core at the corner with the comparator in
        reset: an MSB step and a 16-unit lower step at each code, whose
        charges come from the couplings above, solved for the two totals and
-       the bridge of each side by least squares (the extracted n top plate
-       carries about 2.3 fF more than the p plate)
+       the bridge of each side by least squares (on the redrawn array the
+       p top plate carries 3.2 fF more than the n plate at tt_1v80_27)
    * - V_os
      - 20 mismatch draws of sar_comp (seeds 1 to 20), each a staircase of
        4 mV steps then 0.5 mV steps; each model draw takes the mean plus a
@@ -888,7 +995,7 @@ eight noise-on seeds whose votes split two to three. An Icarus test of
 sar_ctrl alone starts from unknown outputs and counts every output bit
 that is unknown after reset. Both benches are compiled afresh in each run.
 
-.. list-table:: Table 12. Controller benches (model and RTL)
+.. list-table:: Table 14. Controller benches (model and RTL)
    :header-rows: 1
 
    * - Figure
@@ -905,7 +1012,8 @@ that is unknown after reset. Both benches are compiled afresh in each run.
      - 35
 
 The checks, failures and unknowns are from bench logic in the CI run of
-82c365e (model and RTL), which took 30 s of CPU; the fault's count is from
+934ac07 (model and RTL), which took 21 s of CPU, with the power-up code 46;
+the fault's count is from
 ``signoff run`` of that fault on the branch that brought the bench
 (3c3ef27) and was caught again in the CI run.
 
@@ -923,35 +1031,33 @@ library alone in OpenSTA: ss at 1.60 V at 100 C and -40 C with maximum RC for
 the slow corner, ff at 1.95 V at -40 C and 100 C with minimum RC for the fast
 corner (the kit has no 125 C view, so these are its nearest views).
 
-.. list-table:: Table 13. Stock flow of sar_ctrl (routed layout)
+.. list-table:: Table 15. Stock flow of sar_ctrl (routed layout)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Cells, area, utilisation
-     - 1068, 11123 um2, 47 %
+     - 1069, 11167 um2, 47 %
    * - Violations after detailed routing
      - 0
    * - Setup slack, slow and fast
-     - 4.63 ns and 4.92 ns, both on the 5 ns bound of the reset input
+     - 4.64 ns and 4.92 ns, both on the 5 ns bound of the reset input
        (19.6 ns on the worst clocked path, dac_lo to its settling budget)
    * - Hold slack, slow and fast
-     - 0.484 ns and 0.106 ns
-   * - Wall and CPU time on 2 cores
-     - 219 s and 338 s
+     - 0.504 ns and 0.113 ns
+   * - Wall and CPU time on 8 shared cores
+     - 303 s and 348 s
 
-The slack, violations and cell count are from bench flow in the CI run of
-82c365e (routed layout); the area and times from ``signoff sim`` of bench
-flow on the branch that brought it (22bca72). Six runs gave the same slack
-and violations.
+The figures are from bench flow in the CI run of 934ac07 (routed layout),
+with the power-up code 46.
 
 8 CPU time and run time
 -----------------------
 
-Table 14 gives the CPU time of the longest benches in the CI run of 82c365e,
-with the corners and the other benches sharing 8 cores.
+Table 16 gives the CPU time of the longest benches in the CI run of 934ac07,
+with the corners, the other benches and the tests sharing 8 cores.
 
-.. list-table:: Table 14. CPU time a corner
+.. list-table:: Table 16. CPU time a corner
    :header-rows: 1
 
    * - Bench
@@ -960,96 +1066,112 @@ with the corners and the other benches sharing 8 cores.
      - ss_1v62_125
      - ff_1v98_125
    * - adc
-     - 1186 s
-     - 1288 s
-     - 1193 s
-     - 1199 s
+     - 785 s
+     - 763 s
+     - 784 s
+     - 751 s
    * - model
-     - 168 s
-     - 176 s
-     - 184 s
-     - 162 s
+     - 160 s
+     - 163 s
+     - 158 s
+     - 134 s
 
-Bench adc's time includes the model's agreement run (about 40 s). Alone,
-``make tb`` at tt_1v80_27 took 986 s of CPU. The whole CI run took
-36.6 minutes of wall time on 8 cores, above the 30 minutes aimed at: the
-tests take about 10 minutes before the sign-off starts (the known-answer
-runs of the block benches alone about 8), and each corner of bench adc
-about 20 minutes of wall time on the shared cores. Its figures equal those
-of the run of 739f158, the revision before, whose layout and benches were
-the same. Benches sample and switch were not in that run. With their own
-rows CI now runs them at four corners each, which took 54 to 82 s and 124
-to 162 s of wall time a corner in the ``signoff sim`` runs of section 5.10,
-two at a time on a machine shared with other runs.
+Bench adc's time includes the model's agreement runs. Both its decks use
+KLU, which cut it from 1186 to 1288 s a corner in the CI run of 82c365e on
+the earlier array. The whole CI run took 26.9 minutes of wall time on 8
+cores, in these phases:
+
+.. list-table:: Table 17. Phases of the CI run of 934ac07
+   :header-rows: 1
+
+   * - Phase
+     - Ends after
+   * - Clean build of netlists, controller, model and both drawn cells
+     - 23 s
+   * - ``make -j3 test``, beside the converter's sign-off
+     - 347 s
+   * - ``signoff run signoff/odisar.toml`` (rows 1176 s, faults 315 s)
+     - 1515 s
+   * - ``signoff run signoff/sar_dac.toml``
+     - 1614 s
 
 9 Verification status
 ---------------------
 
-Table 15 lists what has been run and what has not. The list in
+Table 18 lists what has been run and what has not. The list in
 ``signoff/pending``, which CI prints, holds every open item.
 
-.. list-table:: Table 15. Verification status
+.. list-table:: Table 18. Verification status
    :header-rows: 1
 
    * - Item
      - Status
    * - Whole converter at the four corners, extracted array and trim bank
-     - run in CI (bench adc): codes 96 and 928 exact at every corner, inner
-       error 0 LSB, no wrong decision of 120 at any corner, kick 0.21 to
-       0.92 mV
+     - run in CI (bench adc): all six codes exact at every corner, inner
+       error 0 LSB, no wrong decision of 120 at any corner, kick 0.22 to
+       0.89 mV
    * - Drawn core
      - drawn, DRC clean and matched in CI (signoff/sar_dac.toml). Settling
        is judged on the extracted array with sar_sample, sar_switch and
        sar_comp as schematics, because they have no layout (pending:
-       sar_dac:spec:settling)
-   * - Real-number model, DNL, SNDR, agreement with transistors
-     - run in CI at every corner (bench model, bench adc); every binding row
-       met. The stretch SNDR is missed at ff_1v98_125 (57.5 dB) and the
-       stretch uncalibrated DNL at every corner. Residue by residue, run
-       at tt_1v80_27 and ff_1v98_125 only (signoff sim of revision 9daba3c,
-       bench adc at a relative tolerance of 1e-4): the residue difference
-       is 0.214 LSB and 0.137 LSB against 0.1, and at ff_1v98_125 two
-       decisions went against their residues under the kick, so the
-       transistors read 253 for 252 and the model 252 (pending:
-       model_residues, model_codes, conversion_decisions)
+       sar_dac:spec:settling). The 4.06 pF decoupling lies in no cell
+       (pending: decap-cell), and sar_comp has no layout, so its locked
+       limits are included by no configuration (pending:
+       comparator-layout)
+   * - Upper weights of the drawn array
+     - run in CI (bench model): the largest systematic transition is
+       0.038 to 0.051 LSB against 0.25 at every corner (Table 8)
+   * - Real-number model, DNL, INL, SNDR, agreement with transistors
+     - run in CI at every corner (bench model, bench adc); every binding
+       row, the stretch rows and the design's own rows on DNL (0.5 LSB),
+       INL (0.6 LSB) and SNDR (58 dB) are met. The model gives the
+       transistors' code for every input at every corner, and its full
+       scale lies within 0.0016 % of theirs. Its residue before each
+       decision lies 0.193 LSB from theirs at tt_1v80_27, where it
+       calibrates one code higher, against 0.1 (pending: model_residues)
    * - Controller logic bench, reset test, stock flow
-     - run in CI (benches logic and flow); every row met
+     - run in CI (benches logic and flow) with the power-up code 46; every
+       row met
    * - Planted faults
      - four in CI: comparator pair at L = 1 um (comparator row), bootstrap
-       bottom plate on ground (sndr row through the model), open bridge tab
-       in the layout (LVS), majority of two votes (logic bench)
+       bottom plate on ground (sndr row through the model), the bridge's
+       via4 landing left out in the layout (LVS), majority of two votes
+       (logic bench)
    * - Known-answer tests of the measurements
-     - ``make test`` in CI, for every bench's own measurement and the
-       model's DNL, INL, sine fit and records
+     - ``make test`` in CI, for every bench's own measurement, the model's
+       DNL, INL, sine fit and records, the bit weights and transitions,
+       the agreement figures and the offset spread
    * - Sampling switch and bottom-plate switches
-     - run at every corner through their own rows (benches sample and
-       switch, section 5.10, signoff sim on revision 277b2ea, schematic).
-       Track error, droop, break before make, settling and current are
-       met. A bootstrap terminal pair is beyond vdd by up to 9.45 mV after
-       four attempts (pending: odisar:spec:sample_overstress). A
-       phase-driver net overshoots the rails by up to 28.1 mV, which is
-       printed and held by no row.
-       The switch bank's own stress has no figure yet (pending:
+     - run in CI at every corner through their own rows (section 5.10,
+       schematic). Track error, droop, break before make, settling and
+       current are met. A bootstrap terminal pair is beyond vdd by up to
+       9.45 mV after four attempts (pending:
+       odisar:spec:sample_overstress). A phase-driver net overshoots the
+       rails by up to 28.1 mV, which is printed and held by no row. The
+       switch bank's own stress has no figure yet (pending:
        switch-overstress)
+   * - Decision figure
+     - each decision is judged against the residue before its evaluation
+       without the comparator's systematic offset, and small residues are
+       not run again at a tight tolerance (pending: decision-figure)
    * - Comparator kick at the crossing ss, 1.98 V, -40 C
-     - 1.58 mV against 1 mV, and one decision of 120 (residue +0.432 mV)
-       against its residue, so code 96 read 95 once; inner error 0.41 LSB
-       (signoff sim of bench adc on revision ecb447f, extracted array and
-       trim; pending: kick-crossing)
+     - 1.28 mV against 1 mV, with every decision following its residue and
+       the six codes exact (signoff sim of bench adc on revision 14c2c22,
+       extracted array and trim; pending: kick-crossing)
    * - Block crossings outside the corners, mismatch runs of the whole
        converter
-     - run outside CI and recorded in doc/notes.rst (``make crossings``,
-       ``make -j3 tb-mismatch``). On the present layout bench trim and
-       bench settling were run again at the three crossings: code 0 is
-       0.071 LSB short of its reach at ss, 1.62 V, -40 C with res and cap
-       low, and the step at the zero reads 0.159 LSB at ff, 1.98 V, 125 C
-       with res and cap high (pending: trim-crossing). The mismatch runs
-       of the whole converter were not repeated on the present layout
+     - bench trim was run at the three crossings on the redrawn array
+       (doc/notes.rst): code 0 is 0.124 LSB short of its reach at ss,
+       1.62 V, -40 C with res and cap low, and the step at the zero reads
+       0.160 LSB at ff, 1.98 V, 125 C with res and cap high (pending:
+       trim-crossing). The other blocks' crossings and the mismatch runs
+       of the whole converter (``make crossings``, ``make -j3
+       tb-mismatch``) were not repeated on the redrawn array
    * - Bench nodes
      - takes the model's node run, so that bench nodes and bench model
-       print one figure for each node (668.5 fF on X and 1769.2 fF on Y
-       at code 50, tt_1v80_27, signoff sim of revision 9daba3c). Its
-       stretch rows (612 fF and 1530 fF) are missed at tt_1v80_27
+       print one figure for each node (677.2 fF on X and 1786.0 fF on Y at
+       code 50, tt_1v80_27, CI run of 934ac07). Its stretch rows (612 fF
+       and 1530 fF) are missed
    * - Comparator offset over 200 mismatch samples
      - run outside CI (``make offset-200`` on revision 0b4f7eb, tt_1v80_27,
        schematic): sigma 3.15 mV, 1.1 sigma 3.46 mV, below the 3.5 mV

@@ -287,7 +287,9 @@ their rows of ``signoff/pending``.
        same window around every unit (doc/notes.rst).
      - Bench ``model`` prints each upper bit's weight error and the
        systematic part of every major transition at every corner; row
-       ``transition_systematic`` @T21@
+       ``transition_systematic``: 0.038 to 0.051 LSB at the four corners
+       in the CI run of 934ac07, each upper bit within 0.04 LSB of its
+       nominal weight.
    * - 22
      - The model read one code off the transistors at every corner, always
        the same way (253 for 252, 771 for 772), and its gain lay about
@@ -299,7 +301,9 @@ their rows of ``signoff/pending``.
        node total.
      - Bench ``model`` prints its full scale beside the transistors' of its
        node run (row ``model_fullscale``, 0.05 %); row ``model_codes``
-       holds adc.model_error_lsb at 0 at every corner @T22@
+       holds adc.model_error_lsb at 0 at every corner. In the CI run of
+       934ac07 the codes agree at every corner and the full scales within
+       0.0016 %.
    * - 23
      - Bench nodes and bench model gave two totals for one node (633 fF
        against 668 fF on X at tt_1v80_27).
@@ -337,7 +341,8 @@ their rows of ``signoff/pending``.
      - note
      - The tests run beside the converter's sign-off, bench adc uses KLU,
        and the whole-converter bench starts first.
-     - ``.ci/run`` prints the time of each phase @T28@
+     - ``.ci/run`` prints the time of each phase: 26.9 minutes in the CI
+       run of 934ac07.
    * - 29
      - The gain is 12.7 % to 16.3 % high against plus and minus Vref.
      - note
@@ -368,7 +373,10 @@ their rows of ``signoff/pending``.
      - moderate
      - Bench adc prints the largest difference between the model's and the
        transistors' residue before each decision.
-     - Row ``model_residues``, 0.1 LSB @T33@
+     - Row ``model_residues``, 0.1 LSB: 0.071 to 0.193 LSB in the CI run
+       of 934ac07, missed at tt_1v80_27, where the model calibrates one
+       code above the transistors (pending row
+       ``odisar:spec:model_residues``).
    * - 34
      - The locked comparator row said schematic, which a layout key would
        turn into the extracted comparator.
@@ -381,4 +389,5 @@ their rows of ``signoff/pending``.
      - moderate
      - KLU on both decks of bench adc; the conversions keep the default
        tolerance and the full-scale deck runs at 1e-4.
-     - CPU time of each bench adc corner @T35@
+     - CPU time of each bench adc corner: 751 to 785 s in the CI run of
+       934ac07.

@@ -604,6 +604,37 @@ and its fix.
      - The landing of the bridge's X run reached too close to the next
        column's window.
      - The landing stands 0.15 um beyond the bridge's strip.
+   * - On the redrawn array with the 4.92 um bridge and the 1.83 um trim
+       cell, bench trim at ff_1v98_125 left code 0 0.059 LSB short of its
+       reach (code 127 0.040 LSB to spare). A 1.84 um cell brought the
+       margins there to -0.003 and 0.140 LSB.
+     - The sheet still loads both nodes more than the earlier array's
+       wiring did (43 fF from yp and 34 fF from xp to vss, against 20 fF
+       and 19 fF). More top-plate capacitance shrinks the LSB at the
+       comparator, so the reach needed for 4 sigma of the 3.5 mV offset
+       grows, most at ff_1v98_125, where the MIMs are smallest.
+     - The trim cell is 1.84 um (bits 3 to 0 at 1.85, 1.86, 1.90 and
+       1.97 um), and top pads keep 1.5 um from the sheet on their left.
+   * - A 4.93 um square bridge met the reach at every corner but put the
+       zero at the ss corners at code 44.2, in the bit-0 step, which reads
+       0.159 LSB against 0.15.
+     - Bit 0 is drawn large for its fixed wiring, so its step is the
+       largest at ss, where the MIMs are largest, and 0.01 um of bridge
+       side, the kit's grid, moves the zero by about 0.8 codes.
+     - The bridge is 4.93 by 4.92 um. The zeros fall at 45.5 at
+       tt_1v80_27, 43.8 and 43.9 at the ss corners (the step into code
+       44, 0.142 LSB) and 47.1 at ff_1v98_125, and every trim row is met.
+   * - With both decks of bench adc at a relative tolerance of 1e-4, two
+       decisions of 120 at ff_1v98_125 went against residues of about
+       -0.4 mV under the 0.906 mV kick, and the conversions took about 16 %
+       more CPU (signoff sim of revision 9daba3c on the earlier array).
+     - At 1e-4 the decisions are judged on other residues than at the
+       default tolerance, and the kick is larger than them there. The run
+       had been tightened for the 0.1 LSB residue comparison.
+     - The conversions keep the default tolerance and both decks use KLU;
+       only the short full-scale deck runs at 1e-4, because its outer
+       residues place the six inputs. In the CI run of 934ac07 no decision
+       went against its residue at any corner.
 
 2 Recorded runs
 ---------------
@@ -1361,3 +1392,88 @@ pedestal of -6.6 mV and a differential held gain of -0.275 % with the old
 capacitance in evaluation was not measured, because every residue is taken
 with the comparator in reset and the steps agree within 0.02 % there.
 
+
+The redrawn array was sized with bench trim at the four corners (``signoff
+sim signoff/odisar.toml trim --corner NAME`` on the layout of revision
+14c2c22, extracted sar_array and sar_trim, other cells schematic). The
+table gives the final bridge of 4.93 by 4.92 um with the 1.84 um trim cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v80_27
+     - ss_1v62_m40
+     - ss_1v62_125
+     - ff_1v98_125
+   * - Zero of the bridge error (code)
+     - 45.54
+     - 43.87
+     - 43.77
+     - 47.13
+   * - D(0) (LSB)
+     - -8.42
+     - -8.66
+     - -8.63
+     - -8.12
+   * - Reach margins at codes 0 and 127 (LSB)
+     - 0.486, 0.716
+     - 0.816, 1.325
+     - 0.791, 1.336
+     - 0.070, 0.093
+   * - Step at the zero (LSB)
+     - 0.146
+     - 0.142
+     - 0.142
+     - 0.133
+
+K = -32 zero / D(0) is 173.1 at tt_1v80_27, 185.8 at ff_1v98_125 and 162.4 at
+ss_1v62_125, so sar_ctrl keeps K = 173 and bench/tb_sar_ctrl.sv checks the
+residue with 186 and 162. The power-up code is the zero at tt_1v80_27
+rounded, 46. The same bench at the crossings (``signoff sim
+bench/crossings.toml trim``, same layout) gave margins of 0.055 and 0.080 LSB
+and a step of 0.133 LSB at ff, 1.62 V, 125 C; -0.124 and 0.071 LSB and
+0.133 LSB at ss, 1.62 V, -40 C with res and cap low; and 0.975 and
+1.342 LSB with a step of 0.160 LSB at ff, 1.98 V, 125 C with res and cap
+high. The two misses stand on the pending list (trim-crossing).
+
+Bench adc at the kick crossing (``signoff sim signoff/odisar.toml adc
+--corner ss_1v62_m40 --at vdd=1.98``, revision 14c2c22, extracted array and
+trim) read a kick of 1.28 mV, against 1.58 mV on the earlier array, with
+every decision following its residue, the six codes exact and trim 44. The
+model's half of that run failed, because the model's binary was rebuilt
+for the new parameter file while the run went on, so no agreement was
+taken there.
+
+Bench adc and bench model at tt_1v80_27 and ff_1v98_125 on the redrawn
+array (``signoff sim``, revision fc1f1dd, extracted array and trim, other
+cells schematic) gave the six codes exactly at both corners, in the model
+too, with no wrong decision and kicks of 0.22 mV and 0.89 mV. The
+transistors calibrated to 45 and 47 and the model to 46 and 47, and the
+largest residue difference was 0.193 LSB and 0.115 LSB (0.088 LSB at
+tt_1v80_27 with the model's trim held at 45). Bench adc took 696 s and
+706 s of CPU with KLU, against 1186 s to 1288 s in the CI run of 82c365e
+on the earlier array at the default solver. Bench model gave a calibrated
+DNL of 0.314 and 0.284 LSB, an INL of 0.370 and 0.406 LSB, an SNDR of
+60.09 and 59.68 dB, an uncalibrated DNL of 0.279 and 0.377 LSB and a
+largest systematic transition of 0.044 and 0.051 LSB.
+
+``.ci/run`` on a clean clone of 934ac07 took 26.9 minutes of wall time on 8
+cores and exited 0, with SIGNOFF OPEN for both configurations and every open
+item on the pending list. The build took 23 s, ``make -j3 test`` ended
+after 347 s beside the converter's sign-off, ``signoff run
+signoff/odisar.toml`` after 1515 s (rows 1176 s, faults 315 s) and
+``signoff run signoff/sar_dac.toml`` after 1614 s. Bench adc took 751 s to
+785 s of CPU a corner and bench model 134 s to 163 s. Its figures are those
+of the datasheet and the README, and they equal the runs of the redrawn
+array above at tt_1v80_27 and ff_1v98_125.
+
+The top plates of the last conversion of that run at tt_1v80_27 (input at
+code 928, bench adc's decisions.txt) were read around every clock edge.
+Each DAC step had settled 30 ns after its rising edge to within 0.05 mV of
+its value at 61 ns for the upper bits and within 0.32 mV for bit 5, the
+slowest, whose charge reaches X through the bridge. Each evaluation lifted
+both plates by about 23 mV of common mode and moved the differential by
+0.5 to 0.7 mV on residues under 4 mV, in the same direction for both signs
+of the residue, which is the common part of the kick; its state-dependent
+part was 0.22 mV.

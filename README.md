@@ -23,7 +23,7 @@ controller. At every power-up the controller trims the bridge weight with a
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of revision 82c365e
+The figures below come from `.ci/run` on a clean clone of revision 934ac07
 (`signoff run` of both configurations). sar_array and sar_trim are extracted
 from their layouts (capacitance only); sar_sample, sar_switch and sar_comp
 are schematics. Model figures come from the real-number model with its
@@ -34,51 +34,42 @@ gives every figure with its corner and run.
 |---|---|---|---|---|
 | Inner-code error after calibration and endpoint correction, every corner | 2 LSB | 0 LSB | all four | bench adc, transistors |
 | The same at typical | 1 LSB | 0 LSB | tt_1v80_27 | bench adc, transistors |
-| Calibrated DNL, worst of 20 mismatch draws | 0.9 LSB | 0.78 LSB | ff_1v98_125 | bench model, model |
-| SNDR, -1 dBFS at 240.1 kHz, after calibration, worst draw | 55 dB | 57.5 dB | ff_1v98_125 | bench model, model |
-| Settling to 0.25 LSB after an MSB step | 80 ns | 21.9 ns | ss_1v62_125 | bench settling, extracted array |
+| Calibrated DNL, worst of 20 mismatch draws | 0.9 LSB | 0.41 LSB | ss_1v62_125 | bench model, model |
+| SNDR, -1 dBFS at 240.1 kHz, after calibration, worst draw | 55 dB | 59.7 dB | ff_1v98_125 | bench model, model |
+| Settling to 0.25 LSB after an MSB step | 80 ns | 21.5 ns | ss_1v62_125 | bench settling, extracted array |
 | Comparator decision at 1 mV | 20 ns | 8.37 ns | ss_1v62_m40 | bench comparator, schematic |
-| Analog plus reference current at 500 kS/s | 16 uA | 2.97 uA | tt_1v80_27 | bench adc, transistors |
-| Model against transistors, six codes | 1 LSB | 1 LSB | tt_1v80_27 | bench adc |
-| Stretch: SNDR | 58 dB | 57.5 dB | ff_1v98_125 | bench model, model |
-| Stretch: uncalibrated DNL | 0.9 LSB | 1.54 LSB, missed | ss_1v62_125 | bench model, model |
+| Analog plus reference current at 500 kS/s | 16 uA | 2.93 uA | tt_1v80_27 | bench adc, transistors |
+| Model against transistors, six codes | 1 LSB | 0 LSB | tt_1v80_27 | bench adc |
+| Stretch: SNDR | 58 dB | 59.7 dB | ff_1v98_125 | bench model, model |
+| Stretch: uncalibrated DNL | 0.9 LSB | 0.53 LSB | ss_1v62_125 | bench model, model |
+| Own: systematic error at a major transition | 0.25 LSB | 0.051 LSB | ff_1v98_125 | bench model, extracted couplings |
+| Own: calibrated DNL, INL | 0.5, 0.6 LSB | 0.41, 0.56 LSB | ss_1v62_125 | bench model, model |
+| Own: model against transistors, every corner | 0 LSB | 0 LSB | all four | bench adc |
+| Own: model residue against transistors | 0.1 LSB | 0.193 LSB, missed | tt_1v80_27 | bench adc |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | bench logic, model and RTL |
-| Routing violations; setup and hold slack, slow and fast, 5 % derate | 0; 0 ns | 0; 4.63, 0.484, 4.92, 0.106 ns | | bench flow, routed layout |
+| Routing violations; setup and hold slack, slow and fast, 5 % derate | 0; 0 ns | 0; 4.64, 0.504, 4.92, 0.113 ns | | bench flow, routed layout |
 
-Every binding row of the specification is met. Bench adc gave codes 96 and
-928 exactly and an inner error of 0 LSB at every corner, with no decision
-against its residue, and the model agreed with the transistors within 1 LSB
-on every code at every corner. The stretch SNDR is met at three corners and
-missed at ff_1v98_125 (57.5 dB); the stretch uncalibrated DNL is missed at
-every corner (1.16 to 1.54 LSB), because the power-up code 50 lies 3 to 6
-codes above the bridge error's zero. Four items stay on `signoff/pending`:
-the settling of the drawn core is judged with the sampling switch, the
-switches and the comparator still as schematics; the sampling switch's
-bootstrap exceeds vdd by up to 9.45 mV on one terminal pair (four recorded
-attempts); the comparator kick reads 1.58 mV at the crossing of ss,
-1.98 V and -40 C, where one decision of 120 went against its residue; and, at the corner crossings
-outside CI, the trim's reach at code 0 is 0.071 LSB short at ss with res
-and cap low and its step at the zero 0.159 LSB at ff, 1.98 V with res and
-cap high. All four planted faults (comparator
-pair, bootstrap bottom plate, bridge tab in the layout, majority threshold)
-are caught by `signoff run`. The CI run ended in SIGNOFF PASS for
-signoff/odisar.toml and SIGNOFF OPEN for signoff/sar_dac.toml (the settling
-row of the drawn core), and took 36.6 minutes of wall time on 8 cores,
-above the 30 minutes aimed at; bench adc took 1186 s to 1288 s of CPU a
-corner and bench model 162 s to 184 s.
-
-Since that run the model fits the node totals of each side on its own,
-bench adc runs at a relative tolerance of 1e-4 and holds the model to the
-transistors residue by residue, and bench nodes takes the model's node run.
-In `signoff sim` runs of revision 9daba3c at tt_1v80_27 and ff_1v98_125
-(not CI) the model gave every code of the transistors at tt_1v80_27, and
-three more rows stand on `signoff/pending`: at ff_1v98_125 two decisions of
-120 went against residues of about -0.4 mV under the 0.906 mV kick, so the
-transistors read 253 for 252 while the model read 252
-(conversion_decisions, model_codes), and the residue difference is 0.214 LSB
-at tt_1v80_27, where the model calibrates one code above the transistors,
-and 0.137 LSB at ff_1v98_125 against 0.1 (model_residues). doc/notes.rst
-gives the runs.
+Every row of the specification is met, the stretch rows too. The array is
+drawn so that every unit of a segment carries the same strap, vias and
+neighbours, and the upper weights lie within 0.04 LSB of their nominal
+against bit 6 at every corner. Bench adc gave all six codes exactly at
+every corner with no decision against its residue, and the model gave the
+same codes. Its residue before each decision lies 0.193 LSB from the
+transistors' at tt_1v80_27, where the bridge error's zero lies half way
+between codes 45 and 46 and the model calibrates one code higher than the
+transistors, whose trials carry the comparator's kick. That row, the
+bootstrap overstress of the sampling switch (9.45 mV beyond vdd on one
+terminal pair after four recorded attempts), the settling of the drawn core
+with three cells still schematics, and the items of the next cells to draw
+stay on `signoff/pending`, with the crossings outside CI: the kick reads
+1.28 mV at ss, 1.98 V and -40 C, and the trim's reach at code 0 is
+0.124 LSB short at ss with res and cap low and its step at the zero
+0.160 LSB at ff, 1.98 V with res and cap high. All four planted faults
+(comparator pair, bootstrap bottom plate, bridge via in the layout, majority
+threshold) are caught by `signoff run`. The CI run ended in SIGNOFF OPEN for
+both configurations, every open item on the pending list, and took
+26.9 minutes of wall time on 8 cores; bench adc took 751 s to 785 s of CPU
+a corner and bench model 134 s to 163 s.
 
 ## Set-up
 
