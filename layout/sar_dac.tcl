@@ -117,11 +117,9 @@ proc mim {size x y {length ""}} {
 # Offsets from the capm centre of a MIM of side size
 proc mim_pad {size} {return [expr {$size / 2.0 - 0.195}]}
 proc mim_strip {size} {return [list [expr {$size / 2.0 + 1.16}] [expr {$size / 2.0 + 1.64}]]}
-proc mim_plate_right {size} {return [expr {$size / 2.0 + 1.66}]}
 
 # A dummy has both plates on vss: its top pad is joined to its plate contact
-proc mim_dummy {size x y} {
-    mim $size $x $y
+proc mim_tie {size x y} {
     set pad [mim_pad $size]
     lassign [mim_strip $size] strip_left strip_right
     rect m4 [expr {$x + $pad - 0.3}] [expr {$y - $pad}] [expr {$x + $strip_right}] [expr {$y + $pad}]
@@ -390,9 +388,8 @@ proc window {x y size {reach 0.0} {pad_clear 0.5} {pad_left 0.5}} {
 # A solid corner of the sheet beside three windows breaks met4.5a.
 proc dummy_tie {x y} {
     global unit clear
-    set pad [mim_pad $unit]
     lassign [mim_strip $unit] strip_left strip_right
-    rect m4 [expr {$x + $pad - 0.3}] [expr {$y - $pad}] [expr {$x + $strip_right}] [expr {$y + $pad}]
+    mim_tie $unit $x $y
     rect m4 [expr {$x + $strip_right}] [expr {$y - 0.5}] [expr {$x + $strip_right + $clear + 0.1}] [expr {$y + 0.5}]
 }
 
@@ -597,7 +594,7 @@ foreach {block net x from layer level} [list \
 }
 
 # Supplies run down the sides on metal4: vss on the left, joined to the
-# ring through the shield, vdd and vcm on the right
+# sheet at the bridge row, vdd and vcm on the right
 set vss_x [expr {[tcl::mathfunc::min {*}[lmap net $left_nets {set bus_x($net)}]] - 2.0}]
 set vdd_x [expr {[tcl::mathfunc::max {*}[lmap net $right_nets {set bus_x($net)}]] + 2.0}]
 set vcm_x [expr {$vdd_x + 1.5}]
