@@ -1477,3 +1477,10 @@ both plates by about 23 mV of common mode and moved the differential by
 0.5 to 0.7 mV on residues under 4 mV, in the same direction for both signs
 of the residue, which is the common part of the kick; its state-dependent
 part was 0.22 mV.
+
+``.ci/run`` on a clean clone of 6406b5c, which adds only the README, the
+datasheet, the design review, these notes, the plots and a refactor of the
+benches' set-up and of the dummy ties after 934ac07, took 26.3 minutes of
+wall time on 8 cores and exited 0 with SIGNOFF OPEN for both
+configurations. Every printed figure of every bench equalled the run of
+934ac07; bench adc took 743 s to 785 s of CPU a corner.
