@@ -7,15 +7,9 @@ namespace eval weights {
     variable nominal {9 256 8 128 7 64 6 32 5 16 4 8 3 4 2 2 1 1 0 1}
 }
 
-proc weights::check_number {value what} {
-    if {![string is double -strict $value]} {
-        error "weights: $what is not a number: '$value'"
-    }
-}
-
-# The parameters that the weights need, from the model's parameter file:
-# each side's node totals and bridge, and every coupling between a node and
-# a bottom plate
+# The model's parameter file: values, name -> number, and couple,
+# {node plate} -> fF of every coupling between a node and a bottom plate,
+# wiring included. A comment follows #.
 proc weights::read {path} {
     if {![file readable $path]} {
         error "weights: cannot read $path"
@@ -23,31 +17,38 @@ proc weights::read {path} {
     set file [open $path]
     set text [::read $file]
     close $file
-    set names {total_xp total_xn total_y0p total_y0n bridge_p bridge_n}
-    set result [dict create couple [dict create]]
+    set values [dict create]
+    set couple [dict create]
     foreach line [split $text \n] {
+        regsub {#.*$} $line "" line
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] in $names} {
-            check_number [lindex $words 1] [lindex $words 0]
-            dict set result [lindex $words 0] [lindex $words 1]
-        } elseif {[lindex $words 0] eq "couple"} {
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[lindex $words 0] eq "couple"} {
             lassign $words - node plate total
-            if {$node ni {xp xn yp yn} || ![string is integer -strict $plate]} {
-                error "weights: cannot read the coupling line '$line'"
+            if {[llength $words] != 7 || $node ni {xp xn yp yn} || ![string is integer -strict $plate]
+                || ![string is double -strict $total]} {
+                error "weights: bad couple line in $path: '$line'"
             }
-            check_number $total "the coupling of $node to plate $plate"
-            dict set result couple "$node $plate" $total
+            dict set couple "$node $plate" $total
+        } elseif {[llength $words] == 2 && [string is double -strict [lindex $words 1]]} {
+            dict set values [lindex $words 0] [lindex $words 1]
+        } else {
+            error "weights: bad line in $path: '$line'"
         }
     }
-    foreach name $names {
-        if {![dict exists $result $name]} {
-            error "weights: $path has no $name"
-        }
-    }
-    if {[dict size [dict get $result couple]] == 0} {
+    if {[dict size $couple] == 0} {
         error "weights: $path has no couplings"
     }
-    return $result
+    return [dict create values $values couple $couple]
+}
+
+proc weights::value {parameters name} {
+    if {![dict exists $parameters values $name]} {
+        error "weights: the parameter file has no $name"
+    }
+    return [dict get $parameters values $name]
 }
 
 proc weights::coupling {parameters node plate} {
@@ -66,9 +67,9 @@ proc weights::step {parameters bit trim} {
     set moves [list $bit 1.0 [expr {$bit + 10}] -1.0]
     set result 0.0
     foreach side {p n} sign {1 -1} {
-        set cx [dict get $parameters total_x$side]
-        set cy [expr {[dict get $parameters total_y0$side] + $trim}]
-        set cb [dict get $parameters bridge_$side]
+        set cx [value $parameters total_x$side]
+        set cy [expr {[value $parameters total_y0$side] + $trim}]
+        set cb [value $parameters bridge_$side]
         set determinant [expr {$cx * $cy - $cb * $cb}]
         if {$determinant <= 0} {
             error "weights: node totals $cx and $cy fF do not exceed the bridge $cb fF"
@@ -88,8 +89,8 @@ proc weights::step {parameters bit trim} {
 # Trim capacitance at which the lower segment with its calibration unit
 # weighs as much as bit 6, which is where the calibration leaves the trim
 proc weights::calibrated_trim {parameters} {
-    set low [expr {-0.9 * min([dict get $parameters total_y0p], [dict get $parameters total_y0n])}]
-    set high [expr {3.0 * max([dict get $parameters total_y0p], [dict get $parameters total_y0n])}]
+    set low [expr {-0.9 * min([value $parameters total_y0p], [value $parameters total_y0n])}]
+    set high [expr {3.0 * max([value $parameters total_y0p], [value $parameters total_y0n])}]
     set error_low [bridge_error $parameters $low]
     set error_high [bridge_error $parameters $high]
     if {$error_low * $error_high > 0} {

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. meas fit.tcl]
 source [file join [file dirname [file normalize [info script]]] .. meas logvalues.tcl]
+source [file join [file dirname [file normalize [info script]]] .. meas weights.tcl]
 
 namespace eval params {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -62,9 +63,10 @@ proc params::pwl {events vdd} {
 # transient. The clock is held low, which keeps the comparator in reset
 # with comp_en low and saves the run its clock edges.
 #
-# Each side is fitted on its own. The n top plate carries about 2 fF more
-# extracted wiring than the p top plate, and a model that took the p side's
-# totals for both lost 0.1 % of gain against the transistors.
+# Each side is fitted on its own. The two top plates differ by a few fF of
+# extracted wiring (the p plate 3.2 fF heavier at tt_1v80_27 on the present
+# array), and a model that took one side's totals for both lost 0.1 % of
+# gain against the transistors.
 proc params::nodes {folder header netlist vdd caps} {
     variable root
     set frame 2e-6
@@ -715,86 +717,27 @@ proc params::write {path nodes caps sampling offsets noise} {
 # Full scale of the parameters
 # ----------------------------------------------------------------------------
 
-# Values of a parameter file: name -> value, and couple {node plate} -> fF
-proc params::read_file {path} {
-    if {![file readable $path]} {
-        error "params: cannot read $path"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set values [dict create]
-    set couple [dict create]
-    foreach line [split $text \n] {
-        regsub {#.*$} $line "" line
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[lindex $words 0] eq "couple"} {
-            if {[llength $words] != 7 || ![string is double -strict [lindex $words 3]]} {
-                error "params: bad couple line in $path: '$line'"
-            }
-            dict set couple "[lindex $words 1] [lindex $words 2]" [lindex $words 3]
-        } elseif {[llength $words] == 2 && [string is double -strict [lindex $words 1]]} {
-            dict set values [lindex $words 0] [lindex $words 1]
-        } else {
-            error "params: bad line in $path: '$line'"
-        }
-    }
-    return [dict create values $values couple $couple]
-}
-
-# Differential top-plate step of the MSB that a parameter file gives, X and
-# Y floating, trim at code, every coupling of both sides' bit-9 plates
-# counted as the model's conversion counts it. Full scale is twice this.
+# Differential top-plate step of the MSB that a parameter file (read by
+# weights::read) gives, X and Y floating, trim at code, every coupling of
+# both sides' bit-9 plates counted as the model's conversion counts it.
+# Full scale is twice this.
 proc params::file_step {contents code} {
-    set values [dict get $contents values]
-    set couple [dict get $contents couple]
-    foreach name {vref vcm total_xp total_xn total_y0p total_y0n bridge_p bridge_n} {
-        if {![dict exists $values $name]} {
-            error "params: the parameter file has no $name"
-        }
-    }
-    set swing [expr {[dict get $values vref] - [dict get $values vcm]}]
+    set swing [expr {[weights::value $contents vref] - [weights::value $contents vcm]}]
     set trim 0.0
     for {set bit 0} {$bit < 7} {incr bit} {
         if {($code >> $bit) & 1} {
-            if {![dict exists $values trim_step$bit]} {
-                error "params: the parameter file has no trim_step$bit"
-            }
-            set trim [expr {$trim + [dict get $values trim_step$bit]}]
+            set trim [expr {$trim + [weights::value $contents trim_step$bit]}]
         }
     }
-    set step {}
-    foreach side {p n} {
-        set cx [dict get $values total_x$side]
-        set cy [expr {[dict get $values total_y0$side] + $trim}]
-        set cb [dict get $values bridge_$side]
-        foreach node [list x$side y$side] {
-            set charge($node) 0.0
-            foreach plate {9 19} sense {1 -1} {
-                if {[dict exists $couple "$node $plate"]} {
-                    set charge($node) [expr {$charge($node) + $sense * $swing * [dict get $couple "$node $plate"]}]
-                }
-            }
-        }
-        set det [expr {$cx * $cy - $cb * $cb}]
-        if {$det <= 0} {
-            error "params: side $side of the parameter file has no solution (X $cx, Y $cy, bridge $cb)"
-        }
-        lappend step [expr {($cy * $charge(x$side) + $cb * $charge(y$side)) / $det}]
-    }
-    return [expr {[lindex $step 0] - [lindex $step 1]}]
+    return [expr {$swing * [weights::step $contents 9 $trim]}]
 }
 
 # Full scales at trim codes 0 and 127: the transistors' from the node run's
 # MSB step, scaled to the swing of the parameter file, and the model's from
 # its file. Returns a dict of transistor_v and model_v, a value a code.
 proc params::fullscales {path nodes} {
-    set contents [read_file $path]
-    set values [dict get $contents values]
-    set swing [expr {[dict get $values vref] - [dict get $values vcm]}]
+    set contents [weights::read $path]
+    set swing [expr {[weights::value $contents vref] - [weights::value $contents vcm]}]
     set result [dict create transistor_v {} model_v {}]
     foreach code {0 127} {
         set moved [expr {([dict get $nodes dbp$code] - [dict get $nodes dbn$code]) / 2.0}]

@@ -190,26 +190,26 @@ proc side_step {x y} {
 }
 
 test file-step-1 {the MSB step of a parameter file, codes 0 and 127} -body {
-    set contents [params::read_file [write even.params [parameter_text 600]]]
+    set contents [weights::read [write even.params [parameter_text 600]]]
     list [near [params::file_step $contents 0] [expr {2 * [side_step 600.0 1200.0]}] 1e-12] \
         [near [params::file_step $contents 127] [expr {2 * [side_step 600.0 2470.0]}] 1e-12]
 } -result {1 1}
 
 test file-step-sides {a heavier n side steps less on its own side} -body {
-    set contents [params::read_file [write heavy.params [parameter_text 606]]]
+    set contents [weights::read [write heavy.params [parameter_text 606]]]
     near [params::file_step $contents 0] [expr {[side_step 600.0 1200.0] + [side_step 606.0 1200.0]}] 1e-12
 } -result 1
 
 test file-step-bad-missing {a file without the n side fails} -body {
-    params::file_step [params::read_file [write short.params [string map {"total_xn 600\n" ""} [parameter_text 600]]]] 0
+    params::file_step [weights::read [write short.params [string map {"total_xn 600\n" ""} [parameter_text 600]]]] 0
 } -returnCodes error -match glob -result {*no total_xn*}
 
 test file-step-bad-garbled {a garbled line fails} -body {
-    params::read_file [write garbled.params [string map {"bridge_n 50" "bridge_n 5x0"} [parameter_text 600]]]
+    weights::read [write garbled.params [string map {"bridge_n 50" "bridge_n 5x0"} [parameter_text 600]]]
 } -returnCodes error -match glob -result {*bad line*}
 
 test file-step-bad-none {a missing file fails} -body {
-    params::read_file [file join $scratch none.params]
+    weights::read [file join $scratch none.params]
 } -returnCodes error -match glob -result {*cannot read*}
 
 file delete -force $scratch

@@ -50,7 +50,7 @@ test weights-zero {the lower segment of 32 units matches bit 6 at C_Y = 32 C_B, 
 
 test weights-zero-sides {each side's own lower total counts: 1496 and 1500 fF need 6 fF on each, to first order} -body {
     set parameters [nominal]
-    dict set parameters total_y0p 1496.0
+    dict set parameters values total_y0p 1496.0
     format %.2f [weights::calibrated_trim $parameters]
 } -result 6.00
 
@@ -128,23 +128,27 @@ test weights-missing {a missing parameter file fails} -body {
 } -returnCodes error -match glob -result {*cannot read*}
 
 test weights-no-bridge {a file without the bridge fails} -body {
-    weights::read [write_case nobridge.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\ncouple xp 6 34.45 34.45 1 16\n"]
+    weights::errors [weights::read [write_case nobridge.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\ncouple xp 6 34.45 34.45 1 16\n"]]
 } -returnCodes error -match glob -result {*has no bridge_n*}
 
 test weights-garbled {a coupling that is not a number fails} -body {
     weights::read [write_case garbled.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\nbridge_n 47\ncouple xp 6 3x.45 34.45 1 16\n"]
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -match glob -result {*bad couple line*}
+
+test weights-garbled-total {a total that is not a number fails} -body {
+    weights::read [write_case total.params "total_xp 6x0\ncouple xp 6 34.45 34.45 1 16\n"]
+} -returnCodes error -match glob -result {*bad line*}
 
 test weights-bad-node {a coupling to an unknown node fails} -body {
     weights::read [write_case node.params "total_xp 620\ntotal_xn 620\ntotal_y0p 1500\ntotal_y0n 1500\nbridge_p 47\nbridge_n 47\ncouple zp 6 34.45 34.45 1 16\n"]
-} -returnCodes error -match glob -result {*cannot read the coupling*}
+} -returnCodes error -match glob -result {*bad couple line*}
 
 test weights-no-reference {an array without bit 6 fails} -body {
     set parameters [nominal]
     dict unset parameters couple "xp 6"
     dict unset parameters couple "xn 16"
     weights::errors $parameters
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -match glob -result {*keeps its sign*}
 
 file delete -force $scratch
 cleanupTests
