@@ -279,7 +279,6 @@ set rows     [concat $upper_rows $middle_rows $lower_rows]
 set row_count [llength $rows]
 set upper_count [llength $upper_rows]
 set bridge_row  [expr {$upper_count + 1}]
-set lower_first [expr {$upper_count + [llength $middle_rows]}]
 
 proc column_x {column} {
     global pitch_x
@@ -329,7 +328,6 @@ set ring_left   -1
 set ring_right  $columns
 set ring_top    [row_y -1]
 set ring_bottom [row_y $row_count]
-set dummy_count 0
 for {set row -1} {$row <= $row_count} {incr row} {
     for {set column $ring_left} {$column <= $ring_right} {incr column} {
         set x [column_x $column]
@@ -337,7 +335,6 @@ for {set row -1} {$row <= $row_count} {incr row} {
         set token [expr {[info exists slots($row,$column)] ? $slots($row,$column) : "."}]
         if {$token eq "."} {
             mim $unit $x $y
-            incr dummy_count
         } elseif {[string index $token 1] eq "b"} {
             mim $bridge $x $y $bridge_l
         } else {
@@ -383,9 +380,9 @@ proc window {x y size {reach 0.0} {pad_clear 0.5} {pad_left 0.5}} {
     erase m4
 }
 
-# A dummy inside the grid keeps its window, so that the sheet around every
-# unit has the same shape, and joins the sheet by a neck from its strip.
-# A solid corner of the sheet beside three windows breaks met4.5a.
+# A dummy inside the grid keeps a window too and joins the sheet by a neck
+# from its strip, because a solid corner of the sheet beside three windows
+# breaks met4.5a.
 proc dummy_tie {x y} {
     global unit clear
     lassign [mim_strip $unit] strip_left strip_right
@@ -453,7 +450,7 @@ for {set column 0} {$column < $columns} {incr column} {
             via via4 $x [row_y $row]
         }
     }
-    foreach {prefix from to drop sign} [list x $x_end $upper_drop $upper_drop 1 y $y_end $lower_drop $lower_drop -1] {
+    foreach {prefix from drop sign} [list x $x_end $upper_drop 1 y $y_end $lower_drop -1] {
         set hop [expr {$drop + $sign * $bus_hop($side)}]
         rect m5 [expr {$x - 0.8}] $from [expr {$x + 0.8}] $hop
         via via4 $x $hop
