@@ -1484,3 +1484,12 @@ benches' set-up and of the dummy ties after 934ac07, took 26.3 minutes of
 wall time on 8 cores and exited 0 with SIGNOFF OPEN for both
 configurations. Every printed figure of every bench equalled the run of
 934ac07; bench adc took 743 s to 785 s of CPU a corner.
+
+The extracted couplings of the redrawn array were read bit by bit
+(``meas/weights.tcl`` on build/extracted, unit at typical): every unit
+carries 1.94 to 1.98 fF of wiring to its own node, and each bit's coupling
+to the other side's top plate is 0.01 to 0.04 fF a unit. The bridges couple
+3.24 fF (p) and 3.25 fF (n) of wiring between X and Y. The two sides are not
+equal in total: the p side takes the outer columns, and its top plate is
+3.2 fF heavier than the n side's at tt_1v80_27 (678.8 fF against 675.6 fF,
+node run of the CI run of 934ac07), which the model takes side by side.

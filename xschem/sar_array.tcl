@@ -50,7 +50,7 @@ foreach side {p n} {
 }
 
 schgen::group "dummy ring"
-schgen::mim cdummy $unit $unit $dummies vss vss "ring around the common-centroid grid"
+schgen::mim cdummy $unit $unit $dummies vss vss "ring, middle rows and spare slots of the grid"
 
 # ----------------------------------------------------------------------------
 # Resets to vcm
