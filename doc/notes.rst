@@ -635,6 +635,12 @@ and its fix.
        only the short full-scale deck runs at 1e-4, because its outer
        residues place the six inputs. In the CI run of 934ac07 no decision
        went against its residue at any corner.
+   * - With a 4.925 um bridge the bridge's metal5 run was 1.595 um wide
+       (met5.1).
+     - The landing of the run lay 0.15 um beyond the strip, off the
+       0.005 um grid, and both edges of the run rounded inwards.
+     - The landing is snapped to the grid, and the kit draws MIM sides on
+       its 0.01 um grid anyway, so the bridge is now 4.93 by 4.92 um.
 
 2 Recorded runs
 ---------------
