@@ -1499,3 +1499,10 @@ to the other side's top plate is 0.01 to 0.04 fF a unit. The bridges couple
 equal in total: the p side takes the outer columns, and its top plate is
 3.2 fF heavier than the n side's at tt_1v80_27 (678.8 fF against 675.6 fF,
 node run of the CI run of 934ac07), which the model takes side by side.
+
+``.ci/run`` on a clean clone of 84b8b68, after the refactors of the review
+pass (one reader of the model's parameter file, the benches' set-up in
+corner::setup, the dummy ties), took 24.3 minutes of wall time on 8 cores
+and exited 0 with SIGNOFF OPEN for both configurations, all faults caught.
+Every printed figure of every bench equalled the run of 934ac07; bench adc
+took 626 s to 675 s of CPU a corner.

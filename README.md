@@ -69,9 +69,9 @@ stay on `signoff/pending`, with the crossings outside CI: the kick reads
 threshold) are caught by `signoff run`. The CI run ended in SIGNOFF OPEN for
 both configurations, every open item on the pending list, and took
 26.9 minutes of wall time on 8 cores; bench adc took 751 s to 785 s of CPU
-a corner and bench model 134 s to 163 s. The run of 6406b5c, whose
+a corner and bench model 134 s to 163 s. The runs of 6406b5c and 84b8b68, whose
 changes after it are documents, plots and refactors, gave the same figures
-in 26.3 minutes.
+in 26.3 and 24.3 minutes.
 
 ## Set-up
 
