@@ -787,7 +787,7 @@ rounded.
      - 18.65
      - 16.93
      - 28.14
-   * - Differential error after the fit (mV)
+   * - Differential error after the fit, eight holds near the peaks (mV)
      - 0.3
      - 0.031
      - 0.040
@@ -877,6 +877,11 @@ takes them from the same bench at each corner, so they have no row. The
 track error row judges what is left after the three are fitted out
 against the 0.15 LSB rms that the SNDR budget gives the distortion of the
 switch and the reference and the mismatch INL together, taken as a peak.
+The bench's eight holds (conversions 1 to 8, each about 173 degrees of
+the sine after the one before) lie between 0.64 and 1.0 of the
+amplitude, near the sine's peaks, where the gain term of the fit absorbs
+the switch's odd-order error. The row therefore leaves out that error,
+which is larger over the whole input range.
 The droop row holds the held difference to 0.5 LSB over the ten
 comparisons for inputs to 0.91 to 0.94 of full scale.
 
@@ -1143,9 +1148,10 @@ Table 18 lists what has been run and what has not. The list in
        the agreement figures and the offset spread
    * - Sampling switch and bottom-plate switches
      - run in CI at every corner through their own rows (section 5.10,
-       schematic). Track error, droop, break before make, settling and
-       current are met. A bootstrap terminal pair is beyond vdd by up to
-       9.45 mV after four attempts (pending:
+       schematic). Droop, break before make, settling and current are
+       met. The track error is met on the eight holds near the sine's
+       peaks, not over the input range. A bootstrap terminal pair is
+       beyond vdd by up to 9.45 mV after four attempts (pending:
        odisar:spec:sample_overstress). A phase-driver net overshoots the
        rails by up to 28.1 mV, which is printed and held by no row. The
        switch bank's own stress has no figure yet (pending:

@@ -157,7 +157,9 @@ It was checked with the shortest transistor run that shows it.
      - The switch is not weak there. At a 1.1 V pin it measured 407 ohm at
        ss_1v62_m40, 377 ohm at tt_1v80_27, 615 ohm at ss_1v62_125 and
        382 ohm at ff_1v98_125, and the differential sampling error left
-       after a straight-line fit was 0.03 to 0.06 mV (under 0.03 LSB). The
+       after a straight-line fit was 0.03 to 0.06 mV (under 0.03 LSB) on
+       eight holds near the sine's peaks, where the fit's gain absorbs the
+       odd-order error; over the whole input range it is larger. The
        model takes each pin's error against level and slope and the droop
        from its own run of the switch at the corner.
      - Bench ``sample`` (240.1 kHz at -1 dBFS, ``residual_diff_mv``,
