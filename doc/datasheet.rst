@@ -879,9 +879,10 @@ against the 0.15 LSB rms that the SNDR budget gives the distortion of the
 switch and the reference and the mismatch INL together, taken as a peak.
 The bench's eight holds (conversions 1 to 8, each about 173 degrees of
 the sine after the one before) lie between 0.64 and 1.0 of the
-amplitude, near the sine's peaks, where the gain term of the fit absorbs
-the switch's odd-order error. The row therefore leaves out that error,
-which is larger over the whole input range.
+amplitude, as its hold instants and sine phase give by arithmetic. Near
+the sine's peaks the gain term of the fit absorbs the switch's odd-order
+error, so the row leaves out that error, which is larger over the whole
+input range.
 The droop row holds the held difference to 0.5 LSB over the ten
 comparisons for inputs to 0.91 to 0.94 of full scale.
 
