@@ -1510,11 +1510,13 @@ took 626 s to 675 s of CPU a corner.
 ``.ci/run`` on a clean clone of f76aeef, which changes only the datasheet
 and the design review after 3e4e01e, exited 0 with SIGNOFF OPEN for both
 configurations, all faults caught, but took 62.6 minutes of wall time and
-383 CPU-minutes (user and system time of the whole run, read with the
-shell's ``time``, since ``.ci/run`` prints its phases' wall time only), on
-an 8-core Xeon at 2.00 GHz. Bench adc took 2154 s to 2271 s of CPU a
-corner, against 626 s to 675 s for the same decks in the run of 84b8b68, so
-the host ran these decks about 3.4 times slower; the sign-off's rows took
+383 CPU-minutes on an 8-core Xeon at 2.00 GHz, against CI's aim of
+30 minutes and 180 CPU-minutes; a machine of 2 cores would need about
+190 minutes, beyond CI's 120. The CPU time is the user and system time of
+the whole run, read with the shell's ``time``, since ``.ci/run`` then
+printed its phases' wall time only. Bench adc took 2154 s to 2271 s of CPU
+a corner, against 626 s to 675 s for the same decks in the run of 84b8b68,
+so this host ran them about 3.4 times slower; the sign-off's rows took
 2758 s and its faults 678 s. In its values.csv, the calibrated and
 uncalibrated DNL, the INL and the SNDR gave the datasheet's Table 7 and
 the sample track error its Table 12 at every corner, and the model
