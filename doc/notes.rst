@@ -1522,3 +1522,11 @@ uncalibrated DNL, the INL and the SNDR gave the datasheet's Table 7 and
 the sample track error its Table 12 at every corner, and the model
 residues 0.193 LSB at tt_1v80_27, as in Table 18; the other rows were not
 compared.
+
+``.ci/run`` on a clean clone of 0ce4732, which adds after f76aeef only
+these notes, one sentence of the datasheet and the time print at the end
+of ``.ci/run``, exited 0 with SIGNOFF OPEN for both configurations, all
+faults caught, and printed 52 minutes of wall time and 328.1 CPU-minutes
+on the same host, still beyond CI's aims of 30 minutes and 180
+CPU-minutes. Bench adc took 1859 s to 2001 s of CPU a corner. The same
+rows of its values.csv as in the run before gave the same figures.
